@@ -1,0 +1,1 @@
+"""anaprint: sizing, netlists and layout of the SKY130 ID tile."""

@@ -1,0 +1,125 @@
+"""Design file and sizes"""
+
+from pathlib import Path
+
+import yaml
+
+from anaprint import kit as kits
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN_FILE = ROOT / "designs" / "idtile" / "idtile.yaml"
+SIZES_FILE = ROOT / "designs" / "idtile" / "sizes.yaml"
+
+DESIGN_KEYS = {"kit", "specification", "bounds", "corners", "seeds"}
+SPEC_KEYS = {"name", "figure", "min", "max", "stretch"}
+INTEGER_ENTRIES = {"cycles_per_bit", "array.rows", "array.columns"}
+
+# Entries held to the kit's smallest device as well as to the bounds
+KIT_MINIMUM = {
+    "array.cell_width_um": ("nfet", "width"),
+    "array.cell_length_um": ("nfet", "length"),
+    "mux.length_um": ("nfet", "length"),
+    "mux.column_nfet_width_um": ("nfet", "width"),
+    "mux.column_pfet_width_um": ("pfet", "width"),
+    "mux.row_nfet_width_um": ("nfet", "width"),
+    "mux.row_pfet_width_um": ("pfet", "width"),
+    "load.width_um": ("load", "width"),
+    "load.length_um": ("load", "length"),
+}
+
+
+class DesignError(ValueError):
+    pass
+
+
+def read_yaml(path: Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no such file")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise DesignError(f"{path}: not readable as YAML ({error})") from None
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: expected a mapping at the top level")
+    return data
+
+
+def flatten(data: dict, prefix: str = "") -> dict:
+    flat = {}
+    for key, value in data.items():
+        name = f"{prefix}{key}"
+        if isinstance(value, dict):
+            flat.update(flatten(value, name + "."))
+        else:
+            flat[name] = value
+    return flat
+
+
+def load_design(path: Path = DESIGN_FILE) -> dict:
+    design = read_yaml(path)
+
+    # Keys
+    missing = DESIGN_KEYS - design.keys()
+    if missing:
+        raise DesignError(f"{path}: missing entry {sorted(missing)[0]}")
+    unknown = design.keys() - DESIGN_KEYS
+    if unknown:
+        raise DesignError(f"{path}: unknown entry {sorted(unknown)[0]}")
+    kits.get(design["kit"])
+
+    # Specification rows
+    for row in design["specification"]:
+        if not isinstance(row, dict) or "name" not in row or "figure" not in row:
+            raise DesignError(f"{path}: specification row without name or figure: {row!r}")
+        unknown = row.keys() - SPEC_KEYS
+        if unknown:
+            raise DesignError(f"{path}: specification row {row['name']}: unknown entry {sorted(unknown)[0]}")
+        if "min" not in row and "max" not in row:
+            raise DesignError(f"{path}: specification row {row['name']} has no limit")
+
+    # Bounds
+    for name, bound in design["bounds"].items():
+        if (not isinstance(bound, list) or len(bound) != 2
+                or not all(is_number(value) for value in bound) or bound[0] > bound[1]):
+            raise DesignError(f"{path}: bounds of {name} must be [low, high], got {bound!r}")
+    return design
+
+
+def is_number(value) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def load_sizes(path: Path = SIZES_FILE, design: dict | None = None) -> dict:
+    design = design if design is not None else load_design()
+    sizes = read_yaml(path)
+    if "kit" not in sizes:
+        raise DesignError(f"{path}: missing entry kit")
+    kit = kits.get(sizes["kit"])
+    flat = flatten({key: value for key, value in sizes.items() if key != "kit"})
+    bounds = design["bounds"]
+
+    # Names
+    for name in flat:
+        if name not in bounds:
+            raise DesignError(f"{path}: unknown entry {name}")
+    for name in bounds:
+        if name not in flat:
+            raise DesignError(f"{path}: missing entry {name}")
+
+    # Values
+    for name, value in flat.items():
+        if not is_number(value):
+            raise DesignError(f"{path}: {name} must be a number, got {value!r}")
+        if name in INTEGER_ENTRIES and not isinstance(value, int):
+            raise DesignError(f"{path}: {name} must be a whole number, got {value!r}")
+        low, high = bounds[name]
+        if not low <= value <= high:
+            raise DesignError(f"{path}: {name} = {value} is outside its bounds [{low}, {high}]")
+        if name in KIT_MINIMUM:
+            role, dimension = KIT_MINIMUM[name]
+            device = kit.device(role)
+            least = device.min_width_um if dimension == "width" else device.min_length_um
+            if value < least:
+                raise DesignError(f"{path}: {name} = {value} is below the {device.name} minimum {dimension} of {least} um")
+    return sizes

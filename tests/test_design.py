@@ -1,0 +1,134 @@
+"""Design file and sizes reader"""
+
+import copy
+import tomllib
+from pathlib import Path
+
+import pytest
+import yaml
+
+from anaprint import design
+from anaprint.kit import KitError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def write_sizes(tmp_path: Path, sizes: dict) -> Path:
+    path = tmp_path / "sizes.yaml"
+    path.write_text(yaml.safe_dump(sizes))
+    return path
+
+
+def set_entry(sizes: dict, name: str, value) -> dict:
+    changed = copy.deepcopy(sizes)
+    *groups, key = name.split(".")
+    target = changed
+    for group in groups:
+        target = target[group]
+    target[key] = value
+    return changed
+
+
+def test_limits_equal_the_locked_sign_off_limits():
+    print("comparing the design file's specification with signoff/idtile.limits.toml")
+    locked = tomllib.loads((ROOT / "signoff" / "idtile.limits.toml").read_text())
+    rows = {row["name"]: row for row in design.load_design()["specification"]}
+    assert rows.keys() == {row["name"] for row in locked["spec"]}
+    for limit in locked["spec"]:
+        row = rows[limit["name"]]
+        assert row["figure"] == limit["figure"], limit["name"]
+        for bound in ("min", "max"):
+            assert row.get(bound) == limit.get(bound), f"{limit['name']} {bound}"
+        assert row.get("stretch", False) == limit.get("stretch", False), limit["name"]
+
+
+def test_shipped_sizes_load():
+    sizes = design.load_sizes()
+    assert sizes["array"]["rows"] * sizes["array"]["columns"] == 64
+
+
+@pytest.mark.parametrize("name", sorted(design.load_design()["bounds"]))
+def test_value_just_past_each_bound_fails(tmp_path, name):
+    shipped = design.load_sizes()
+    low, high = design.load_design()["bounds"][name]
+    step = 1 if name in design.INTEGER_ENTRIES else 1e-3
+    for value in (low - step, high + step):
+        print(f"{name} = {value}")
+        path = write_sizes(tmp_path, set_entry(shipped, name, value))
+        with pytest.raises(design.DesignError, match=name.replace(".", r"\.")):
+            design.load_sizes(path)
+
+
+@pytest.mark.parametrize("name", sorted(design.load_design()["bounds"]))
+def test_value_on_each_bound_passes(tmp_path, name):
+    shipped = design.load_sizes()
+    low, high = design.load_design()["bounds"][name]
+    for value in (low, high):
+        design.load_sizes(write_sizes(tmp_path, set_entry(shipped, name, value)))
+
+
+def test_below_kit_minimum_names_the_device(tmp_path):
+    bounds = copy.deepcopy(design.load_design())
+    bounds["bounds"]["mux.row_pfet_width_um"] = [0.1, 5.0]
+    path = write_sizes(tmp_path, set_entry(design.load_sizes(), "mux.row_pfet_width_um", 0.41))
+    with pytest.raises(design.DesignError, match="sky130_fd_pr__pfet_01v8 minimum width"):
+        design.load_sizes(path, bounds)
+
+
+def test_missing_entry_fails(tmp_path):
+    sizes = design.load_sizes()
+    del sizes["load"]["length_um"]
+    with pytest.raises(design.DesignError, match=r"missing entry load\.length_um"):
+        design.load_sizes(write_sizes(tmp_path, sizes))
+
+
+def test_misspelt_entry_fails(tmp_path):
+    sizes = design.load_sizes()
+    sizes["mux"]["row_nfet_widht_um"] = sizes["mux"].pop("row_nfet_width_um")
+    with pytest.raises(design.DesignError, match=r"unknown entry mux\.row_nfet_widht_um"):
+        design.load_sizes(write_sizes(tmp_path, sizes))
+
+
+def test_text_in_place_of_a_number_fails(tmp_path):
+    path = write_sizes(tmp_path, set_entry(design.load_sizes(), "bias.gate_v", "0.78 V"))
+    with pytest.raises(design.DesignError, match=r"bias\.gate_v must be a number"):
+        design.load_sizes(path)
+
+
+def test_fraction_in_place_of_a_count_fails(tmp_path):
+    path = write_sizes(tmp_path, set_entry(design.load_sizes(), "array.rows", 8.0))
+    with pytest.raises(design.DesignError, match=r"array\.rows must be a whole number"):
+        design.load_sizes(path)
+
+
+def test_garbled_file_fails():
+    with pytest.raises(design.DesignError, match="not readable as YAML"):
+        design.load_sizes(CASES / "sizes_garbled.yaml")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="no such file"):
+        design.load_sizes(tmp_path / "absent.yaml")
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        design.load_sizes(CASES / "sizes_nokit.yaml")
+
+
+def test_design_file_with_unknown_kit_fails(tmp_path):
+    text = (ROOT / "designs" / "idtile" / "idtile.yaml").read_text().replace("kit: sky130", "kit: nokit")
+    path = tmp_path / "idtile.yaml"
+    path.write_text(text)
+    with pytest.raises(KitError, match="nokit"):
+        design.load_design(path)
+
+
+def test_design_file_with_reversed_bound_fails(tmp_path):
+    data = yaml.safe_load((ROOT / "designs" / "idtile" / "idtile.yaml").read_text())
+    data["bounds"]["load.length_um"] = [60.0, 2.0]
+    path = tmp_path / "idtile.yaml"
+    path.write_text(yaml.safe_dump(data))
+    with pytest.raises(design.DesignError, match=r"bounds of load\.length_um"):
+        design.load_design(path)

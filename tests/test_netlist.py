@@ -1,0 +1,85 @@
+"""Cell netlist writer"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from anaprint import design, netlist
+from anaprint.kit import KitError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def texts():
+    return netlist.render(design.load_sizes())
+
+
+def devices(text: str, model: str) -> list[list[str]]:
+    return [line.split() for line in text.splitlines() if line.startswith("X") and f" {model} " in line]
+
+
+def test_committed_netlists_equal_the_writer(texts):
+    print("comparing cells/*.spice with a fresh render")
+    for cell, text in texts.items():
+        assert (ROOT / "cells" / f"{cell}.spice").read_text() == text, cell
+
+
+def test_array_has_one_cell_for_each_address(texts):
+    cells = devices(texts["idarray"], "sky130_fd_pr__nfet_01v8")
+    assert len(cells) == 64
+    assert [cell[1] for cell in cells] == [f"D{index}" for index in range(64)]
+    assert all(cell[2:5] == ["VG", "VSS", "VSS"] for cell in cells)
+    assert all(cell[-2:] == ["w=0.42", "l=0.15"] for cell in cells)
+
+
+def test_mux_joins_each_drain_to_its_group_and_each_group_to_the_load_node(texts):
+    text = texts["idmux"]
+    nfets = devices(text, "sky130_fd_pr__nfet_01v8")
+    pfets = devices(text, "sky130_fd_pr__pfet_01v8")
+    assert len(nfets) == len(pfets) == 72
+
+    # Address 8 x row + column
+    for nfet in nfets[:64]:
+        row, column = map(int, re.fullmatch(r"XC(\d+)_(\d+)N", nfet[0]).groups())
+        assert nfet[1:5] == [f"D{8 * row + column}", f"COL{column}", f"GROUP{row}", "VSS"]
+    for pfet in pfets[:64]:
+        row, column = map(int, re.fullmatch(r"XC(\d+)_(\d+)P", pfet[0]).groups())
+        assert pfet[1:5] == [f"D{8 * row + column}", f"COL{column}_N", f"GROUP{row}", "VDD"]
+    for row, (nfet, pfet) in enumerate(zip(nfets[64:], pfets[64:])):
+        assert nfet[1:5] == [f"GROUP{row}", f"ROW{row}", "LD", "VSS"]
+        assert pfet[1:5] == [f"GROUP{row}", f"ROW{row}_N", "LD", "VDD"]
+
+
+def test_load_runs_from_the_supply_to_the_load_node(texts):
+    assert "XR0 VDD LD VSS sky130_fd_pr__res_xhigh_po_0p35 l=14" in texts["idload"]
+
+
+def test_core_file_stands_alone(texts):
+    core = texts["idcore"]
+    for cell in ("idarray", "idmux", "idload", "idcore"):
+        assert f".subckt {cell}" in core and f".ends {cell}" in core
+    ports = netlist.core_ports(design.load_sizes())
+    assert ports[:4] == ["VDD", "VSS", "VG", "LD"] and len(ports) == 36
+
+
+def test_widths_follow_the_sizes():
+    sizes = design.load_sizes()
+    sizes["mux"]["row_pfet_width_um"] = 1.26
+    text = netlist.render(sizes)["idmux"]
+    assert all(pfet[-2] == "w=1.26" for pfet in devices(text, "sky130_fd_pr__pfet_01v8")[64:])
+    assert all(pfet[-2] == "w=0.42" for pfet in devices(text, "sky130_fd_pr__pfet_01v8")[:64])
+
+
+def test_no_multiplier_on_own_subcircuits(texts):
+    for text in texts.values():
+        for line in text.splitlines():
+            assert not re.match(r"^\s*x\S*\s.*\bm\s*=", line, re.IGNORECASE), line
+
+
+def test_unknown_kit_fails():
+    sizes = design.load_sizes()
+    sizes["kit"] = "nokit"
+    with pytest.raises(KitError, match="nokit"):
+        netlist.render(sizes)

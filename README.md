@@ -1,0 +1,48 @@
+# anaprint-sizer
+
+anaprint-sizer sizes, draws and characterises a die-identification tile on SKY130. The tile turns the random threshold mismatch of 64 minimum-size nfet_01v8 cells into a repeatable 64-bit ID, so that a microcontroller can carry a traceability ID without fuses or extra process steps. The Python package `anaprint` writes the sized netlists, the benches and the Magic layout scripts, and the machine's `signoff` command judges the result after extraction.
+
+## Set-up
+
+On a fresh machine of the project's kind, these two commands do all the set-up. The first builds the shipped design from source and signs it off, and the second runs the unit tests.
+
+```
+make signoff
+make test
+```
+
+Both create a Python environment in `.venv` on first use and install the package into it. The machine must provide these tools, which the project does not install.
+
+| Tool | What the project uses it for |
+|---|---|
+| `signoff` | sign-off of the tile: DRC, LVS, extraction, the specification's benches at every corner, and the planted faults |
+| ngspice | every bench and every sizing run |
+| Magic | layout from the generated Tcl scripts, GDS output and extraction |
+| Netgen | LVS, through `signoff` |
+| KLayout | DRC, through `signoff` |
+| the sky130A kit under `$PDK_ROOT` | models, device generators and rules |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list `signoff/pending`, which CI prints.
+
+## Normal use
+
+| Command | What it does |
+|---|---|
+| `make netlist` | writes `cells/CELL.spice` from `designs/idtile/sizes.yaml` |
+| `make layout` | writes `build/layout/CELL.tcl` and has Magic build `build/gds/idcore.gds` |
+| `make signoff` | runs `signoff run signoff/idtile.toml` on the freshly built views |
+| `make test` | runs the unit tests |
+
+The sizes file holds every design variable, and `designs/idtile/idtile.yaml` holds the specification table and the bounds that the sizes are checked against. A missing, misspelt or out-of-range entry stops the build with a message that names it. The files under `cells/` are generated, so change the sizes and run `make netlist` rather than editing them.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `anaprint/` | the package: design file reader, kit data, netlist writer, layout generators |
+| `designs/idtile/` | the design file and the chosen sizes |
+| `cells/` | generated cell netlists |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | unit tests, their cases and the planted faults |
+| `doc/` | the ID core guide and the design review |
