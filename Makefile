@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
 
-.PHONY: all setup netlist layout bench signoff test clean
+.PHONY: all setup netlist bench layout signoff test clean
 
 all: signoff
 
@@ -20,11 +20,14 @@ $(VENV)/installed: pyproject.toml
 netlist:
 	$(PY) -m anaprint.cli netlist
 
+bench:
+	$(PY) -m anaprint.cli bench
+
 layout: netlist
 	$(PY) -m anaprint.cli layout
 
 # Sign-off of the shipped design
-signoff: setup layout
+signoff: setup bench layout
 	signoff run signoff/idtile.toml
 
 # Unit tests

@@ -4,8 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from anaprint import design, netlist
+from anaprint import benches, design, layout, netlist
 from anaprint.kit import KitError
+from anaprint.layout import LayoutError
 
 
 def command_netlist(arguments) -> None:
@@ -15,11 +16,17 @@ def command_netlist(arguments) -> None:
 
 
 def command_layout(arguments) -> None:
-    from anaprint import layout
-
     sizes = design.load_sizes(arguments.sizes, design.load_design(arguments.design))
     gds = layout.build(sizes, Path(arguments.build))
     print(f"anaprint layout: wrote {gds}")
+
+
+def command_bench(arguments) -> None:
+    sizes = design.load_sizes(arguments.sizes, design.load_design(arguments.design))
+    writers = {"settle": benches.write_settle, "sweep": benches.write_sweep}
+    names = writers if arguments.name == "all" else [arguments.name]
+    for name in names:
+        print(f"anaprint bench: wrote {writers[name](sizes, benches.BENCH_FOLDER / f'{name}.sp')}")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -32,6 +39,10 @@ def main(argv: list[str] | None = None) -> int:
     verb.add_argument("--output", default=netlist.CELLS_FOLDER, type=Path)
     verb.set_defaults(run=command_netlist)
 
+    verb = verbs.add_parser("bench", help="write the bench decks")
+    verb.add_argument("name", choices=["all", "settle", "sweep"], nargs="?", default="all")
+    verb.set_defaults(run=command_bench)
+
     verb = verbs.add_parser("layout", help="write the Magic scripts and build the GDS")
     verb.add_argument("--build", default=design.ROOT / "build", type=Path)
     verb.set_defaults(run=command_layout)
@@ -39,7 +50,7 @@ def main(argv: list[str] | None = None) -> int:
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (design.DesignError, KitError) as error:
+    except (design.DesignError, KitError, LayoutError) as error:
         print(f"anaprint {arguments.verb}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -17,10 +17,63 @@ class Device:
 
 
 @dataclass(frozen=True)
+class MosCapacitance:
+    area: float
+    area_grading: float
+    area_potential: float
+    sidewall: float
+    sidewall_grading: float
+    sidewall_potential: float
+    gate_edge: float
+    gate_edge_grading: float
+    gate_edge_potential: float
+    overlap: float
+    fringe: float
+    oxide: float
+
+    def junction(self, area_um2: float, perimeter_um: float, width_um: float, reverse_v: float) -> float:
+        sidewall_um = max(perimeter_um - width_um, 0.0)
+        return (self.area * area_um2 * 1e-12 / (1 + reverse_v / self.area_potential) ** self.area_grading
+                + self.sidewall * sidewall_um * 1e-6 / (1 + reverse_v / self.sidewall_potential) ** self.sidewall_grading
+                + self.gate_edge * width_um * 1e-6 / (1 + reverse_v / self.gate_edge_potential) ** self.gate_edge_grading)
+
+    def overlap_capacitance(self, width_um: float) -> float:
+        return (self.overlap + self.fringe) * width_um * 1e-6
+
+    def channel(self, width_um: float, length_um: float) -> float:
+        return 3.9 * 8.854e-12 / self.oxide * width_um * length_um * 1e-12
+
+
+@dataclass(frozen=True)
+class PolyResistor:
+    sheet_ohm: float
+    length_offset_um: float
+    width_offset_um: float
+    narrow_width_um: float
+    narrow_slope: float
+    head_ohm_um: float
+    head_width_um: float
+    substrate_f_um2: float
+    end_length_um: float
+
+    def resistance(self, length_um: float, width_um: float) -> float:
+        narrow = self.narrow_slope * max(self.narrow_width_um - width_um, 0.0)
+        width = width_um - self.width_offset_um - narrow
+        head = self.head_ohm_um / (width + self.head_width_um)
+        return self.sheet_ohm * (length_um - self.length_offset_um) / width + 2 * head
+
+    def end_capacitance(self, length_um: float, width_um: float) -> float:
+        return self.substrate_f_um2 * (width_um - self.width_offset_um) * (length_um + self.end_length_um) / 2
+
+
+@dataclass(frozen=True)
 class Kit:
     name: str
     pdk: str
     devices: dict = field(default_factory=dict)
+    capacitances: dict = field(default_factory=dict)
+    corner_scales: dict = field(default_factory=dict)
+    load_model: PolyResistor | None = None
 
     @property
     def root(self) -> Path:
@@ -50,6 +103,24 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name}: no device for {role!r}") from None
 
+    def mos_capacitance(self, role: str, process: str) -> MosCapacitance:
+        if role not in self.capacitances:
+            raise KitError(f"kit {self.name}: no capacitance coefficients for {role!r}")
+        if process not in self.corner_scales:
+            raise KitError(f"kit {self.name}: no capacitance scales for process {process!r}")
+        junction, oxide = self.corner_scales[process][role]
+        base = self.capacitances[role]
+        return MosCapacitance(
+            base.area * junction, base.area_grading, base.area_potential,
+            base.sidewall * junction, base.sidewall_grading, base.sidewall_potential,
+            base.gate_edge * junction, base.gate_edge_grading, base.gate_edge_potential,
+            base.overlap / oxide, base.fringe, base.oxide)
+
+    def load(self) -> PolyResistor:
+        if self.load_model is None:
+            raise KitError(f"kit {self.name}: no load resistor model")
+        return self.load_model
+
 
 SKY130 = Kit(
     name="sky130",
@@ -59,6 +130,33 @@ SKY130 = Kit(
         "pfet": Device("sky130_fd_pr__pfet_01v8", 0.42, 0.15),
         "load": Device("sky130_fd_pr__res_xhigh_po_0p35", 0.35, 0.50),
     },
+
+    # Coefficients of the nfet_01v8 and pfet_01v8 model cards at typical, the same in every bin.
+    # The pfet card scales its sidewalls by the corner's junction over 7.3802e-4, not over its own
+    # typical 7.408e-4, so its typical sidewalls carry that ratio.
+    capacitances={
+        "nfet": MosCapacitance(1.35e-3, 0.44, 0.729, 3.67354204e-11, 9e-4, 0.2,
+                               2.38232788e-10, 0.8, 0.95578, 2.449068e-10, 1.4067e-12, 4.148e-9),
+        "pfet": MosCapacitance(7.408e-4, 0.34629, 0.6587, 9.888892e-11 * 7.408e-4 / 7.3802e-4, 0.29781, 0.7418,
+                               2.39155046e-10 * 7.408e-4 / 7.3802e-4, 0.9274, 1.4338, 5.248925e-11, 1.2e-11, 4.23e-9),
+    },
+
+    # Junction and oxide ratios of each process corner to typical
+    corner_scales={
+        process: {"nfet": (nsd / 1.35e-3, tox / 4.148e-9), "pfet": (psd / 7.408e-4, tox / 4.148e-9)}
+        for process, (nsd, psd, tox) in {
+            "tt": (1.35e-3, 7.408e-4, 4.148e-9),
+            "ss": (1.55e-3, 7.871e-4, 4.300e-9),
+            "ff": (1.13e-3, 6.889e-4, 4.000e-9),
+            "sf": (1.04e-3, 8.081e-4, 4.148e-9),
+            "fs": (1.64e-3, 6.679e-4, 4.148e-9),
+        }.items()
+    },
+
+    # The res_xhigh_po body, heads and substrate capacitance at the kit's nominal sheet resistance.
+    # In ngspice the kit's load keeps the same resistance from -40 C to 125 C, as the body's tc1
+    # and tc2 do not act on its expression, so this model leaves temperature out as well.
+    load_model=PolyResistor(2000.0, 0.0592, 0.056, 0.69, 0.0672, 188.2, 1.41, 1.06e-16, 2.08),
 )
 
 KITS = {SKY130.name: SKY130}

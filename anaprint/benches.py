@@ -1,0 +1,234 @@
+"""Bench decks"""
+
+from pathlib import Path
+
+from anaprint import netlist
+from anaprint.design import ROOT
+
+BENCH_FOLDER = ROOT / "benches"
+SETTLE_DECK = BENCH_FOLDER / "settle.sp"
+SWEEP_DECK = BENCH_FOLDER / "sweep.sp"
+
+# Stand-in for the comparator's input until idcomp is sized
+SAMPLING_CAPACITOR_FF = 150
+
+# Select edges of the sequencer's predecoders
+EDGE_NS = 0.2
+GAP_NS = 1.0
+
+# Settling band of the specification's settling row, and the levels of the tail fit
+BAND_MV = 1
+FIT_HIGH_MV = 8
+FIT_LOW_MV = 2
+
+# Start of the tail fit after the address step. The selects have finished by 1.4 ns, and
+# the charge sharing through the mux is over a few hundred picoseconds later.
+FIT_AFTER_NS = 5
+
+# Transient steps
+STEP_NS = 0.1
+MAXIMUM_STEP_NS = 2
+
+
+def bit_ns(sizes: dict) -> float:
+    return 1000 / sizes["bit_rate_mbps"]
+
+
+def settle_addresses(sizes: dict) -> list[int]:
+    rows = sizes["array"]["rows"]
+    columns = sizes["array"]["columns"]
+    count = rows * columns
+    addresses = [0, 1]
+    for row in range(rows):
+        addresses += [row * columns + columns - 1, (row + 1) * columns % count]
+    return addresses
+
+
+def select_wave(selected: list[bool], bit: float, inverted: bool) -> str:
+    def level(on: bool) -> str:
+        return "{vdd}" if on != inverted else "0"
+
+    points = [(0.0, level(selected[0]))]
+    for index in range(1, len(selected)):
+        if selected[index] == selected[index - 1]:
+            continue
+
+        # Delay the turn-on so that the old select is off first
+        start = index * bit + (EDGE_NS + GAP_NS if selected[index] else 0.0)
+        points += [(start, level(selected[index - 1])), (start + EDGE_NS, level(selected[index]))]
+    return "pwl(" + " ".join(f"{time:g}n {value}" for time, value in points) + ")"
+
+
+def select_sources(sizes: dict, addresses: list[int], bit: float) -> list[str]:
+    columns = sizes["array"]["columns"]
+    lines = []
+    for kind, count, position in (("col", columns, lambda address: address % columns),
+                                  ("row", sizes["array"]["rows"], lambda address: address // columns)):
+        for index in range(count):
+            selected = [position(address) == index for address in addresses]
+            lines.append(f"V{kind}{index} {kind}{index} 0 {select_wave(selected, bit, False)}")
+            lines.append(f"V{kind}{index}_n {kind}{index}_n 0 {select_wave(selected, bit, True)}")
+    return lines
+
+
+def control(addresses: list[int], bit: float) -> list[str]:
+    stop = len(addresses) * bit
+    return [
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP_NS:g}n {stop:g}n 0 {MAXIMUM_STEP_NS:g}n",
+        "",
+        "* Address chain and levels",
+        "compose address values " + " ".join(str(address) for address in addresses),
+        f"let bit = {bit:g}e-9",
+        f"let band = {BAND_MV:g}e-3",
+        f"let high = {FIT_HIGH_MV:g}e-3",
+        f"let low = {FIT_LOW_MV:g}e-3",
+        f"let after = {FIT_AFTER_NS:g}e-9",
+        "let index = vector(length(time))",
+        "let step = 1",
+        "",
+        "while step < length(address)",
+        "  let start = step * bit",
+        "  let window = (time ge start - 1e-12) * (time lt start + bit - 1e-12)",
+        "  let first = vecmin(index + length(time) * (1 - window))",
+        "  let last = vecmax(window * index)",
+        "",
+        "  * Levels at the end of this bit and of the one before",
+        "  let final = v(ld)[last]",
+        "  let previous = v(ld)[first]",
+        "  let error = window * abs(v(ld) - final)",
+        "  let excursion = vecmax(error)",
+        "  let excursion_mv = excursion * 1e3",
+        "  let level_mv = abs(final - previous) * 1e3",
+        "",
+        "  * Refuse a step that never left the band",
+        "  if excursion le band",
+        "    echo \"Error: settle step $&step shows no excursion beyond the band\"",
+        "  else",
+        "",
+        "    * Find the last exit from the band",
+        "    let out = vecmax((error gt band) * index)",
+        "    let part = (error[out] - band) / (error[out] - error[out + 1])",
+        "    let settle = (time[out] + part * (time[out + 1] - time[out]) - start) * 1e9",
+        "",
+        "    * Measure the mux on-resistance at the settled level",
+        "    let held = address[step]",
+        "    let drain = v(xdut.d$&held)",
+        "    let ron = (final - drain[last]) / (-vdd#branch[last]) / 1e3",
+        "",
+        "    echo \"address = $&held\"",
+        "    echo \"t_settle_ns = $&settle\"",
+        "    echo \"excursion_mv = $&excursion_mv\"",
+        "    echo \"level_mv = $&level_mv\"",
+        "    echo \"ld_v = $&final\"",
+        "    echo \"mux_ron_kohm = $&ron\"",
+        "",
+        "    * Fit the tail between two levels when it is still above both once the switching is over",
+        "    if vecmax(error * (time ge start + after)) gt high",
+        "      let top = vecmax((error gt high) * index)",
+        "      let bottom = vecmax((error gt low) * index)",
+        "      let part = (error[top] - high) / (error[top] - error[top + 1])",
+        "      let top = time[top] + part * (time[top + 1] - time[top])",
+        "      let part = (error[bottom] - low) / (error[bottom] - error[bottom + 1])",
+        "      let bottom = time[bottom] + part * (time[bottom + 1] - time[bottom])",
+        "      let tau = (bottom - top) * 1e9 / ln(high / low)",
+        "      echo \"tau_ns = $&tau\"",
+        "    end",
+        "  end",
+        "  let step = step + 1",
+        "end",
+        ".endc",
+    ]
+
+
+def stimulus(sizes: dict, addresses: list[int], bit: float) -> list[str]:
+    return [
+        "* Supply and gate bias",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Vg vg 0 {sizes['bias']['gate_v']:g}",
+        "",
+        f"* Stand-in for the comparator's input: the full {SAMPLING_CAPACITOR_FF} fF sampling capacitor,",
+        "* which reference storage ties to LD, as the worst case",
+        f"Cin ld 0 {SAMPLING_CAPACITOR_FF}f",
+        "",
+        f"* One-hot selects, break-before-make: the old select falls in {EDGE_NS:g} ns at the",
+        f"* address step, and the new one rises {GAP_NS:g} ns after the old one is off",
+        *select_sources(sizes, addresses, bit),
+        "",
+        "xdut " + " ".join(port.lower() for port in netlist.core_ports(sizes)) + " idcore",
+        "",
+    ]
+
+
+def render_settle(sizes: dict) -> str:
+    bit = bit_ns(sizes)
+    addresses = settle_addresses(sizes)
+    chain = ", ".join(str(address) for address in addresses)
+    lines = [
+        "* settle: LD settling of idcore over the worst address steps",
+        "* Generated by `anaprint bench settle` from designs/idtile/sizes.yaml. Do not edit.",
+        "*",
+        f"* The selects step through the addresses {chain},",
+        f"* each held for one bit of {bit:g} ns. For each step the deck prints the address reached and",
+        f"* t_settle_ns, the time from the address step until LD stays within {BAND_MV:g} mV of its final",
+        "* value, which is LD at the end of the bit. It also prints excursion_mv, the largest distance",
+        "* of LD from that value, level_mv, the change from the level of the bit before, ld_v, and",
+        "* mux_ron_kohm, the drop across both mux levels over the load current. Where LD is still more",
+        f"* than {FIT_HIGH_MV:g} mV from its final value {FIT_AFTER_NS:g} ns after the step, tau_ns is fitted between",
+        f"* the last exits from {FIT_HIGH_MV:g} mV and {FIT_LOW_MV:g} mV. A step that never leaves the band prints an",
+        "* error, which voids the run.",
+        "*",
+        "* signoff supplies the models, the temperature, the seed, vdd and idcore. To run the deck",
+        "* alone, run the run.sp that `signoff sim` leaves in its run folder with `ngspice -b`.",
+        "",
+    ]
+    lines += stimulus(sizes, addresses, bit)
+    return "\n".join(lines + control(addresses, bit) + [".end"]) + "\n"
+
+
+def write_settle(sizes: dict, path: Path = SETTLE_DECK) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(render_settle(sizes))
+    return path
+
+
+def render_sweep(sizes: dict) -> str:
+    bit = bit_ns(sizes)
+    count = netlist.cell_count(sizes)
+    addresses = list(range(count))
+    lines = [
+        "* sweep: one readout sweep of every idcore address at the rated timing",
+        "* Generated by `anaprint bench sweep` from designs/idtile/sizes.yaml. Do not edit.",
+        "*",
+        f"* The selects step through the addresses 0 to {count - 1}, each held for one bit of {bit:g} ns,",
+        f"* as in a readout. The deck prints ld_v, the level of LD at the end of each bit, in address",
+        "* order. It serves to time one readout of idcore and has no row of its own.",
+        "",
+    ]
+    lines += stimulus(sizes, addresses, bit)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP_NS:g}n {count * bit:g}n 0 {MAXIMUM_STEP_NS:g}n",
+        "",
+        "* Levels at the end of each bit",
+        "let step = 0",
+        f"while step < {count}",
+        f"  let ends = {bit:g}e-9 * (step + 1) - 1e-9",
+        "  meas tran ld_v find v(ld) at=$&ends",
+        "  let step = step + 1",
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_sweep(sizes: dict, path: Path = SWEEP_DECK) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(render_sweep(sizes))
+    return path

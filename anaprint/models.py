@@ -1,0 +1,412 @@
+"""Hand models"""
+
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from anaprint import design
+from anaprint import kit as kits
+
+
+class ModelError(ValueError):
+    pass
+
+
+SUFFIXES = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+
+# Dot cards that carry nothing of the circuit's capacitance
+IGNORED_CARDS = {".param", ".option", ".options", ".temp", ".end", ".model", ".lib", ".global",
+                 ".title", ".save", ".tran", ".ac", ".dc", ".op", ".ic", ".nodeset", ".meas",
+                 ".measure", ".print", ".probe", ".func", ".csparam"}
+SOURCES = "vibefgh"
+SUPPLIES = {"vdd", "vss", "0", "gnd"}
+
+# Settling band of the specification's settling row
+BAND_MV = 1
+
+
+def spice_number(text: str) -> float:
+    match = NUMBER.match(text.lower())
+    if not match:
+        raise ModelError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+@dataclass
+class Element:
+    name: str
+    nodes: list[str]
+    cell: str = ""
+    value: float | None = None
+    parameters: dict = field(default_factory=dict)
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list[str]
+    elements: list[Element] = field(default_factory=list)
+
+
+@dataclass
+class Leaf:
+    kind: str
+    name: str
+    nodes: list[str]
+    value: float = 0.0
+    parameters: dict = field(default_factory=dict)
+
+
+def logical_lines(path: Path, folder: Path, title: bool) -> list[tuple[str, int, str]]:
+    if not path.is_file():
+        raise ModelError(f"{path}: no such netlist")
+    raw = path.read_text().splitlines()
+    if title:
+        raw = raw[1:]
+    start = 2 if title else 1
+    lines = []
+    in_control = False
+    for number, text in enumerate(raw, start):
+        text = text.split(";")[0].rstrip()
+        stripped = text.strip()
+        word = stripped.split()[0].lower() if stripped else ""
+
+        # Skip comments and the control block
+        if not stripped or stripped.startswith("*"):
+            continue
+        if word == ".control":
+            in_control = True
+            continue
+        if word == ".endc":
+            in_control = False
+            continue
+        if in_control:
+            continue
+
+        # Join continuations
+        if stripped.startswith("+"):
+            if not lines:
+                raise ModelError(f"{path}:{number}: continuation with no line before it")
+            where, first, previous = lines[-1]
+            lines[-1] = (where, first, previous + " " + stripped[1:])
+            continue
+
+        # Follow includes inside the run folder
+        if word == ".include":
+            parts = stripped.split(None, 1)
+            if len(parts) != 2:
+                raise ModelError(f"{path}:{number}: .include without a file")
+            target = Path(parts[1].strip().strip("'\""))
+            if not target.is_absolute():
+                target = path.parent / target
+            if folder.resolve() in target.resolve().parents:
+                lines += logical_lines(target, folder, title=False)
+            continue
+        lines.append((str(path), number, stripped))
+    if in_control:
+        raise ModelError(f"{path}: .control without .endc")
+    return lines
+
+
+def parse_element(where: str, text: str) -> Element | None:
+    tokens = text.lower().split()
+    name = tokens[0]
+    letter = name[0]
+    positional = [token for token in tokens[1:] if "=" not in token]
+
+    # Sources feed the bench and add no capacitance
+    if letter in SOURCES:
+        if len(positional) < 2:
+            raise ModelError(f"{where}: source {name} with fewer than two nodes")
+        return None
+
+    parameters = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            if not key or not value:
+                raise ModelError(f"{where}: garbled parameter {token!r}")
+            try:
+                parameters[key] = spice_number(value)
+            except ModelError as error:
+                raise ModelError(f"{where}: {key} is {error}") from None
+    if letter in "cr":
+        if len(positional) == 3:
+            try:
+                value = spice_number(positional[2])
+            except ModelError as error:
+                raise ModelError(f"{where}: value of {name} is {error}") from None
+        elif len(positional) == 2 and letter in parameters:
+            value = parameters[letter]
+        else:
+            raise ModelError(f"{where}: {name} needs two nodes and a value")
+        return Element(name, positional[:2], value=value * parameters.get("m", 1.0))
+    if letter in "xm":
+        if len(positional) < 2:
+            raise ModelError(f"{where}: instance {name} without nodes or cell")
+        return Element(name, positional[:-1], cell=positional[-1], parameters=parameters)
+    raise ModelError(f"{where}: unsupported element {name}")
+
+
+def read_netlist(path: Path, folder: Path | None = None) -> tuple[list[Element], dict]:
+    path = Path(path)
+    folder = Path(folder) if folder is not None else path.parent
+    top: list[Element] = []
+    subcircuits: dict[str, Subcircuit] = {}
+    current: Subcircuit | None = None
+    for file, number, text in logical_lines(path, folder, title=True):
+        where = f"{file}:{number}"
+        word = text.split()[0].lower()
+        if word == ".subckt":
+            if current is not None:
+                raise ModelError(f"{where}: .subckt inside {current.name}")
+            tokens = [token for token in text.lower().split()[1:] if "=" not in token]
+            if not tokens:
+                raise ModelError(f"{where}: .subckt without a name")
+            current = Subcircuit(tokens[0], tokens[1:])
+        elif word == ".ends":
+            if current is None:
+                raise ModelError(f"{where}: .ends without .subckt")
+            # Keep the first definition, as ngspice does
+            subcircuits.setdefault(current.name, current)
+            current = None
+        elif word.startswith("."):
+            if word not in IGNORED_CARDS:
+                raise ModelError(f"{where}: unknown card {word}")
+        else:
+            element = parse_element(where, text)
+            if element is not None:
+                (current.elements if current is not None else top).append(element)
+    if current is not None:
+        raise ModelError(f"{path}: .subckt {current.name} has no .ends")
+    return top, subcircuits
+
+
+def flatten(elements: list[Element], subcircuits: dict, kit: kits.Kit,
+            prefix: str = "", mapping: dict | None = None, depth: int = 0) -> list[Leaf]:
+    if depth > 32:
+        raise ModelError(f"subcircuits nest deeper than 32 levels at {prefix}")
+    mapping = mapping or {}
+    roles = {kit.device(role).name: role for role in ("nfet", "pfet", "load")}
+
+    def node(name: str) -> str:
+        if name in mapping:
+            return mapping[name]
+        return name if name in SUPPLIES or not prefix else prefix + name
+
+    leaves = []
+    for element in elements:
+        nodes = [node(name) for name in element.nodes]
+        name = prefix + element.name
+        if not element.cell:
+            leaves.append(Leaf("capacitor" if element.name[0] == "c" else "resistor", name, nodes, element.value))
+        elif element.cell in subcircuits:
+            cell = subcircuits[element.cell]
+            if len(cell.ports) != len(nodes):
+                raise ModelError(f"{name}: {len(nodes)} nodes for {cell.name}, which has {len(cell.ports)} ports")
+            leaves += flatten(cell.elements, subcircuits, kit, name + ".",
+                              dict(zip(cell.ports, nodes)), depth + 1)
+        elif element.cell in roles:
+            role = roles[element.cell]
+            count = 3 if role == "load" else 4
+            if len(nodes) != count:
+                raise ModelError(f"{name}: {element.cell} needs {count} nodes, got {len(nodes)}")
+            for key in ("w", "l") if role != "load" else ("l",):
+                if key not in element.parameters:
+                    raise ModelError(f"{name}: {element.cell} without {key}")
+                if not 0.01 <= element.parameters[key] <= 1000:
+                    raise ModelError(f"{name}: {key} = {element.parameters[key]} is not a size in um")
+            leaves.append(Leaf(role, name, nodes, parameters=element.parameters))
+        else:
+            raise ModelError(f"{name}: unknown subcircuit {element.cell}")
+    return leaves
+
+
+def on_gates(address: int, columns: int) -> tuple[set, set]:
+    row, column = divmod(address, columns)
+    return {f"col{column}", f"row{row}"}, {f"col{column}_n", f"row{row}_n"}
+
+
+def is_on(leaf: Leaf, high: set, low: set) -> bool:
+    gate = leaf.nodes[1] if leaf.kind in ("nfet", "pfet") else None
+    return (leaf.kind == "nfet" and gate in high) or (leaf.kind == "pfet" and gate in low)
+
+
+def selected_path(leaves: list[Leaf], address: int, columns: int, start: str = "ld") -> set:
+    high, low = on_gates(address, columns)
+    links = []
+    for leaf in leaves:
+        if leaf.kind == "resistor":
+            links.append((leaf.nodes[0], leaf.nodes[1]))
+        elif is_on(leaf, high, low):
+            links.append((leaf.nodes[0], leaf.nodes[2]))
+    path = {start}
+    grown = True
+    while grown:
+        grown = False
+        for a, b in links:
+            for here, there in ((a, b), (b, a)):
+                if here in path and there not in path and there not in SUPPLIES:
+                    path.add(there)
+                    grown = True
+    return path
+
+
+def node_capacitance(leaves: list[Leaf], path: set, address: int, columns: int,
+                     kit: kits.Kit, process: str, vdd: float, level_v: float) -> float:
+    high, low = on_gates(address, columns)
+    load = kit.load()
+    load_width = kit.device("load").min_width_um
+    total = 0.0
+    for leaf in leaves:
+
+        # Explicit capacitors with one plate on the path
+        if leaf.kind == "capacitor":
+            if (leaf.nodes[0] in path) != (leaf.nodes[1] in path):
+                total += leaf.value
+
+        # Substrate capacitance of the load's end on the path
+        elif leaf.kind == "load":
+            for end in leaf.nodes[:2]:
+                if end in path:
+                    total += load.end_capacitance(leaf.parameters["l"], load_width)
+
+        # Junction and overlap of each transistor terminal on the path
+        elif leaf.kind in ("nfet", "pfet"):
+            coefficients = kit.mos_capacitance(leaf.kind, process)
+            width = leaf.parameters["w"]
+            count = leaf.parameters.get("m", 1.0)
+            reverse = level_v if leaf.kind == "nfet" else vdd - level_v
+            drain, source = leaf.nodes[0], leaf.nodes[2]
+            for terminal, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+                if terminal in path:
+                    junction = coefficients.junction(leaf.parameters.get(area, 0.0),
+                                                     leaf.parameters.get(perimeter, 0.0), width, max(reverse, 0.0))
+                    total += count * (junction + coefficients.overlap_capacitance(width))
+
+            # Add the channel of a switch that is on along the path
+            if drain in path and source in path and is_on(leaf, high, low):
+                total += count * coefficients.channel(width, leaf.parameters["l"])
+    return total
+
+
+def load_resistance(leaves: list[Leaf], kit: kits.Kit, node: str = "ld") -> float:
+    loads = [leaf for leaf in leaves if leaf.kind == "load" and node in leaf.nodes[:2]]
+    if len(loads) != 1:
+        raise ModelError(f"{len(loads)} load resistors on {node}, expected one")
+    return kit.load().resistance(loads[0].parameters["l"], kit.device("load").min_width_um)
+
+
+def hand_tau(mux_ron: float, load: float, node: float) -> float:
+    return (mux_ron + load) * node
+
+
+def hand_settle(tau: float, step_mv: float) -> float:
+    if step_mv <= BAND_MV:
+        raise ModelError(f"a step of {step_mv} mV does not leave the {BAND_MV} mV band")
+    return tau * math.log(step_mv / BAND_MV)
+
+
+STEP_REQUIRED = ("address", "t_settle_ns", "excursion_mv", "level_mv", "ld_v", "mux_ron_kohm")
+FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+
+
+def read_steps(path: Path) -> list[dict]:
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such run log")
+    steps: list[dict] = []
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        text = text.strip()
+        if text.lower().startswith("error"):
+            raise ModelError(f"{path}:{number}: {text}")
+        match = FIGURE.match(text)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            value = float(value)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {name} is not a number: {value!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}:{number}: {name} = {value}")
+        if name == "address":
+            steps.append({})
+        elif not steps:
+            if name in STEP_REQUIRED or name == "tau_ns":
+                raise ModelError(f"{path}:{number}: {name} before any address")
+            continue
+        if name in steps[-1]:
+            raise ModelError(f"{path}:{number}: {name} twice for one step")
+        steps[-1][name] = value
+    if not steps:
+        raise ModelError(f"{path}: no settle step printed")
+    for index, step in enumerate(steps, 1):
+        missing = [name for name in STEP_REQUIRED if name not in step]
+        if missing:
+            raise ModelError(f"{path}: step {index} has no {missing[0]}")
+    return steps
+
+
+def settle_figures(folder: Path, sizes: dict, process: str, vdd: float) -> list[str]:
+    folder = Path(folder)
+    kit = kits.get(sizes["kit"])
+    columns = sizes["array"]["columns"]
+    steps = read_steps(folder / "run.log")
+    top, subcircuits = read_netlist(folder / "run.sp", folder)
+    leaves = flatten(top, subcircuits, kit)
+    load = load_resistance(leaves, kit)
+
+    lines = [f"load_kohm = {load / 1e3:.6g}"]
+    for step in steps:
+        address = int(step["address"])
+        path = selected_path(leaves, address, columns)
+        if len(path) < 3:
+            raise ModelError(f"address {address}: no selected path from LD through the mux")
+        node = node_capacitance(leaves, path, address, columns, kit, process, vdd, step["ld_v"])
+        tau = hand_tau(step["mux_ron_kohm"] * 1e3, load, node)
+        settle = hand_settle(tau, max(step["excursion_mv"], step["level_mv"]))
+        lines += [f"node_ff = {node * 1e15:.6g}",
+                  f"hand_tau_ns = {tau * 1e9:.6g}",
+                  f"hand_t_settle_ns = {settle * 1e9:.6g}"]
+        if "tau_ns" in step:
+            lines.append(f"tau_ratio = {step['tau_ns'] / (tau * 1e9):.6g}")
+    return lines
+
+
+def corner_environment() -> tuple[Path, str, float]:
+    values = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD"):
+        if not os.environ.get(key):
+            raise ModelError(f"{key} is not set; run this under signoff's post")
+        values[key] = os.environ[key]
+    try:
+        vdd = float(values["SIGNOFF_VDD"])
+    except ValueError:
+        raise ModelError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']!r}") from None
+    return Path(values["SIGNOFF_DIR"]), values["SIGNOFF_PROCESS"], vdd
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["settle"]:
+        print("usage: python3 -m anaprint.models settle", file=sys.stderr)
+        return 2
+    try:
+        folder, process, vdd = corner_environment()
+        sizes = design.load_sizes(design.SIZES_FILE, design.load_design())
+        for line in settle_figures(folder, sizes, process, vdd):
+            print(line)
+    except (ModelError, design.DesignError, kits.KitError) as error:
+        print(f"settle hand model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

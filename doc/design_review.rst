@@ -1,0 +1,86 @@
+Design review of the ID tile
+============================
+
+This page keeps the project's own record of the review that the plan went through before any design work, and of the cases that a second reading of the plan raised. For each finding you find the failing case, its severity, what the design does about it, and the test or run that covers it. Where that test or run belongs to a part that is not built yet, the entry says so, and the part's row in ``signoff/pending`` carries the rule.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - A mux cut to a quarter width settles faster, not slower, because the load resistance swamps the switches' on-resistance and narrower switches carry less junction capacitance.
+     - high
+     - The mux widths have no lower bound above the kit's minimum, and the design is not changed to make the fault fail. The chosen switches are already at the kit's minimum width of 0.42 um, so a quarter of it is below the kit's minimum. The netlist writer refuses the patched sizes, the fault cannot be simulated, and it stays listed under ``idtile:faults:mux_quarter_width``.
+     - FAULT_RUN
+   * - 2
+     - A 64-bit readout of the extracted tile costs minutes, so an ID scan of 60 readouts on the whole tile does not fit CI.
+     - high
+     - The ID, settling, offset and reference benches run on idcore with ideal select and phase sources. Only the readout bench, which is not built yet, runs the tile with its sequencer.
+     - READOUT_COST
+   * - 3
+     - The CI budget broke on signoff's own scheduling of faults and time-outs.
+     - high
+     - ``.ci/run`` prints its own wall time. The runner's pool and the idscan bench's ``minutes`` come with the runner and idscan, which are not built yet (``unbuilt:runner``, ``unbuilt:benches``).
+     - CI_TIME
+   * - 4
+     - A settle bench on the tile would have to clock through all 64 bits to reach the wrap from 63 to 0.
+     - high
+     - The settle bench drives idcore's selects directly, through first-level steps and every step from 8k+7 to 8k+8, including 63 to 0.
+     - ``benches/settle.sp``
+   * - 5
+     - A rate measured from STROBE edges at exactly the specification's 2 Mbit/s flickers between met and missed.
+     - high
+     - The rated bit rate in ``designs/idtile/sizes.yaml`` is 2.5 Mbit/s, and the settle bench runs at that timing. The readout bench that measures the rate is not built yet.
+     - the settle bench now, the readout bench later (``unbuilt:benches``)
+   * - 6
+     - No row named the kickback bench, so kickback into LD before storage went unchecked.
+     - medium
+     - ``signoff/idtile.toml`` holds the project's binding reference_error row at 1 mV. The reference bench and the kickback stretch row come with the comparator.
+     - ``idtile:spec:reference_error`` stays open until the reference bench exists
+   * - 7
+     - With four cycles a bit the non-overlap gap was zero, and the storage kick was not recovered by the end of storage.
+     - medium
+     - A bit has 16 cycles (``cycles_per_bit``, held at 16 by the design file's bounds), with 225 ns from the address step to the latch at 2.5 Mbit/s. The storage hand model comes with the comparator.
+     - the settle bench's timing now, the reference bench later
+   * - 8
+     - With the sampling capacitor shorted, each bit only compares LD with the preamplifier's trip point, and a trip point outside the spread of LD levels hides the fault.
+     - medium
+     - The comparator is not built yet. Its reference goes near the median LD level, and the shorted copy is simulated once at schematic level before layout.
+     - not built yet (``unbuilt:idcomp``, ``unbuilt:faults``)
+   * - 9
+     - At 2 Mbit/s, 56 uA gives 50.4 pJ a bit, over the 50 pJ stretch.
+     - medium
+     - The supply-current target is 50 uA. The readout bench that measures it is not built yet.
+     - not built yet (``unbuilt:benches``)
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - What the design does
+     - Status
+   * - 1
+     - The ID rows run on idcore with ideal phases, and the extracted tile runs only with nominal devices, so a phase fault of the real sequencer that leaves DOUT constant would pass every row.
+     - The readout bench gets an 8-bit run of the extracted idtile with a mismatch seed at each corner, in which DOUT read at STROBE must match the sign of each settled LD step above 10 mV.
+     - not built yet, listed under ``unbuilt:benches``
+   * - 2
+     - With storage open the preamplifier input follows the whole LD step through the sampling capacitor, so a large step drives it past VDD or below VSS.
+     - The comparator's preamplifier input must stay between VSS and VDD at every step, for example with a shunt capacitor about equal to the sampling capacitor, and idscan fails where it leaves that range.
+     - not built yet, listed under ``unbuilt:idcomp``
+   * - 3
+     - If STROBE rises on the edge that changes DOUT, a reader that clocks DOUT on STROBE's rising edge has no set-up time.
+     - STROBE is high in cycle 11, so DOUT is stable from one cycle before STROBE rises until the end of the next cycle 9.
+     - not built yet, listed under ``unbuilt:idseq``
