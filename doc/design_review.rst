@@ -19,17 +19,17 @@ First review of the plan
      - A mux cut to a quarter width settles faster, not slower, because the load resistance swamps the switches' on-resistance and narrower switches carry less junction capacitance.
      - high
      - The mux widths have no lower bound above the kit's minimum, and the design is not changed to make the fault fail. The chosen switches are already at the kit's minimum width of 0.42 um, so a quarter of it is below the kit's minimum. The netlist writer refuses the patched sizes, the fault cannot be simulated, and it stays listed under ``idtile:faults:mux_quarter_width``.
-     - FAULT_RUN
+     - The whole run ``signoff run signoff/idtile.toml`` reports the fault's build as failed, which is no catch. To see the trend that the review predicted, the settle bench ran at schematic level at tt on the shipped sizes and on a copy with every mux switch four times as wide (1.68 um). The wide copy settled in 58.4 ns at worst nominally and 111.0 ns over 5 mismatch samples, against 43.5 ns and 98.5 ns for the shipped 0.42 um switches, so the narrower mux is the faster one.
    * - 2
      - A 64-bit readout of the extracted tile costs minutes, so an ID scan of 60 readouts on the whole tile does not fit CI.
      - high
      - The ID, settling, offset and reference benches run on idcore with ideal select and phase sources. Only the readout bench, which is not built yet, runs the tile with its sequencer.
-     - READOUT_COST
+     - One sweep of all 64 addresses of the extracted idcore front at the rated timing, 25.6 us of simulated time at tt on one core, took 24.9 s and 30.5 s of wall time in two runs. The command was ``signoff sim signoff/idtile.toml sweep --corner tt -j 1``, followed by ``ngspice -b run.sp`` timed in ``build/signoff/idtile.sim.sweep/spec/sweep/tt/``. The budget of one idcore readout is reset from the plan's 20 s to 30 s, which puts the clean sign-off's 60 idscan readouts and cap_shorted's 60 at about 60 core-minutes, and the whole sign-off at about 45 minutes on 2 cores once idscan exists.
    * - 3
      - The CI budget broke on signoff's own scheduling of faults and time-outs.
      - high
      - ``.ci/run`` prints its own wall time. The runner's pool and the idscan bench's ``minutes`` come with the runner and idscan, which are not built yet (``unbuilt:runner``, ``unbuilt:benches``).
-     - CI_TIME
+     - ``.ci/run`` on a clean clone of this release took 55 s on 8 cores, with the settle bench at 3 corners and 5 samples and both faults.
    * - 4
      - A settle bench on the tile would have to clock through all 64 bits to reach the wrap from 63 to 0.
      - high
@@ -84,3 +84,33 @@ Cases from the second reading
      - If STROBE rises on the edge that changes DOUT, a reader that clocks DOUT on STROBE's rising edge has no set-up time.
      - STROBE is high in cycle 11, so DOUT is stable from one cycle before STROBE rises until the end of the next cycle 9.
      - not built yet, listed under ``unbuilt:idseq``
+
+Findings of the first runs
+--------------------------
+
+These came from the settle bench on the schematic and the extracted idcore, in the whole run ``signoff run signoff/idtile.toml`` and in ``signoff sim`` runs of the settle bench at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - Case
+     - What the design does
+     - Status
+   * - 1
+     - The hand model tau = (Ron_mux + R_load) x C_node leaves out the selected cell's output resistance, about 220 kOhm at ff_cold, which sits in parallel with the load. The simulated time constant is 0.40 of the model at ff_cold and 0.57 at tt, under the settle_model row's minimum of 0.5 at ff_cold.
+     - The design settles faster than the model says, so nothing in the circuit is at fault. The model stays as the plan gives it, and the row stays open with its best figure.
+     - open, listed under ``idtile:spec:settle_model``
+   * - 2
+     - The mux's on-resistance is about 33 kOhm for both levels at tt and 47 kOhm at ff_cold, not a few kilohms, because a minimum-width pfet conducts weakly at the LD level.
+     - It is still a third of the load or less, and settling is met with 118.5 ns at worst. Wider switches settled more slowly in the trial under finding 1 of the first review.
+     - recorded here
+   * - 3
+     - At nominal, LD rises about 34 mV during the break-before-make gap, more than the charge-sharing dip.
+     - The settle bench measures the largest excursion in either direction, and the hand settling time uses it.
+     - handled in the settle bench
+   * - 4
+     - The kit's res_xhigh_po gives the same resistance at -40 C, 27 C and 125 C in ngspice, so no corner run shows the load's drift with temperature.
+     - Nothing in the project can mend the kit's model. The bias generator, which is not built yet, must be judged with this in mind.
+     - named here and in the ID core guide

@@ -67,3 +67,70 @@ The load follows from the kit's 2 kOhm per square. The model's effective width o
 The kit's mismatch for a 0.42 um by 0.15 um nfet_01v8 is about 55 mV of threshold sigma. A DC sweep of a threshold shift of one sigma either way moves LD from 1.03 V to 1.55 V at tt, so the cell signal is a few hundred millivolts and the order of the cells' levels follows the order of their thresholds.
 
 The settling time constant is about R_load x C_LD. With 103 kOhm and the 150 fF that stands for the comparator's sampling capacitor, plus a few tens of femtofarads of switch junctions and wiring, it is about 20 ns, and LD settles to 1 mV from a 0.5 V step in about 20 ns x ln(500), or 125 ns, inside the specification's 200 ns.
+
+Layout
+------
+
+``make layout`` writes one Magic Tcl script for each cell under ``build/layout/`` and has Magic build ``build/gds/idcore.gds``. The array is a 10 by 10 grid of one drawn cell, in which the outer ring holds dummies with gate, drain and source on VSS, so that LVS drops them. Each cell's drain leaves on its own metal 2 track and runs straight up into the mux, which sits above the array at the same column pitch. The load sits beside the array under the LD line, inside its own p-tap guard ring on VSS. The space to the right of the mux, beside LD, is left free for the comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - idcore area
+     - 2320.8 um2 (46.88 um by 49.505 um)
+   * - wiring capacitance in idcore
+     - 662.3 fF, of which 6.9 fF is on LD
+
+Both figures come from the whole run ``signoff run signoff/idtile.toml`` on this release, in which idcore passes DRC, LVS and extraction.
+
+Settling
+--------
+
+The settle bench, ``benches/settle.sp``, drives idcore's selects directly with ideal break-before-make edges at the rated bit of 400 ns. The address chain 0, 1, 7, 8, 15, 16 and so on up to 63 and back to 0 holds the first-level steps and every row change, including the wrap from 63 to 0. A 150 fF capacitor on LD stands for the comparator's sampling capacitor until the comparator exists. For each step the bench prints t_settle_ns, the time until LD stays within 1 mV of its level at the end of the bit, and for steps with a large enough tail it fits tau_ns. The hand model, ``anaprint/models.py``, reads the netlist that the run simulated and prints hand_tau_ns = (Ron_mux + R_load) x C_node and tau_ratio beside it.
+
+These figures come from the same whole run, on the extracted idcore. The nominal columns are the rows' nominal runs, and the worst settling time is over the 5 mismatch samples of each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LD, nominal
+     - t_settle worst, nominal
+     - t_settle worst, 5 samples
+     - tau_ns
+     - hand_tau_ns
+     - tau_ratio
+   * - tt
+     - 1.352 V
+     - 70.6 ns
+     - 117.8 ns
+     - 14.4 to 14.6
+     - 25.0 to 25.4
+     - 0.57 to 0.58
+   * - ss_hot
+     - 1.441 V
+     - 81.2 ns
+     - 116.2 ns
+     - 15.9 to 16.1
+     - 24.6 to 25.1
+     - 0.64 to 0.65
+   * - ff_cold
+     - 1.231 V
+     - 51.2 ns
+     - 118.5 ns
+     - 11.0 to 11.1
+     - 27.3 to 27.7
+     - 0.40
+
+The settling row is met at every corner, with 118.5 ns against the specification's 200 ns. The settle_model row is missed at ff_cold and stays open in ``signoff/pending``. The hand model of the plan leaves out the selected cell's output resistance, which a schematic operating point puts at about 400 kOhm at tt, 590 kOhm at ss_hot and 220 kOhm at ff_cold. It sits in parallel with the load through the mux, so the real time constant is shorter than the model's, most of all at ff_cold. The mux's on-resistance is also larger than a hand estimate of a few kilohms, about 33 kOhm for both levels in series at tt, because the minimum-width pfet conducts weakly at the LD level.
+
+In the nominal runs LD rises by about 34 mV while no switch is on during the break-before-make gap, and that rise is larger than the charge-sharing dip. The bench therefore prints excursion_mv, the largest distance from the final level in either direction, and the hand settling time uses the larger of that and the level change.
+
+The kit's res_xhigh_po model gives the same 103 kOhm at -40 C, 27 C and 125 C in ngspice, although its card names a temperature coefficient, so no run here shows the load's drift with temperature.
+
+Readout cost
+------------
+
+The sweep bench, ``benches/sweep.sp``, steps idcore through all 64 addresses at the rated timing, 25.6 us of simulated time, and prints LD at the end of each bit. It has no row of its own and serves to time one readout. To repeat the timing, run ``signoff sim signoff/idtile.toml sweep --corner tt -j 1`` and then time ``ngspice -b run.sp`` in ``build/signoff/idtile.sim.sweep/spec/sweep/tt/``. On the extracted idcore at tt, nominal, one ngspice process took 24.9 s and 30.5 s of wall time in two runs on an otherwise idle machine, against the plan's first estimate of 20 s. The deck's largest time step is 2 ns, which the settle bench's accuracy check against a 0.05 ns run supports, and the comparator will add devices, so the budget of a readout is reset to 30 s from this measurement.

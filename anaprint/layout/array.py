@@ -15,15 +15,7 @@ def parameters(sizes):
 
 
 def script(sizes):
-    """Magic Tcl that draws idarray and writes its GDS."""
-    return "\n".join([
-        "# idarray layout",
-        rules.tcl_preamble(),
-        PROCS.replace("@DEFAULTS@", rules.tcl_dict(parameters(sizes))),
-        "idtile::idarray_draw {}",
-        "idtile::finish idarray",
-        "",
-    ])
+    return rules.leaf_script("idarray", PROCS, parameters(sizes))
 
 
 PROCS = r"""

@@ -12,15 +12,7 @@ def parameters(sizes):
 
 
 def script(sizes):
-    """Magic Tcl that draws idload and writes its GDS."""
-    return "\n".join([
-        "# idload layout",
-        rules.tcl_preamble(),
-        PROCS.replace("@DEFAULTS@", rules.tcl_dict(parameters(sizes))),
-        "idtile::idload_draw {}",
-        "idtile::finish idload",
-        "",
-    ])
+    return rules.leaf_script("idload", PROCS, parameters(sizes))
 
 
 PROCS = r"""

@@ -18,15 +18,7 @@ def parameters(sizes):
 
 
 def script(sizes):
-    """Magic Tcl that draws idmux and writes its GDS."""
-    return "\n".join([
-        "# idmux layout",
-        rules.tcl_preamble(),
-        PROCS.replace("@DEFAULTS@", rules.tcl_dict(parameters(sizes))),
-        "idtile::idmux_draw {}",
-        "idtile::finish idmux",
-        "",
-    ])
+    return rules.leaf_script("idmux", PROCS, parameters(sizes))
 
 
 PROCS = r"""

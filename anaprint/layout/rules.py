@@ -277,3 +277,15 @@ proc idtile::write_gds {cell} {
     puts "idtile: wrote $path"
 }
 """
+
+
+def leaf_script(cell, procs, parameters):
+    """Magic Tcl that draws one leaf cell from its procs and writes its GDS."""
+    return "\n".join([
+        f"# {cell} layout",
+        tcl_preamble(),
+        procs.replace("@DEFAULTS@", tcl_dict(parameters)),
+        f"idtile::{cell}_draw {{}}",
+        f"idtile::finish {cell}",
+        "",
+    ])

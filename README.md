@@ -29,11 +29,12 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` counts as signed off. `SI
 | Command | What it does |
 |---|---|
 | `make netlist` | writes `cells/CELL.spice` from `designs/idtile/sizes.yaml` |
+| `make bench` | writes the generated decks `benches/settle.sp` and `benches/sweep.sp` from the same sizes |
 | `make layout` | writes `build/layout/CELL.tcl` and has Magic build `build/gds/idcore.gds` |
 | `make signoff` | runs `signoff run signoff/idtile.toml` on the freshly built views |
 | `make test` | runs the unit tests |
 
-The sizes file holds every design variable, and `designs/idtile/idtile.yaml` holds the specification table and the bounds that the sizes are checked against. A missing, misspelt or out-of-range entry stops the build with a message that names it. The files under `cells/` are generated, so change the sizes and run `make netlist` rather than editing them.
+The sizes file holds every design variable, and `designs/idtile/idtile.yaml` holds the specification table and the bounds that the sizes are checked against. A missing, misspelt or out-of-range entry stops the build with a message that names it. The files under `cells/` and the decks under `benches/` are generated, so change the sizes and run `make netlist bench` rather than editing them. CI rebuilds them and fails where the committed copies differ.
 
 ## Layout of the repository
 
