@@ -91,8 +91,13 @@ def is_number(value) -> bool:
 
 
 def load_sizes(path: Path = SIZES_FILE, design: dict | None = None) -> dict:
+    return check_sizes(read_yaml(path), design, path)
+
+
+def check_sizes(sizes: dict, design: dict | None = None, path: Path | str = "sizes") -> dict:
     design = design if design is not None else load_design()
-    sizes = read_yaml(path)
+    if not isinstance(sizes, dict):
+        raise DesignError(f"{path}: expected a mapping at the top level")
     if "kit" not in sizes:
         raise DesignError(f"{path}: missing entry kit")
     kit = kits.get(sizes["kit"])

@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from anaprint import kit as kits
-from anaprint.design import ROOT
+from anaprint.design import ROOT, check_sizes
 
 CELLS_FOLDER = ROOT / "cells"
 
@@ -112,6 +112,7 @@ def idcore(sizes: dict, kit: kits.Kit) -> list[str]:
 
 
 def render(sizes: dict) -> dict[str, str]:
+    check_sizes(sizes)
     kit = kits.get(sizes["kit"])
     count = cell_count(sizes)
     parts = {

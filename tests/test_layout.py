@@ -6,8 +6,8 @@ import re
 import pytest
 
 from anaprint import layout
-from anaprint.design import load_sizes
-from anaprint.layout import array, core, load, mux
+from anaprint.layout import array
+from anaprint.design import DesignError, load_sizes
 
 READ_BACK = """\
 gds read ../gds/idarray.gds
@@ -74,27 +74,27 @@ def test_array_has_its_cells_and_a_dummy_ring(sizes, tmp_path):
     assert drains == {f"D{address}" for address in range(rows * columns)}
 
 
-@pytest.mark.parametrize("module, section, entry, value", [
-    (array, "array", "cell_width_um", "wide"),
-    (array, "array", "rows", 7.5),
-    (mux, "mux", "length_um", None),
-    (mux, "mux", "row_pfet_width_um", -0.42),
-    (load, "load", "length_um", None),
-    (core, "array", "columns", True),
+@pytest.mark.parametrize("section, entry, value", [
+    ("array", "cell_width_um", "wide"),
+    ("array", "rows", 7.5),
+    ("mux", "length_um", None),
+    ("mux", "row_pfet_width_um", -0.42),
+    ("load", "length_um", None),
+    ("array", "columns", True),
 ])
-def test_emitter_names_a_bad_size(sizes, module, section, entry, value):
+def test_emitter_names_a_bad_size(sizes, section, entry, value):
     garbled = copy.deepcopy(sizes)
     if value is None:
         del garbled[section][entry]
     else:
         garbled[section][entry] = value
-    print(f"{module.__name__} with {section}.{entry} " + ("left out" if value is None else f"= {value!r}"))
-    with pytest.raises(layout.SizeError, match=re.escape(f"{section}.{entry}")):
-        module.script(garbled)
+    print(f"layout scripts with {section}.{entry} " + ("left out" if value is None else f"= {value!r}"))
+    with pytest.raises(DesignError, match=re.escape(f"{section}.{entry}")):
+        layout.scripts(garbled)
 
 
 def test_emitter_names_a_missing_section(sizes):
     garbled = copy.deepcopy(sizes)
     del garbled["load"]
-    with pytest.raises(layout.SizeError, match=r"load\.width_um"):
-        load.script(garbled)
+    with pytest.raises(DesignError, match=r"load\.width_um"):
+        layout.scripts(garbled)

@@ -5,8 +5,9 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from anaprint.design import check_sizes
 from anaprint.layout import array, core, load, mux, rules
-from anaprint.layout.rules import LayoutError, SizeError
+from anaprint.layout.rules import LayoutError
 
 CELLS = {"idarray": array, "idmux": mux, "idload": load, "idcore": core}
 TOP = "idcore"
@@ -15,6 +16,7 @@ MINUTES = 10
 
 def scripts(sizes: dict) -> dict:
     """The Magic Tcl of every cell, by cell name."""
+    check_sizes(sizes)
     return {cell: module.script(sizes) for cell, module in CELLS.items()}
 
 
@@ -79,4 +81,4 @@ def build(sizes: dict, build_dir: Path) -> Path:
     return gds_dir / f"{TOP}.gds"
 
 
-__all__ = ["CELLS", "LayoutError", "SizeError", "build", "rules", "scripts", "write_scripts"]
+__all__ = ["CELLS", "LayoutError", "build", "rules", "scripts", "write_scripts"]

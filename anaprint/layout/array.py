@@ -6,10 +6,10 @@ from anaprint.layout import rules
 def parameters(sizes):
     """The idarray parameters taken from the sizes."""
     return {
-        "rows": rules.size(sizes, "array", "rows", integer=True),
-        "columns": rules.size(sizes, "array", "columns", integer=True),
-        "w": rules.size(sizes, "array", "cell_width_um"),
-        "l": rules.size(sizes, "array", "cell_length_um"),
+        "rows": sizes["array"]["rows"],
+        "columns": sizes["array"]["columns"],
+        "w": sizes["array"]["cell_width_um"],
+        "l": sizes["array"]["cell_length_um"],
         "pitch": rules.column_pitch(sizes),
     }
 

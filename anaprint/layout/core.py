@@ -6,8 +6,8 @@ from anaprint.layout import rules
 def parameters(sizes):
     """The idcore parameters taken from the sizes."""
     return {
-        "rows": rules.size(sizes, "array", "rows", integer=True),
-        "columns": rules.size(sizes, "array", "columns", integer=True),
+        "rows": sizes["array"]["rows"],
+        "columns": sizes["array"]["columns"],
         "pitch": rules.column_pitch(sizes),
     }
 

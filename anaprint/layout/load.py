@@ -6,8 +6,8 @@ from anaprint.layout import rules
 def parameters(sizes):
     """The idload parameters taken from the sizes."""
     return {
-        "w": rules.size(sizes, "load", "width_um"),
-        "l": rules.size(sizes, "load", "length_um"),
+        "w": sizes["load"]["width_um"],
+        "l": sizes["load"]["length_um"],
     }
 
 

@@ -6,13 +6,13 @@ from anaprint.layout import rules
 def parameters(sizes):
     """The idmux parameters taken from the sizes."""
     return {
-        "rows": rules.size(sizes, "array", "rows", integer=True),
-        "columns": rules.size(sizes, "array", "columns", integer=True),
-        "l": rules.size(sizes, "mux", "length_um"),
-        "column_nfet_w": rules.size(sizes, "mux", "column_nfet_width_um"),
-        "column_pfet_w": rules.size(sizes, "mux", "column_pfet_width_um"),
-        "row_nfet_w": rules.size(sizes, "mux", "row_nfet_width_um"),
-        "row_pfet_w": rules.size(sizes, "mux", "row_pfet_width_um"),
+        "rows": sizes["array"]["rows"],
+        "columns": sizes["array"]["columns"],
+        "l": sizes["mux"]["length_um"],
+        "column_nfet_w": sizes["mux"]["column_nfet_width_um"],
+        "column_pfet_w": sizes["mux"]["column_pfet_width_um"],
+        "row_nfet_w": sizes["mux"]["row_nfet_width_um"],
+        "row_pfet_w": sizes["mux"]["row_pfet_width_um"],
         "pitch": rules.column_pitch(sizes),
     }
 

@@ -43,26 +43,6 @@ class LayoutError(RuntimeError):
     """A layout that could not be drawn or built."""
 
 
-class SizeError(LayoutError, ValueError):
-    """A size that the layout generators cannot use."""
-
-
-def size(sizes, section, entry, integer=False):
-    """The checked value of sizes[section][entry], a positive number."""
-    name = f"{section}.{entry}"
-    block = sizes.get(section) if isinstance(sizes, dict) else None
-    if not isinstance(block, dict):
-        raise SizeError(f"sizes: {section} is missing, so {name} cannot be read")
-    if entry not in block:
-        raise SizeError(f"sizes: {name} is missing")
-    value = block[entry]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise SizeError(f"sizes: {name} must be a positive number, not {value!r}")
-    if integer and value != int(value):
-        raise SizeError(f"sizes: {name} must be a whole number, not {value!r}")
-    return int(value) if integer else float(value)
-
-
 def on_grid(value):
     """The value rounded up to the manufacturing grid."""
     steps = math.ceil(round(value / RULES["grid"], 6))
@@ -79,8 +59,8 @@ def column_pitch(sizes):
 
     A column holds one drain track for each row and two select tracks, and then its device.
     """
-    rows = size(sizes, "array", "rows", integer=True)
-    length = max(size(sizes, "array", "cell_length_um"), size(sizes, "mux", "length_um"))
+    rows = sizes["array"]["rows"]
+    length = max(sizes["array"]["cell_length_um"], sizes["mux"]["length_um"])
     tracks = rows + 2
     width = RULES["track_start"] + (tracks - 1) * RULES["track_pitch"] + RULES["device_gap"] + device_span(length)
     return on_grid(width)
