@@ -2,41 +2,48 @@
 
 PYTHON ?= python3
 VENV := .venv
-PY := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,$(PYTHON))
+INSTALLED := $(VENV)/installed
+
+# Name the environment's interpreter outright. A choice made when make reads this file would
+# fall back to the machine's python3 on a fresh clone, before setup has made the environment.
+PY := $(VENV)/bin/python
 
 .PHONY: all setup size netlist bench layout signoff test clean
+
+# Run the steps of one call in order, since the sizing run rewrites what the views are built from
+.NOTPARALLEL:
 
 all: signoff
 
 # Python environment
-setup: $(VENV)/installed
+setup: $(INSTALLED)
 
-$(VENV)/installed: pyproject.toml
+$(INSTALLED): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
 # Sizing run on the design file, which rewrites designs/idtile/sizes.yaml
-size: setup
+size: $(INSTALLED)
 	$(PY) -m anaprint.cli size
 
 # Generated views
-netlist:
+netlist: $(INSTALLED)
 	$(PY) -m anaprint.cli netlist
 
-bench:
+bench: $(INSTALLED)
 	$(PY) -m anaprint.cli bench
 
 layout: netlist
 	$(PY) -m anaprint.cli layout
 
 # Sizing and sign-off of the shipped design
-signoff: setup size bench layout
+signoff: size bench layout
 	signoff run signoff/idtile.toml
 
 # Unit tests
-test: setup netlist
-	$(VENV)/bin/python -m pytest -q
+test: netlist
+	$(PY) -m pytest -q
 
 clean:
 	rm -rf build

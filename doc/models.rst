@@ -55,8 +55,8 @@ The device deck ``benches/devices.sp`` is generated from the design file's bound
 
 .. code-block:: console
 
-   $ .venv/bin/python -m anaprint.cli bench devices
-   $ .venv/bin/python -m anaprint.cli fit
+   $ .venv/bin/anaprint bench devices
+   $ .venv/bin/anaprint fit
 
 ``anaprint fit`` runs the deck nominally at every corner through the runner, fits six EKV parameters to each cell device by least squares on the logarithm of the current, and writes the parameters and the switch tables with the deck's SHA-256. A test holds the committed fit to the committed deck. The largest error of the cell fit over the gate bias's bounds, with 0.3 V or more on the drain, is 14.4% at tt, 14.3% at ss_hot and 21.6% at ff_cold.
 

@@ -10,8 +10,8 @@ You name a deck under ``benches/`` (or give the path of any deck) and choose the
 
 .. code-block:: console
 
-   $ .venv/bin/python -m anaprint.cli run settle --corner tt --seeds 1-5
-   $ .venv/bin/python -m anaprint.cli run level --seeds design -j 4
+   $ .venv/bin/anaprint run settle --corner tt --seeds 1-5
+   $ .venv/bin/anaprint run level --seeds design -j 4
 
 .. list-table::
    :header-rows: 1

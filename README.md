@@ -11,7 +11,7 @@ make signoff
 make test
 ```
 
-Both create a Python environment in `.venv` on first use and install the package into it. The machine must provide these tools, which the project does not install.
+Both create a Python environment in `.venv` on first use and install the package into it, with its command `anaprint` as `.venv/bin/anaprint`. The machine must provide these tools, which the project does not install.
 
 | Tool | What the project uses it for |
 |---|---|
@@ -34,8 +34,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` counts as signed off. `SI
 | `make layout` | writes `build/layout/CELL.tcl` and has Magic build `build/gds/idfront.gds` |
 | `make signoff` | runs `signoff run signoff/idtile.toml` on the freshly built views |
 | `make test` | runs the unit tests |
-| `.venv/bin/python -m anaprint.cli fit` | fits the equation models to the device sweep at every corner and writes `designs/idtile/fit.yaml` (see `doc/models.rst`) |
-| `.venv/bin/python -m anaprint.cli run BENCH --seeds 1-5` | runs a bench deck over the design file's corners and mismatch seeds in batch ngspice, and writes `build/report.csv` (see `doc/runner.rst`) |
+| `.venv/bin/anaprint fit` | fits the equation models to the device sweep at every corner and writes `designs/idtile/fit.yaml` (see `doc/models.rst`) |
+| `.venv/bin/anaprint run BENCH --seeds 1-5` | runs a bench deck over the design file's corners and mismatch seeds in batch ngspice, and writes `build/report.csv` (see `doc/runner.rst`) |
 
 The sizes file, which the sizing run writes, holds every design variable. `designs/idtile/idtile.yaml` holds the specification table, the bounds that the sizes are checked against, and the optimiser's seed, counts and margins, and `doc/report.md` says how the sizes were chosen. A missing, misspelt or out-of-range entry stops the build with a message that names it. The files under `cells/` and the decks under `benches/` are generated, so change the sizes and run `make netlist bench` rather than editing them. CI rebuilds them and fails where the committed copies differ.
 
