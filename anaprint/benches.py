@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from anaprint import equations, fit, netlist
+from anaprint import equations, fit, models, netlist
 from anaprint import kit as kits
 from anaprint.design import ROOT
 
@@ -503,6 +503,11 @@ def render_reference(sizes: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def core_supplies() -> list[str]:
+    return ["*", "* signoff supplies the models, the temperature, the seed, vdd and idcore.", "",
+            "* Supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
+
+
 def render_offset(sizes: dict) -> str:
     bit = bit_ns(sizes)
     cycle = bit / sizes["cycles_per_bit"]
@@ -517,13 +522,7 @@ def render_offset(sizes: dict) -> str:
         "* input X just before storage ends, residual_offset_mv, the move of X from then until",
         f"* {OFFSET_WAIT_CYCLES} cycles after storage has ended, which is the charge that the storage switch leaves",
         "* on X, and ld_v. The post model adds the hand model and residual_ratio.",
-        "*",
-        "* signoff supplies the models, the temperature, the seed, vdd and idcore.",
-        "",
-        "* Supplies",
-        "Vdd vdd 0 {vdd}",
-        "Vss vss 0 0",
-        "",
+        *core_supplies(),
         "* One storage phase, with the latch and the register at rest",
         *phase_sources(sizes, 1, latch=False),
         "",
@@ -559,8 +558,10 @@ def render_scan(sizes: dict, maximum_step_ns: float = SCAN_MAXIMUM_STEP_NS) -> s
         f"* The selects step through the addresses 0 to {count - 1} and back to 0, one bit of {bit:g} ns each, with",
         "* the phases of the reference bench. Bit 0 stores the level of address 0, as the extra bit after",
         f"* reset does, and bits 1 to {count} print bit, DOUT after the register has closed, so that the last",
-        f"* one compares address 0 with address {count - 1}. It serves to time one readout of idcore and has no",
-        "* row of its own.",
+        f"* one compares address 0 with address {count - 1}. Beside each bit the deck prints latched_v, LD just",
+        "* before the latch fires, and stored_v, LD when the storage before it ends, both from the same",
+        "* transient, so that the step that each bit judges is known. It serves to time one readout of",
+        "* idcore and to count the bits that disagree with their steps, and has no row of its own.",
         "",
         *core_stimulus(sizes, addresses, bit, settled=False),
         ".control",
@@ -570,10 +571,198 @@ def render_scan(sizes: dict, maximum_step_ns: float = SCAN_MAXIMUM_STEP_NS) -> s
         "",
         "* Bits after the register has closed",
     ]
+    store_end = STORAGE_STOP_CYCLE * cycle - EDGE_NS - 0.1
     for index in range(1, bits):
-        lines += [f"meas tran dout{index} find v(dout) at={index * bit + STORAGE_STOP_CYCLE * cycle:.6g}n",
+        base = index * bit
+        lines += [f"meas tran stored_v find v(ld) at={base - bit + store_end:.6g}n",
+                  f"meas tran latched_v find v(ld) at={base + LATCH_CYCLE * cycle - 0.1:.6g}n",
+                  f"meas tran dout{index} find v(dout) at={base + STORAGE_STOP_CYCLE * cycle:.6g}n",
                   f"let bit = dout{index} gt supply_v / 2", "print bit"]
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Steps of the threshold bench. Its largest time step of 2 ns gave the same thresholds as 0.1 ns
+# on the first comparator (doc/design_review.rst).
+PRECEDING_STEP_MV = 300
+THRESHOLD_MAXIMUM_STEP_NS = 2
+
+
+def thevenin(sizes: dict) -> dict:
+    # Take the selected cell's path at the typical corner from the equation models
+    fitted = equations.load_fit(sizes["kit"])
+    typical = next(iter(fitted.corners))
+    point = equations.operating_point(fitted, typical, sizes)
+    width, length = sizes["array"]["cell_width_um"], sizes["array"]["cell_length_um"]
+    ro = equations.cell_ro(fitted, typical, sizes["bias"]["gate_v"], point["drain_v"], width, length)
+    parts = equations.node_parts(fitted, typical, sizes, point["ld_v"], 0.0)
+    return {"level_v": point["ld_v"], "load_ohm": point["load_ohm"], "path_ohm": point["mux_ohm"] + ro,
+            "path_f": parts["ld_wiring"] + parts["group"] + parts["drain"]}
+
+
+def threshold_waves(sizes: dict, shift: float) -> list[str]:
+    bit = bit_ns(sizes)
+    cycle = bit / sizes["cycles_per_bit"]
+    storage = (STORAGE_START_CYCLE * cycle + PHASE_GAP_NS, STORAGE_STOP_CYCLE * cycle)
+    latching = (LATCH_CYCLE * cycle, STORAGE_START_CYCLE * cycle)
+    register = (REGISTER_OPEN_CYCLE * cycle, STORAGE_START_CYCLE * cycle - PHASE_GAP_NS)
+
+    def wave(window: tuple, inverted: bool, first: list[str]) -> str:
+        high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
+        points = first or [f"0n {low}"]
+        for index in (1, 2):
+            base = index * bit - shift
+            points += [f"{base + window[0]:.6g}n {low}", f"{base + window[0] + EDGE_NS:.6g}n {high}",
+                       f"{base + window[1] - EDGE_NS:.6g}n {high}", f"{base + window[1]:.6g}n {low}"]
+        return "pwl(" + " ".join(points) + ")"
+
+    # Start in the first bit's storage, closed from the operating point on
+    first_storage = ["0n 0", f"{storage[1] - shift - EDGE_NS:.6g}n 0", f"{storage[1] - shift:.6g}n {{vdd}}"]
+    lines = [f"Vstore_n store_n 0 {wave(storage, True, first_storage)}",
+             f"Vlatch latch 0 {wave(latching, False, [])}",
+             f"Vreg reg 0 {wave(register, False, [])}",
+             f"Vreg_n reg_n 0 {wave(register, True, [])}"]
+
+    # Unit edges of the level at the start of the second and third bits
+    for index in (1, 2):
+        start = index * bit - shift + EDGE_NS + GAP_NS
+        lines.append(f"Vedge{index} edge{index} 0 pwl(0n 0 {start:.6g}n 0 {start + EDGE_NS:.6g}n 1)")
+    return lines
+
+
+def render_threshold(sizes: dict, trials: int = models.THRESHOLD_TRIALS, span_mv: float = models.THRESHOLD_SPAN_MV) -> str:
+    bit = bit_ns(sizes)
+    cycle = bit / sizes["cycles_per_bit"]
+    source = thevenin(sizes)
+    load, path = source["load_ohm"], source["path_ohm"]
+    level = source["level_v"]
+    shift = STORAGE_START_CYCLE * cycle
+    stored_at = bit - shift + STORAGE_STOP_CYCLE * cycle - EDGE_NS - 0.1
+    latched_at = 2 * bit - shift + LATCH_CYCLE * cycle - 0.1
+    read_at = 2 * bit - shift + STORAGE_STOP_CYCLE * cycle
+    resolution = 2 * span_mv / 2 ** trials
+    columns, rows = sizes["array"]["columns"], sizes["array"]["rows"]
+    lines = [
+        "* threshold: decision threshold of idcore's comparator referred to LD, with mismatch",
+        "* Generated by `anaprint bench threshold` from designs/idtile/sizes.yaml. Do not edit.",
+        "*",
+        "* Every select of idcore is off, and the bench drives LD through the Thevenin equivalent of the",
+        "* selected cell's path at the typical corner, so that LD sees the load in parallel with",
+        f"* Ron_mux + r_o = {path / 1e3:.4g} kOhm, and the path's capacitance of {source['path_f'] * 1e15:.4g} fF from the equation",
+        "* models with the extraction's wiring. The bias generator and the comparator are idcore's own,",
+        "* drawn first, so a seed draws the same comparator here as in every readout of idcore.",
+        "*",
+        f"* A trial runs at the rated timing, with bits of {bit:g} ns. It starts in the storage of a first",
+        f"* bit, {STORAGE_START_CYCLE} cycles into it, where storage keeps the first level. LD then steps by {PRECEDING_STEP_MV:g} mV to",
+        f"* {level:.4g} V, the equation models' level at tt, and the latch decides that step before storage",
+        "* keeps the new level. LD then steps by the trial's amount, and the bit is DOUT after the",
+        "* register has closed. The deck runs the",
+        f"* trials after a rise and then after a fall, each a bisection of {trials} trials over",
+        f"* +-{span_mv:g} mV that ends {resolution:g} mV wide, so that it finds a threshold within +-{span_mv - resolution:g} mV. Every trial prints edge (1 after a rise, -1",
+        "* after a fall), trial_mv, the step asked for, step_mv, LD just before the latch less LD",
+        "* at the end of the storage before, and bit. Each edge prints its threshold, the mean of the",
+        "* measured steps of its last 0 and last 1, as threshold_rise_mv and threshold_fall_mv.",
+        "* threshold_mv is the one further from zero, with its sign, and memory_mv the distance",
+        "* between the two. A search that never saw both bits prints an error, which voids the run.",
+        *core_supplies(),
+        "* Phases of the comparator",
+        *threshold_waves(sizes, shift),
+        "",
+        "* Levels of LD in the three bits, which the control block sets for each trial",
+        f"Vfirst first 0 dc {level:.6g}",
+        f"Vsecond second 0 dc {level:.6g}",
+        f"Vthird third 0 dc {level:.6g}",
+        "",
+        "* The selected cell's path: a source that gives each level through the path's resistance",
+        "Bcell cell 0 v = ((v(first) + (v(second) - v(first)) * v(edge1) + (v(third) - v(second)) * v(edge2))"
+        f" * {(load + path) / load:.6g} - v(vdd) * {path / load:.6g})",
+        f"Rpath cell ld {path:.6g}",
+        f"Cpath ld 0 {source['path_f']:.6g}",
+        "",
+        "* Every select off",
+        *[f"V{kind}{index} {kind}{index} 0 0\nV{kind}{index}_n {kind}{index}_n 0 {{vdd}}"
+          for kind, count in (("col", columns), ("row", rows)) for index in range(count)],
+        "",
+        idcore_instance(sizes),
+        "",
+        ".control",
+        "set num_threads=1",
+        "",
+        "* Bisection after a rise, then after a fall",
+        "foreach edge 1 -1",
+        f"  set low = {-span_mv:g}",
+        f"  set high = {span_mv:g}",
+        "  set zero_mv = 0",
+        "  set one_mv = 0",
+        "  set zeros = 0",
+        "  set ones = 0",
+        f"  repeat {trials}",
+        "",
+        "    * Levels of this trial",
+        "    let trial_mv = ($low + $high) / 2",
+        f"    let first = {level:.6g} - $edge * {PRECEDING_STEP_MV / 1e3:g}",
+        f"    let third = {level:.6g} + trial_mv / 1000",
+        "    alter vfirst dc = $&first",
+        "    alter vthird dc = $&third",
+        "    set trial = $&trial_mv",
+        f"    tran {STEP_NS:g}n {read_at + 1:.6g}n 0 {THRESHOLD_MAXIMUM_STEP_NS:g}n",
+        "",
+        "    * Step and decision",
+        f"    meas tran stored find v(ld) at={stored_at:.6g}n",
+        f"    meas tran latched find v(ld) at={latched_at:.6g}n",
+        f"    meas tran dout_v find v(dout) at={read_at:.6g}n",
+        "    let step_mv = (latched - stored) * 1e3",
+        "    let bit = dout_v gt v(vdd)[0] / 2",
+        '    echo "edge = $edge"',
+        '    echo "trial_mv = $trial"',
+        "    print step_mv bit",
+        "",
+        "    * Narrow the span from the side that the decision rules out",
+        "    if bit",
+        "      set high = $trial",
+        "      set one_mv = $&step_mv",
+        "      let count = $ones + 1",
+        "      set ones = $&count",
+        "    else",
+        "      set low = $trial",
+        "      set zero_mv = $&step_mv",
+        "      let count = $zeros + 1",
+        "      set zeros = $&count",
+        "    end",
+        "    destroy all",
+        "  end",
+        "",
+        "  * Refuse a search that saw one decision only, as its threshold lies outside the span",
+        "  if $zeros eq 0",
+        f'    echo "Error: threshold bench found no step that reads as a fall after edge $edge within {span_mv - resolution:g} mV"',
+        '  else',
+        "    if $ones eq 0",
+        f'      echo "Error: threshold bench found no step that reads as a rise after edge $edge within {span_mv - resolution:g} mV"',
+        "    else",
+        "      let found = ($zero_mv + $one_mv) / 2",
+        "      if $edge gt 0",
+        "        set rise = $&found",
+        '        echo "threshold_rise_mv = $rise"',
+        "      else",
+        "        set fall = $&found",
+        '        echo "threshold_fall_mv = $fall"',
+        "      end",
+        "    end",
+        "  end",
+        "end",
+        "",
+        "* The worse edge with its sign, and the band between the edges",
+        "let rise = $rise",
+        "let fall = $fall",
+        "let threshold_mv = rise",
+        "if abs(fall) gt abs(rise)",
+        "  let threshold_mv = fall",
+        "end",
+        "let memory_mv = abs(rise - fall)",
+        "print threshold_mv memory_mv",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -605,7 +794,8 @@ def render_diode(sizes: dict) -> str:
 
 RENDERERS = {"settle": render_settle, "sweep": render_sweep, "level": render_level, "devices": fit.render_devices,
              "levels": render_levels, "reference": render_reference,
-             "offset": render_offset, "diode": render_diode, "scan": render_scan}
+             "offset": render_offset, "diode": render_diode, "scan": render_scan,
+             "threshold": render_threshold}
 
 
 def write(name: str, sizes: dict, path: Path | None = None) -> Path:

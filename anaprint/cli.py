@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anaprint import benches, design, equations, fit, layout, netlist, ngspice, optimise, report
+from anaprint import benches, design, equations, fit, idscan, layout, netlist, ngspice, optimise, report
 from anaprint.kit import KitError
 from anaprint.layout import LayoutError
 
@@ -97,6 +97,32 @@ def command_fit(arguments) -> None:
     print(f"anaprint fit: wrote {fit.write_fit(made)}")
 
 
+def command_idscan(arguments) -> None:
+    loaded = design.load_design(arguments.design)
+    sizes = design.load_sizes(arguments.sizes, loaded)
+    setup = ngspice.kit_setup(loaded, arguments.cells)
+    corners = list(loaded["corners"])
+    seeds = parse_seeds(arguments.seeds, loaded["seeds"]) or list(loaded["seeds"])
+    deck = benches.write("scan", sizes, Path(arguments.build) / "decks" / "scan.sp")
+    print(f"anaprint idscan: {len(seeds)} seeds at {', '.join(corners)}, cells from {arguments.cells}")
+    results = ngspice.run(deck, setup, corners, seeds, arguments.jobs, Path(arguments.build),
+                          progress=ProgressBar("idscan", "readouts"))
+    found = idscan.readouts(results, corners, seeds, netlist.cell_count(sizes))
+    rows = idscan.study(found, corners, seeds)
+    print(f"{'corner':<8} {'misreads':>8} {'flips':>6} {'worst':>6} {'ideal':>6} {'front':>6} {'least HD':>9} "
+          f"{'ideal HD':>9}  misreading seeds")
+    for corner, row in rows.items():
+        flips = [f"{row[name]:>6}" if name in row else f"{'':>6}"
+                 for name in ("flips", "worst_flips", "ideal_flips", "front_flips")]
+        seeds_text = " ".join(str(seed) for seed in row["misreading_seeds"]) or "none"
+        print(f"{corner:<8} {row['misreads']:>8} {' '.join(flips)} {row['least_distance']:>9} "
+              f"{row['least_ideal_distance']:>9}  {seeds_text}")
+    for (corner, seed), scan in sorted(found.items()):
+        for index in idscan.misreads(scan):
+            print(f"anaprint idscan: misread at {corner}, seed {seed}, bit {index + 1}: "
+                  f"step {scan.steps_mv[index]:+.2f} mV latched {scan.bits[index]}")
+
+
 HAND_SIZES = design.ROOT / "designs" / "idtile" / "hand_sizes.yaml"
 
 
@@ -109,6 +135,7 @@ def model_rows(loaded: dict, settings: dict, evaluation, fitted) -> dict:
         settle = [result for result in mine if result.bench == "settle"]
         levels = [result for result in mine if result.bench == "levels"]
         reference = [result for result in mine if result.bench == "reference"]
+        threshold = [result.figures["threshold_mv"][0] for result in mine if result.bench == "threshold"]
         point = equations.operating_point(fitted, corner, evaluation.sizes)
         node = equations.node_capacitance(fitted, corner, evaluation.sizes, point["ld_v"],
                                           benches.SAMPLING_CAPACITOR_FF * 1e-15)
@@ -132,6 +159,9 @@ def model_rows(loaded: dict, settings: dict, evaluation, fitted) -> dict:
             ("supply current of idcore, mean over the samples (uA)",
              f"{np.mean([result.figures['idd_ua'][0] for result in reference]):.4g}",
              f"{first[f'supply_ua_{corner}']:.4g} nominal"),
+            ("decision threshold at LD over the samples (mV)",
+             f"{min(threshold):.3g} to {max(threshold):.3g}" if threshold else "beyond the bench's span",
+             f"{first[f'threshold_mv_{corner}']:.3g} mean, {first[f'threshold_sigma_mv_{corner}']:.3g} sigma"),
         ]
     return rows
 
@@ -201,6 +231,13 @@ def main(argv: list[str] | None = None) -> int:
     verb.add_argument("--build", default=design.ROOT / "build", type=Path)
     verb.set_defaults(run=command_run)
 
+    verb = verbs.add_parser("idscan", help="read the IDs of idcore over seeds and corners, and count flips and misreads")
+    verb.add_argument("--cells", default=netlist.CELLS_FOLDER, type=Path, help="the folder of cell netlists")
+    verb.add_argument("--seeds", help="mismatch seeds such as 1-5,8 (default: the design file's)")
+    verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")
+    verb.add_argument("--build", default=design.ROOT / "build" / "idscan", type=Path)
+    verb.set_defaults(run=command_idscan)
+
     verb = verbs.add_parser("size", help="run the sizing: NSGA-II on the equation models, then ngspice benches")
     verb.add_argument("--seed", type=int, help="the optimiser's seed (default: the design file's)")
     verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")
@@ -216,7 +253,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         arguments.run(arguments)
     except (design.DesignError, KitError, LayoutError, ngspice.RunnerError, equations.FitError,
-            optimise.SizingError) as error:
+            optimise.SizingError, idscan.ScanError) as error:
         print(f"anaprint {arguments.verb}: {error}", file=sys.stderr)
         return 1
     return 0

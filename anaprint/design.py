@@ -38,6 +38,7 @@ KIT_MINIMUM = {
     "comparator.mirror_length_um": ("pfet", "length"),
     "comparator.tail_width_um": ("nfet", "width"),
     "comparator.latch_input_width_um": ("nfet", "width"),
+    "comparator.latch_input_length_um": ("nfet", "length"),
     "comparator.latch_width_um": ("pfet", "width"),
 }
 

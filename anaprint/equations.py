@@ -316,6 +316,10 @@ def sigma_delta_v_hand(gm: float, load_ohm: float, sigma_v: float) -> float:
 # Node capacitance
 
 def node_capacitance(fit: Fit, corner: str, sizes: dict, level_v: float, capacitor_f: float) -> float:
+    return sum(node_parts(fit, corner, sizes, level_v, capacitor_f).values())
+
+
+def node_parts(fit: Fit, corner: str, sizes: dict, level_v: float, capacitor_f: float) -> dict:
     kit = kits.get(sizes["kit"])
     process = corner_fit(fit, corner)["process"]
     vdd = corner_fit(fit, corner)["vdd"]
@@ -339,10 +343,13 @@ def node_capacitance(fit: Fit, corner: str, sizes: dict, level_v: float, capacit
     load_end = kit.load().end_capacitance(sizes["load"]["length_um"], sizes["load"]["width_um"])
     span = columns * rules.column_pitch(sizes)
 
-    ld = capacitor_f + rows * row_switch + load_end + WIRING_F_PER_UM["ld"] * span
-    group = (columns * column_switch + row_switch + on_row) + WIRING_F_PER_UM["group"] * span
-    drain = (terminal("nfet", array["cell_width_um"]) + column_switch + on_column) + WIRING_F_PER_UM["drain"] * span
-    return ld + group + drain
+    return {
+        "capacitor": capacitor_f,
+        "ld": rows * row_switch + load_end,
+        "ld_wiring": WIRING_F_PER_UM["ld"] * span,
+        "group": (columns * column_switch + row_switch + on_row) + WIRING_F_PER_UM["group"] * span,
+        "drain": (terminal("nfet", array["cell_width_um"]) + column_switch + on_column) + WIRING_F_PER_UM["drain"] * span,
+    }
 
 
 # Settling and storage
@@ -411,14 +418,74 @@ def injected_charge(kit: kits.Kit, process: str, overdrive_v: float, width: floa
     return channel + overlap
 
 
+def switch_charge(fit: Fit, corner: str, kit: kits.Kit, process: str, sizes: dict, stored_v: float,
+                  vdd: float) -> tuple[float, float]:
+    width, length = sizes["comparator"]["switch_width_um"], kit.device("pfet").min_length_um
+    overdrive = switch_overdrive(fit, corner, stored_v, width, length)
+    return overdrive, injected_charge(kit, process, overdrive, width, length, vdd)
+
+
 def residual_offset(fit: Fit, corner: str, kit: kits.Kit, process: str, sizes: dict, stored_v: float,
                     vdd: float) -> dict:
-    comparator = sizes["comparator"]
-    length = kit.device("pfet").min_length_um
-    overdrive = switch_overdrive(fit, corner, stored_v, comparator["switch_width_um"], length)
-    charge = injected_charge(kit, process, overdrive, comparator["switch_width_um"], length, vdd)
+    overdrive, charge = switch_charge(fit, corner, kit, process, sizes, stored_v, vdd)
     node = sampling_capacitance(kit, sizes) + input_capacitance(kit, sizes, process)
     return {"overdrive_v": overdrive, "charge_c": charge, "node_f": node, "offset_v": charge / node}
+
+
+# Weight of the cross-coupled pairs' threshold mismatch at the latch's inputs, fitted to threshold
+# bench runs of comparators with small and large latches (doc/models.rst)
+LATCH_CROSS_WEIGHT = 0.5
+
+
+def latch_offset_sigma(kit: kits.Kit, sizes: dict) -> float:
+    # Add the input pair and the weighted cross-coupled nfets and pfets, two devices each
+    comparator = sizes["comparator"]
+    short = kit.device("nfet").min_length_um
+    pair = kit.mismatch("nfet").sigma(comparator["latch_input_width_um"], comparator["latch_input_length_um"])
+    cross = [kit.mismatch(role).sigma(comparator["latch_width_um"], short) for role in ("nfet", "pfet")]
+    return math.sqrt(2 * (pair ** 2 + LATCH_CROSS_WEIGHT ** 2 * sum(value ** 2 for value in cross)))
+
+
+def residual_sigma(kit: kits.Kit, process: str, sizes: dict) -> float:
+    # Take half of each storage switch's channel charge over its threshold mismatch, on X and on XR
+    comparator = sizes["comparator"]
+    width, length = comparator["switch_width_um"], kit.device("pfet").min_length_um
+    charge = kit.mos_capacitance("pfet", process).channel(width, length) * kit.mismatch("pfet").sigma(width, length) / 2
+    node = sampling_capacitance(kit, sizes) + input_capacitance(kit, sizes, process)
+    return math.sqrt(2) * charge / node
+
+
+def stored_output_residue(fit: Fit, corner: str, kit: kits.Kit, process: str, sizes: dict, stored_v: float,
+                          vdd: float) -> float:
+    # Charge that the output's storage switch leaves on OUTR, over OUTR's capacitor and the latch input
+    comparator = sizes["comparator"]
+    charge = switch_charge(fit, corner, kit, process, sizes, stored_v, vdd)[1]
+    gate = kit.mos_capacitance("nfet", process).channel(comparator["latch_input_width_um"],
+                                                        comparator["latch_input_length_um"])
+    side = comparator["output_side_um"]
+    return charge / (kit.capacitance(side, side) + gate)
+
+
+def threshold(fit: Fit, corner: str, kit: kits.Kit, process: str, sizes: dict, stored_v: float, vdd: float) -> dict:
+    # The threshold is the LD step at which the decision changes. The residue on X less the one on
+    # XR lifts X as a rise of LD would and moves the threshold down, while the residue on OUTR lifts
+    # the latch's reference as a fall would and moves it up. X and XR carry the same switch and
+    # capacitors, so their residues cancel in the mean.
+    gain = preamplifier_gain(fit, corner, sizes)
+    couple = coupling(kit, sizes)
+    residue = stored_output_residue(fit, corner, kit, process, sizes, stored_v, vdd)
+    latch = latch_offset_sigma(kit, sizes)
+    residual = residual_sigma(kit, process, sizes)
+    return {
+        "gain": gain,
+        "coupling": couple,
+        "residual_v": 0.0,
+        "residual_sigma_v": residual,
+        "residue_v": residue,
+        "latch_sigma_v": latch,
+        "mean_v": (residue / gain) / couple,
+        "sigma_v": math.sqrt(residual ** 2 + (latch / gain) ** 2) / couple,
+    }
 
 
 def scaled_current(fit: Fit, corner: str, gate_v: float, drain_v: float, width: float, length: float) -> float:
@@ -501,7 +568,7 @@ DEVICE_EXTRA_UM = (1.0, 1.5)
 CAPACITOR_EXTRA_UM = 1.2
 RESISTOR_EXTRA_UM = (2.0, 1.5)
 WIRING_FACTOR = 2.0
-LOGIC_DEVICES = 20
+LOGIC_DEVICES = 24
 
 
 def comparator_devices(sizes: dict, kit: kits.Kit) -> list[tuple[float, float]]:
@@ -511,8 +578,9 @@ def comparator_devices(sizes: dict, kit: kits.Kit) -> list[tuple[float, float]]:
     short = least[1]
     return ([(comparator["pair_width_um"], comparator["pair_length_um"])] * 2
             + [(comparator["mirror_width_um"], comparator["mirror_length_um"])] * 2
-            + [(comparator["tail_width_um"], cell[1]), (comparator["switch_width_um"], short)]
-            + [(comparator["latch_input_width_um"], short)] * 3 + [(comparator["latch_width_um"], short)] * 4
+            + [(comparator["tail_width_um"], cell[1])] + [(comparator["switch_width_um"], short)] * 3
+            + [(comparator["latch_input_width_um"], comparator["latch_input_length_um"])] * 3
+            + [(comparator["latch_width_um"], short)] * 4
             + [least] * LOGIC_DEVICES
             + [(bias["reference_width_um"], cell[1])] + [cell] * bias["replica_count"])
 
@@ -522,7 +590,7 @@ def comparator_area(sizes: dict) -> float:
     comparator, bias = sizes["comparator"], sizes["bias"]
     devices = sum((width + DEVICE_EXTRA_UM[0]) * (length + DEVICE_EXTRA_UM[1])
                   for width, length in comparator_devices(sizes, kit))
-    sides = [comparator["sampling_side_um"], comparator["shunt_side_um"]] + [comparator["output_side_um"]] * 2
+    sides = [comparator["sampling_side_um"], comparator["shunt_side_um"]] * 2 + [comparator["output_side_um"]] * 2
     capacitors = sum((side + CAPACITOR_EXTRA_UM) ** 2 for side in sides)
     lengths = [bias["reference_length_um"]] + [sizes["load"]["length_um"]] * bias["replica_count"]
     resistors = sum((length + RESISTOR_EXTRA_UM[0]) * (sizes["load"]["width_um"] + RESISTOR_EXTRA_UM[1])

@@ -244,10 +244,12 @@ SKY130 = Kit(
     # and tc2 do not act on its expression, so this model leaves temperature out as well.
     load_model=PolyResistor(2000.0, 0.0592, 0.056, 0.69, 0.0672, 188.2, 1.41, 1.06e-16, 2.08),
 
-    # Threshold mismatch of nfet_01v8: the coefficient sw_mm_vth0 of the global parameters, over
-    # the root of the area, times the length, width and area terms of the model's delvto
+    # Threshold mismatch: the coefficient sw_mm_vth0 of the global parameters over the root of
+    # the area, times the length, width and area terms of the model's delvto for nfet_01v8,
+    # while pfet_01v8's delvto applies no terms to its mismatch
     mismatches={
         "nfet": Mismatch(3.356e-3, (0.008 * 8, 0.992), (0.035 * 7, 0.965), (0.001 * 56, 0.999)),
+        "pfet": Mismatch(5.856e-3, (0.0, 1.0), (0.0, 1.0), (0.0, 1.0)),
     },
 )
 

@@ -468,6 +468,113 @@ def offset_figures(folder: Path, sizes: dict, process: str, vdd: float, corner: 
             f"residual_ratio = {figures['residual_offset_mv'] / hand_mv:.6g}"]
 
 
+# Threshold search of the threshold bench: a bisection over a fixed count of trials after each
+# preceding step, which narrows a span of twice THRESHOLD_SPAN_MV to THRESHOLD_RESOLUTION_MV
+THRESHOLD_SPAN_MV = 32
+THRESHOLD_TRIALS = 8
+THRESHOLD_RESOLUTION_MV = 2 * THRESHOLD_SPAN_MV / 2 ** THRESHOLD_TRIALS
+EDGES = (1, -1)
+TRIAL_FIGURES = ("edge", "trial_mv", "step_mv", "bit")
+THRESHOLD_FIGURES = ("threshold_rise_mv", "threshold_fall_mv", "threshold_mv", "memory_mv")
+
+# Agreement of a figure that the deck prints with the one that this model finds again
+PRINTED_MV = 1e-3
+
+
+def read_trials(path: Path) -> tuple[list[dict], dict]:
+    if not path.is_file():
+        raise ModelError(f"{path}: no such log")
+    trials, found, pending = [], {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.strip().lower().startswith("error"):
+            raise ModelError(f"{path}:{number}: {line.strip()}")
+        match = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
+        if not match or match.group(1) not in TRIAL_FIGURES + THRESHOLD_FIGURES:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}:{number}: {name} is not finite")
+        if name in THRESHOLD_FIGURES:
+            if name in found:
+                raise ModelError(f"{path}:{number}: {name} is printed twice")
+            found[name] = value
+            continue
+
+        # Take the four lines of a trial in their order
+        expected = TRIAL_FIGURES[len(pending)]
+        if name != expected:
+            raise ModelError(f"{path}:{number}: {name} where the trial's {expected} was due")
+        pending[name] = value
+        if len(pending) == len(TRIAL_FIGURES):
+            trials.append(pending)
+            pending = {}
+    if pending:
+        raise ModelError(f"{path}: the log ends inside a trial")
+    for name in THRESHOLD_FIGURES:
+        if name not in found:
+            raise ModelError(f"{path}: no {name} in the log")
+    return trials, found
+
+
+def edge_threshold(trials: list[dict], edge: int, span_mv: float = THRESHOLD_SPAN_MV) -> float:
+    name = "rise" if edge > 0 else "fall"
+    low, high = -span_mv, span_mv
+    zero = one = None
+    for index, trial in enumerate(trials, 1):
+        if trial["edge"] != edge:
+            raise ModelError(f"trial {index} after the {name} is marked edge {trial['edge']:g}")
+        middle = (low + high) / 2
+        if abs(trial["trial_mv"] - middle) > PRINTED_MV:
+            raise ModelError(f"trial {index} after the {name} asked for {trial['trial_mv']:g} mV, "
+                             f"where the bisection gives {middle:g} mV")
+        if trial["bit"] == 1:
+            high, one = middle, trial["step_mv"]
+        elif trial["bit"] == 0:
+            low, zero = middle, trial["step_mv"]
+        else:
+            raise ModelError(f"trial {index} after the {name} gave bit {trial['bit']:g}, neither 0 nor 1")
+    if zero is None or one is None:
+        seen = "a rise" if zero is None else "a fall"
+        raise ModelError(f"every trial after the {name} read as {seen}, so the threshold lies outside "
+                         f"+-{span_mv:g} mV")
+    if high - low > THRESHOLD_RESOLUTION_MV + 1e-9:
+        raise ModelError(f"the search after the {name} ended {high - low:g} mV wide, wider than "
+                         f"{THRESHOLD_RESOLUTION_MV:g} mV")
+    return (zero + one) / 2
+
+
+def threshold_search(path: Path, trials_per_edge: int = THRESHOLD_TRIALS) -> dict:
+    trials, printed = read_trials(path)
+    if len(trials) != len(EDGES) * trials_per_edge:
+        raise ModelError(f"{path}: {len(trials)} trials, not {len(EDGES) * trials_per_edge}")
+    rise = edge_threshold(trials[:trials_per_edge], EDGES[0])
+    fall = edge_threshold(trials[trials_per_edge:], EDGES[1])
+    worse = fall if abs(fall) > abs(rise) else rise
+    found = {"threshold_rise_mv": rise, "threshold_fall_mv": fall, "threshold_mv": worse,
+             "memory_mv": abs(rise - fall)}
+    for name, value in found.items():
+        if abs(printed[name] - value) > PRINTED_MV:
+            raise ModelError(f"{path}: the deck printed {name} = {printed[name]:g}, where its trials give {value:g}")
+    return found
+
+
+def threshold_figures(folder: Path, sizes: dict, process: str, vdd: float, corner: str, fit) -> list[str]:
+    kit = kits.get(sizes["kit"])
+    threshold_search(Path(folder) / "run.log")
+    point = equations.operating_point(fit, corner, sizes)
+    hand = equations.threshold(fit, corner, kit, process, sizes, point["ld_v"], vdd)
+    return [f"preamplifier_gain = {hand['gain']:.6g}",
+            f"coupling = {hand['coupling']:.6g}",
+            f"output_residue_mv = {hand['residue_v'] * 1e3:.6g}",
+            f"latch_sigma_mv = {hand['latch_sigma_v'] * 1e3:.6g}",
+            f"hand_threshold_mv = {hand['mean_v'] * 1e3:.6g}",
+            f"hand_threshold_sigma_mv = {hand['sigma_v'] * 1e3:.6g}"]
+
+
 def corner_environment() -> tuple[Path, str, float]:
     values = {}
     for key in ("SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
@@ -483,9 +590,9 @@ def corner_environment() -> tuple[Path, str, float]:
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    models = {"settle": settle_figures, "offset": offset_figures}
+    models = {"settle": settle_figures, "offset": offset_figures, "threshold": threshold_figures}
     if len(argv) != 1 or argv[0] not in models:
-        print("usage: python3 -m anaprint.models settle|offset", file=sys.stderr)
+        print("usage: python3 -m anaprint.models settle|offset|threshold", file=sys.stderr)
         return 2
     try:
         folder, process, vdd, corner = corner_environment()

@@ -153,28 +153,37 @@ def idcomp(sizes: dict, kit: kits.Kit) -> list[str]:
     pfet = kit.device("pfet").name
     least = kit.device("nfet").min_length_um
     logic = {"n": mos(kit.device("nfet").min_width_um, least), "p": mos(kit.device("pfet").min_width_um, least)}
-    latch_input = mos(comparator["latch_input_width_um"], least)
+    switch = mos(comparator["switch_width_um"], least)
+    latch_input = mos(comparator["latch_input_width_um"], comparator["latch_input_length_um"])
     latch = mos(comparator["latch_width_um"], least)
     lines = [".subckt idcomp VDD VSS LD VREF VG STORE_N LATCH REG REG_N DOUT", ""]
 
     # Capacitors, each with its top plate on the quieter node
-    lines += ["* Sampling capacitor from LD, shunt capacitor on the preamplifier input X, and the",
-              "* matched loads of both latch inputs"]
+    lines += ["* Sampling capacitor from LD and shunt capacitor on the preamplifier input X, and the same",
+              "* two on the reference input XR, so that both inputs take the same charge from their switches"]
     lines.append(capacitor("XCS", "X", "LD", comparator["sampling_side_um"], kit))
     lines.append(capacitor("XCSH", "X", "VSS", comparator["shunt_side_um"], kit))
+    lines.append(capacitor("XCSR", "XR", "VSS", comparator["sampling_side_um"], kit))
+    lines.append(capacitor("XCSHR", "XR", "VSS", comparator["shunt_side_um"], kit))
+    lines += ["", "* Preamplifier output OUT and its stored copy OUTR, the two latch inputs"]
     lines.append(capacitor("XCOUT", "OUT", "VSS", comparator["output_side_um"], kit))
-    lines.append(capacitor("XCREF", "VREF", "VSS", comparator["output_side_um"], kit))
+    lines.append(capacitor("XCOUTR", "OUTR", "VSS", comparator["output_side_um"], kit))
 
-    lines += ["", "* Offset storage: the switch closes the preamplifier's loop while STORE_N is low"]
-    lines.append(instance("XMAZ", ["OUT", "STORE_N", "X", "VDD"], pfet,
-                          mos(comparator["switch_width_um"], least)))
+    lines += ["", "* Storage while STORE_N is low: X takes VREF, the preamplifier's loop closes on XR, and",
+              "* OUTR takes OUT, so that the latch compares OUT with its own level at the end of storage"]
+    lines.append(instance("XMAZ", ["VREF", "STORE_N", "X", "VDD"], pfet, switch))
+    lines.append(instance("XMAZR", ["OUT", "STORE_N", "XR", "VDD"], pfet, switch))
+    lines.append(instance("XMOR", ["OUT", "STORE_N", "OUTR", "VDD"], pfet, switch))
 
     # Preamplifier with X on the inverting input
     pair = mos(comparator["pair_width_um"], comparator["pair_length_um"])
     mirror = mos(comparator["mirror_width_um"], comparator["mirror_length_um"])
-    lines += ["", "* Preamplifier, X on the inverting input and the tail biased from VG"]
-    lines.append(instance("XMPA", ["MIRROR", "VREF", "TAIL", "VSS"], nfet, pair))
-    lines.append(instance("XMPB", ["OUT", "X", "TAIL", "VSS"], nfet, pair))
+    # Put X on the mirror's diode side, whose drain barely moves, so that the latch's kick into OUT
+    # reaches XR and not X, LD's side
+    lines += ["", "* Preamplifier, X on the non-inverting input at the mirror's diode, XR on the inverting",
+              "* input at OUT, and the tail biased from VG"]
+    lines.append(instance("XMPA", ["MIRROR", "X", "TAIL", "VSS"], nfet, pair))
+    lines.append(instance("XMPB", ["OUT", "XR", "TAIL", "VSS"], nfet, pair))
     lines.append(instance("XMLA", ["MIRROR", "MIRROR", "VDD", "VDD"], pfet, mirror))
     lines.append(instance("XMLB", ["OUT", "MIRROR", "VDD", "VDD"], pfet, mirror))
     lines.append(instance("XMT", ["TAIL", "VG", "VSS", "VSS"], nfet,
@@ -182,8 +191,8 @@ def idcomp(sizes: dict, kit: kits.Kit) -> list[str]:
 
     lines += ["", "* Latch, reset while LATCH is low and deciding on its rising edge"]
     lines.append(instance("XML0", ["SOURCE", "LATCH", "VSS", "VSS"], nfet, latch_input))
-    lines.append(instance("XML1", ["SIDE_P", "OUT", "SOURCE", "VSS"], nfet, latch_input))
-    lines.append(instance("XML2", ["SIDE_N", "VREF", "SOURCE", "VSS"], nfet, latch_input))
+    lines.append(instance("XML1", ["SIDE_P", "OUTR", "SOURCE", "VSS"], nfet, latch_input))
+    lines.append(instance("XML2", ["SIDE_N", "OUT", "SOURCE", "VSS"], nfet, latch_input))
     lines.append(instance("XML3", ["DECIDE_N", "DECIDE", "SIDE_P", "VSS"], nfet, latch))
     lines.append(instance("XML4", ["DECIDE", "DECIDE_N", "SIDE_N", "VSS"], nfet, latch))
     lines.append(instance("XML5", ["DECIDE_N", "DECIDE", "VDD", "VDD"], pfet, latch))
@@ -191,13 +200,20 @@ def idcomp(sizes: dict, kit: kits.Kit) -> list[str]:
     for index, node in enumerate(("DECIDE_N", "DECIDE", "SIDE_P", "SIDE_N"), 7):
         lines.append(instance(f"XML{index}", [node, "LATCH", "VDD", "VDD"], pfet, logic["p"]))
 
-    # Two NAND2 gates that hold the decision while the latch resets
-    lines += ["", "* Set-reset latch of two NAND2 gates"]
-    for name, output, first, second in (("XNA", "HOLD", "DECIDE_N", "HOLD_N"), ("XNB", "HOLD_N", "DECIDE", "HOLD")):
-        lines.append(instance(f"{name}P1", [output, first, "VDD", "VDD"], pfet, logic["p"]))
-        lines.append(instance(f"{name}P2", [output, second, "VDD", "VDD"], pfet, logic["p"]))
-        lines.append(instance(f"{name}N1", [output, first, f"{name}_STACK", "VSS"], nfet, logic["n"]))
-        lines.append(instance(f"{name}N2", [f"{name}_STACK", second, "VSS", "VSS"], nfet, logic["n"]))
+    # Buffer both latch outputs, since the load of a set-reset gate's input depends on the
+    # decision that it holds and would give the latch a memory of its previous decision
+    lines += ["", "* Inverters that give both latch outputs the same load in every decision"]
+    for name, a, y in (("XBA", "DECIDE_N", "SET"), ("XBB", "DECIDE", "CLEAR")):
+        lines.append(instance(f"{name}P", [y, a, "VDD", "VDD"], pfet, logic["p"]))
+        lines.append(instance(f"{name}N", [y, a, "VSS", "VSS"], nfet, logic["n"]))
+
+    # Two NOR2 gates that hold the decision while the latch resets
+    lines += ["", "* Set-reset latch of two NOR2 gates"]
+    for name, output, first, second in (("XNA", "HOLD", "CLEAR", "HOLD_N"), ("XNB", "HOLD_N", "SET", "HOLD")):
+        lines.append(instance(f"{name}P1", [f"{name}_STACK", first, "VDD", "VDD"], pfet, logic["p"]))
+        lines.append(instance(f"{name}P2", [output, second, f"{name}_STACK", "VDD"], pfet, logic["p"]))
+        lines.append(instance(f"{name}N1", [output, first, "VSS", "VSS"], nfet, logic["n"]))
+        lines.append(instance(f"{name}N2", [output, second, "VSS", "VSS"], nfet, logic["n"]))
 
     # Output register, a latch that is open while REG is high
     lines += ["", "* Output register, open while REG is high, with its keeper on while REG is low"]
@@ -214,9 +230,12 @@ def idcomp(sizes: dict, kit: kits.Kit) -> list[str]:
 
 def idcore(sizes: dict, kit: kits.Kit) -> list[str]:
     lines = subcircuit("idcore", core_ports(sizes))
-    lines.append(instance("xfront", front_ports(sizes), "idfront"))
+
+    # Instance the bias generator and the comparator first, so that a mismatch seed draws the
+    # same comparator in every bench of idcore, the threshold bench with its selects off included
     lines.append(instance("xbias", ["VDD", "VSS", "VG", "VREF"], "idbias"))
     lines.append(instance("xcomp", ["VDD", "VSS", "LD", "VREF", "VG", *PHASE_PORTS, "DOUT"], "idcomp"))
+    lines.append(instance("xfront", front_ports(sizes), "idfront"))
     lines.append(".ends idcore")
     return lines
 

@@ -13,18 +13,19 @@ import optuna
 import yaml
 from scipy.optimize import minimize
 
-from anaprint import benches, design, equations, netlist, ngspice
+from anaprint import benches, design, equations, models, netlist, ngspice
 from anaprint import kit as kits
 
 BUILD = design.ROOT / "build" / "size"
 PARETO_FILE = design.ROOT / "designs" / "idtile" / "pareto.csv"
 
 OPTIMISER_KEYS = {"seed", "trials", "population", "points", "evaluations", "settle_samples",
-                  "storage_samples", "variables", "margins", "signal_mv", "bench_margin"}
+                  "storage_samples", "threshold_samples", "variables", "margins", "signal_mv", "bench_margin",
+                  "starts"}
 COUNT_LIMITS = {"trials": (1, 100000), "population": (4, 10000), "points": (1, 100), "evaluations": (0, 1000),
-                "settle_samples": (1, 100), "storage_samples": (1, 100)}
-MARGINS = ("settling", "settle_model", "reference_error", "supply_current", "tile_area")
-CONSTRAINTS = ("settling", "latch", "settle_model_low", "settle_model_high", "reference_error",
+                "settle_samples": (1, 100), "storage_samples": (1, 100), "threshold_samples": (1, 100)}
+MARGINS = ("settling", "settle_model", "reference_error", "threshold", "supply_current", "tile_area")
+CONSTRAINTS = ("settling", "latch", "settle_model_low", "settle_model_high", "reference_error", "threshold",
                "supply_current", "signal", "resolution", "input_range", "residual_offset", "tile_area")
 
 # Rounding of every variable. Sizes go to 0.01 um because Magic's device generators centre
@@ -36,9 +37,11 @@ SIZE_STEP = 0.01
 # layout target of the tile
 REFERENCE = (-2.5, 150.0, 10000.0)
 
-# Limits that the stage-two figures are judged against, from the specification and the project's row
+# Limits that the stage-two figures are judged against, from the specification and the project's rows
 SETTLING_NS = 200
 REFERENCE_MV = 1.0
+KICKBACK_MV = 1.0
+THRESHOLD_MV = 5.0
 FLIPS_PCT = 8
 HAMMING_BITS = 16
 RATIO_RANGE = (0.5, 2.0)
@@ -50,10 +53,12 @@ STORAGE_CYCLES = 5
 # The comparator's own margins. A step of RESOLVED_MV on LD must reach the latch as
 # LATCH_INPUT_MV or more, three times a latch offset of 20 mV, the residual offset referred to
 # LD must stay under half that step, and the preamplifier input must keep INPUT_HEADROOM_V from
-# either supply at the largest step of the LD range.
+# either supply at the largest step of the LD range. The threshold model's mean and THRESHOLD_SIGMAS
+# of its sigma must stay inside the project's threshold row.
 RESOLVED_MV = 10
 LATCH_INPUT_MV = 60
 INPUT_HEADROOM_V = 0.1
+THRESHOLD_SIGMAS = 3
 
 
 class SizingError(ValueError):
@@ -80,7 +85,7 @@ def read_optimiser(loaded: dict) -> dict:
         value = settings[name]
         if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= high:
             raise SizingError(f"{where}: {name} must be a whole number from {low} to {high}, got {value!r}")
-    for name in ("settle_samples", "storage_samples"):
+    for name in ("settle_samples", "storage_samples", "threshold_samples"):
         if settings[name] > len(loaded["seeds"]):
             raise SizingError(f"{where}: {name} = {settings[name]} is more than the design file's "
                               f"{len(loaded['seeds'])} seeds")
@@ -100,7 +105,17 @@ def read_optimiser(loaded: dict) -> dict:
         raise SizingError(f"{where}: bench_margin must be a factor from 1 to 10, got {settings['bench_margin']!r}")
     if not design.is_number(settings["signal_mv"]) or settings["signal_mv"] <= 0:
         raise SizingError(f"{where}: signal_mv must be a positive number, got {settings['signal_mv']!r}")
+    starts = settings["starts"]
+    if not isinstance(starts, list) or not all(isinstance(start, str) for start in starts):
+        raise SizingError(f"{where}: starts must be a list of sizes files")
+    for start in starts:
+        if not (design.ROOT / start).is_file():
+            raise SizingError(f"{where}: start {start} is not a file")
     return settings
+
+
+def start_points(loaded: dict, settings: dict) -> list[dict]:
+    return [design.load_sizes(design.ROOT / start, loaded) for start in settings["starts"]]
 
 
 def candidate(base: dict, values: dict, loaded: dict) -> dict:
@@ -168,6 +183,7 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
                                   stored - sampling, step, STORAGE_CYCLES * bit / sizes["cycles_per_bit"], coupling)
         offset = equations.residual_offset(fit, corner, kit, process, sizes, point["ld_v"], vdd)
         signal = equations.sigma_delta_v(fit, corner, sizes)
+        threshold = equations.threshold(fit, corner, kit, process, sizes, point["ld_v"], vdd)
         supply = equations.core_supply_current(fit, corner, sizes, point["current_a"])
         values = {
             "settle_ns": settle * 1e9,
@@ -178,6 +194,8 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
             "supply_ua": supply * 1e6,
             "latch_input_mv": coupling * equations.preamplifier_gain(fit, corner, sizes) * RESOLVED_MV,
             "offset_mv": offset["offset_v"] / coupling * 1e3,
+            "threshold_mv": threshold["mean_v"] * 1e3,
+            "threshold_sigma_mv": threshold["sigma_v"] * 1e3,
             "input_high_v": point["ld_v"] + coupling * step,
             "input_low_v": point["ld_v"] - coupling * step,
         }
@@ -199,6 +217,8 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
             "input_range": max(values["input_high_v"] - (vdd - INPUT_HEADROOM_V),
                                INPUT_HEADROOM_V - values["input_low_v"]) / vdd,
             "residual_offset": values["offset_mv"] * 2 / RESOLVED_MV - 1,
+            "threshold": (abs(values["threshold_mv"]) + THRESHOLD_SIGMAS * values["threshold_sigma_mv"])
+                         * margins["threshold"] / THRESHOLD_MV - 1,
         }
         for name, value in checks.items():
             worst[name] = max(worst.get(name, -math.inf), value)
@@ -258,8 +278,10 @@ def search(loaded: dict, settings: dict, base: dict, sampler: str, jobs: int, fi
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     study = optuna.create_study(directions=["minimize"] * 3, sampler=chosen)
 
-    # Seed the first generation with the shipped sizes
+    # Seed the first generation with the base sizes and the design file's start points
     study.enqueue_trial(variable_values(base, variables))
+    for start in start_points(loaded, settings):
+        study.enqueue_trial(variable_values(start, variables))
 
     trials: list[Trial] = []
     with ProcessPoolExecutor(max_workers=jobs, initializer=start_worker,
@@ -365,7 +387,7 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
     cells = folder / "cells"
     netlist.write(sizes, cells)
     decks = {name: benches.write(name, sizes, folder / "benches" / f"{name}.sp")
-             for name in ("settle", "levels", "reference")}
+             for name in ("settle", "levels", "reference", "threshold")}
     setup = ngspice.kit_setup(loaded, cells)
     seeds = list(loaded["seeds"])
     corners = list(loaded["corners"])
@@ -376,6 +398,7 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
     settle = run("settle", seeds[:settings["settle_samples"]])
     nominal = run("settle", None)
     reference = run("reference", seeds[:settings["storage_samples"]])
+    threshold = threshold_run(run, seeds[:settings["threshold_samples"]])
 
     # ID of every seed at every corner, from the settled levels
     ids = {(result.corner, result.seed): bits_of(result.figures["ld_v"]) for result in levels}
@@ -387,6 +410,9 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
 
     # Distance of LD from its settled level when storage ends, and bits against the settled steps
     error = max(max(result.figures["reference_error_mv"]) for result in reference)
+    kick = max(max(result.figures["kickback_mv"]) for result in reference)
+    worst = (max((result.figures["threshold_mv"][0] for result in threshold), key=abs) if threshold
+             else models.THRESHOLD_SPAN_MV)
     wrong = sum(1 for result in reference for step, bit in zip(result.figures["step_mv"], result.figures["bit"])
                 if abs(step) > RESOLVED_MV and bit != (1.0 if step > 0 else 0.0))
 
@@ -410,6 +436,9 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
         "tau_ratio_least": min(ratios),
         "tau_ratio_greatest": max(ratios),
         "reference_error_mv": error,
+        "kickback_mv": kick,
+        "threshold_mv": worst,
+        "memory_mv": max(result.figures["memory_mv"][0] for result in threshold) if threshold else math.nan,
         "wrong_bits": wrong,
         "flips_pct": flips,
         "hd_bits": distance,
@@ -421,11 +450,24 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
         "settling": settling * margin / SETTLING_NS - 1,
         "settle_model": max(RATIO_RANGE[0] * margin / min(ratios), max(ratios) * margin / RATIO_RANGE[1]) - 1,
         "reference_error": error * margin / REFERENCE_MV - 1,
+        "kickback": kick * margin / KICKBACK_MV - 1,
+        "threshold": abs(worst) * margin / THRESHOLD_MV - 1,
         "bits": float(wrong),
         "bit_flips": flips * margin / FLIPS_PCT - 1,
         "min_hamming": HAMMING_BITS * margin / max(distance, 1e-9) - 1,
     }
-    return Evaluation(sizes, figures, violations, levels + settle + nominal + reference)
+    return Evaluation(sizes, figures, violations, levels + settle + nominal + reference + threshold)
+
+
+def threshold_run(run, seeds: list[int]) -> list:
+    # Take a threshold beyond the bench's span as the span itself, which fails the row, so that
+    # one such candidate does not stop the sizing run. Any other failure stops it.
+    try:
+        return run("threshold", seeds)
+    except ngspice.RunnerError as error:
+        if "threshold bench found no step" not in str(error):
+            raise
+        return []
 
 
 def refine(loaded: dict, settings: dict, start: Evaluation, folder: Path, jobs: int, cache: Path,

@@ -1,6 +1,7 @@
 """Run reports"""
 
 import csv
+import math
 from pathlib import Path
 
 from anaprint.design import ROOT
@@ -63,6 +64,9 @@ LIMITS = [
     ("tau_ratio_least", "tau_ratio, least", "", "at least 0.5"),
     ("tau_ratio_greatest", "tau_ratio, greatest", "", "at most 2"),
     ("reference_error_mv", "reference error, worst", "mV", "at most 1"),
+    ("kickback_mv", "kickback into LD in the latch cycle, worst, a stretch row", "mV", "at most 1"),
+    ("threshold_mv", "decision threshold at LD, worse edge, worst sample", "mV", "between -5 and 5"),
+    ("memory_mv", "band between the thresholds after a rise and after a fall, widest (mV)", "", "no limit"),
     ("wrong_bits", "latched bits that differ from the sign of a settled step over 10 mV", "", "none"),
     ("flips_pct", "bit flips against tt, worst seed", "%", "at most 8"),
     ("hd_bits", "least pairwise Hamming distance", "bits", "at least 16"),
@@ -73,7 +77,7 @@ LIMITS = [
 
 
 def number(value: float) -> str:
-    return f"{value:.4g}"
+    return "not found" if math.isnan(value) else f"{value:.4g}"
 
 
 def markdown(command: str, settings: dict, result, hand, random_volume: float, models: dict,
@@ -89,7 +93,9 @@ def markdown(command: str, settings: dict, result, hand, random_volume: float, m
         "## The search",
         "",
         f"The first stage ran {len(trials)} trials of Optuna's NSGA-II sampler (seed {settings['seed']}, "
-        f"population {settings['population']}) on the equation models. {feasible} met every constraint, "
+        f"population {settings['population']}) on the equation models, with the hand sizes and "
+        + (", ".join(settings["starts"]) if settings["starts"] else "no start point")
+        + f" in its first generation. {feasible} met every constraint, "
         f"and {len(result.front)} of those form the Pareto front in designs/idtile/pareto.csv and doc/pareto.png.",
         (f"A random search with the same trial count and seed on the same models reached a hypervolume of "
          f"{random_volume:.4g} against NSGA-II's {result.hypervolume:.4g}, a ratio of {ratio:.3g}. "
@@ -99,7 +105,7 @@ def markdown(command: str, settings: dict, result, hand, random_volume: float, m
         + "The hypervolume is taken in (minus the rate in Mbit/s, idcore supply current in uA, idcore area in um2) "
         "up to the point (-2.5, 150, 10000).",
         "",
-        f"The second stage ran the settle, levels and reference benches on the schematic at every corner for "
+        f"The second stage ran the settle, levels, reference and threshold benches on the schematic at every corner for "
         f"{settings['points']} points spread along the front, and SciPy's Nelder-Mead took "
         f"{len(result.evaluations) - min(settings['points'], len(result.front))} more evaluations from the best of them. "
         + ("The chosen point is the evaluation with the highest rate among those that meet every limit with the "
@@ -124,8 +130,10 @@ def markdown(command: str, settings: dict, result, hand, random_volume: float, m
         f"with {settings['settle_samples']} mismatch samples and nominally, tau_ratio of the nominal runs against "
         "the specification's form of the equation models, the reference error, the latched bits and the supply "
         f"current of the reference bench on idcore with its comparator over {settings['storage_samples']} samples, "
+        f"the threshold bench over {settings['threshold_samples']} samples, "
         "and the ID of every seed of the design file from the levels bench's settled levels. The hand sizes "
-        "carry the same comparator as the chosen ones.",
+        "run through the same generators as the chosen ones, so they carry the same comparator circuit with "
+        "their own sizes. A threshold beyond the bench's span reads as the span.",
         "",
         "| Figure | Limit | Hand sizes | Chosen |",
         "|---|---|---|---|",

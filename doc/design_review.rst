@@ -259,3 +259,104 @@ Findings of the comparator's landing
      - On the comparator's first sizes, runs of the scan and reference decks at a largest step of 0.2 ns, made without the runner's ``ngbehavior=hsa`` setting, stopped with a time step too small at 4.34 us. The same decks on the shipped sizes with the runner's settings ran through.
      - The benches keep 1 ns and 2 ns, which ran through in every run of this landing.
      - recorded
+
+Third review round
+------------------
+
+The plan went through a third round of review after the comparator's landing, on the comparator's resolution. The ID study on mismatch samples that no sizing run used had shown that every flip between corners came from the comparator, and the plan added a threshold bench with mismatch, a hand model of the decision threshold, a project row on it, and misreads and ideal-comparison flips in idscan. The round's three findings are entered here as the plan gives them, with what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+   * - 15
+     - The plan divided the storage residue between the latch's inputs by the coupling k alone, and its remedy left the threshold out of limits. With the preamplifier's gain of 38 to 57 at the latch instant, the residue is a small part. The storage switch's charge puts the nominal threshold at -5 mV at every corner, and the latch's own offset adds 4 to 5 mV of sigma at LD.
+     - high
+     - The hand model is V_th = (V_res + (V_latch + e_az) / A) / k. The fix is the comparator's, chosen with the model: cancel the switch's charge, raise the gain ahead of the latch or store the latch's offset, and remove the latch's memory.
+     - Built. The threshold bench, ``benches/threshold.sp``, runs at every corner over 5 samples against the project's threshold_mv row, and its post model prints the hand model beside it. The comparator now stores its reference input and its output as well as X, and buffers the latch's outputs (Runs of findings 15 and 16 below). The model is held against the bench in ``doc/models.rst``.
+   * - 16
+     - A threshold bench with LD stepped from an ideal source at three levels does not measure the readout's threshold, because the latch remembers its previous decision, and its samples are never idscan's samples, because the draw order differs.
+     - medium
+     - The bench drives LD through idfront's Thevenin equivalent, precedes each trial by a 300 mV rise and then by a fall, and reports the worse edge and the band between them, at one level. idbias and idcomp come ahead of idfront in idcore's schematic.
+     - Built. ``tests/test_threshold.py`` runs the deck's bisection on an ideal comparator with a known threshold after each edge, and ``test_core_draws_the_bias_generator_and_comparator_first`` holds the draw order. Misreading samples of the old comparator were taken to the threshold bench with the same seed (Runs of findings 15 and 16 below).
+   * - 17
+     - Operating points for the misreads in idscan and a threshold bench at three levels pushed the CI budget past its margin.
+     - medium
+     - idscan takes its levels from the same transient, the threshold bench uses one level, and idscan lands with its readout's largest step chosen against a tight run.
+     - Partly built. The scan deck prints LD just before each latch and at the end of the storage before from the same transient, and ``anaprint idscan`` counts misreads from them. The threshold bench runs at one level, and its cost in CI is under Runs of findings 15 and 16 below. idscan as a sign-off bench, its largest step and CI's wall time with it come with the ID scan bench (``unbuilt:benches``).
+
+Runs of findings 15 and 16
+--------------------------
+
+The review's split of the old comparator's threshold was checked first with the threshold bench, on the comparator of the previous landing with idbias and idcomp drawn ahead of idfront. Nominally at tt the threshold read -6.1 mV after a rise and -3.9 mV after a fall, so the storage switch's charge put the mean near the review's -5 mV, and the latch's memory added about 2 mV. Over seeds 1 to 5 and 16 the thresholds ran from -10.5 mV to 11.1 mV at the three corners, and the memory from 0.7 mV to 3.7 mV, so the mismatch of the latch and the preamplifier's stored offset spread the threshold by several millivolts either way. The offset bench gave 1.35 mV of charge on X at tt, 3.9 mV at LD through the coupling of 0.345.
+
+A first new comparator stored X, XR and OUTR and buffered the latch, but kept the old latch's 0.42 um by 0.15 um input pair. Nominally its threshold read 0.13 mV at tt, 1.13 mV at ss_hot and 0.13 mV at ff_cold, with no memory above 0.01 mV, so the charge and the memory were gone, while over seeds 1 to 5 the latch's offset still spread it from -8.7 mV to 12.4 mV. A 2 um by 1 um input pair cut that to -2.2 mV to 1.7 mV at tt. With a 3.6 um by 0.9 um input pair and X still on OUT's side of the preamplifier, the threshold was inside 2.7 mV at every corner, but the reference bench's kickback rose to 4.1 mV at ff_cold, against 0.14 mV before, because the latch's larger gate kicked OUT, and OUT reached LD through the pair's gate-drain capacitance, X and C_s. Smaller input pairs kicked less (1.39 mV at 1.5 um by 0.5 um, 0.88 mV at 1.0 um by 0.5 um, 0.19 mV at 0.42 um by 0.15 um, seed 1 at ff_cold) while their threshold grew, so the comparator now stores X from VREF and closes the preamplifier's loop on XR, which puts X on the mirror's diode side, away from OUT. With a 1.0 um by 0.4 um input pair that arrangement read 0.15 mV to 0.35 mV of kickback over seeds 1 to 5 at tt and ff_cold, against 0.60 mV to 1.22 mV with X on OUT's side. These runs were made with the runner on cell netlists that ``anaprint.netlist.write`` wrote from variants of the sizes, outside the repository.
+
+The sizing run ``anaprint size --seed 7`` of this landing then ran with the threshold model in its first stage and the threshold bench in its second, and chose its start point, ``designs/idtile/start_sizes.yaml``, with the 1.0 um by 0.4 um input pair. In its second stage one sample at ff_cold read 4.7 mV, and a look at that sample showed the mirror's diode at 0.64 V, which left the pair's X side with 35 mV across it, out of saturation, and the preamplifier's gain at the latch instant at about 19 against 35 at tt. The mirror was widened from 1.0 um to 4.0 um in the hand sizes, which brought that sample to 0.4 mV, and the sizing run was run again. That run is the one shipped. In its first stage only the start point met every constraint in 960 trials, so its random search reached the same hypervolume, and its second stage chose the start point again (``doc/report.md``). The search on the equation models finds no feasible point of its own with the threshold constraint, which is recorded here and not mended.
+
+The table compares the two comparators over seeds 1 to 20 at the three corners, each on idcore's schematic with idbias and idcomp drawn first, from ``anaprint idscan``, which runs the scan deck through the runner and reads LD just before each latch and at the end of the storage before from the same transient. A misread is a step larger than 10 mV whose bit has the wrong sign. A flip is a bit that differs from the tt ID of the same seed. An ideal flip is one that the signs of the same steps give, and a flip that both give is put down to the front.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Comparator of the previous landing
+     - Comparator of this landing
+   * - misreads, at tt, ss_hot and ff_cold
+     - 0, 0 and 0
+     - 0, 0 and 0
+   * - flips between tt and ss_hot, worst seed
+     - 3, 1 bit
+     - 0
+   * - flips between tt and ff_cold, worst seed
+     - 6, 2 bits
+     - 2, 1 bit
+   * - of those, also given by the ideal comparisons
+     - 0 and 0
+     - 0
+   * - ideal flips between tt and ss_hot, and tt and ff_cold
+     - 1 and 0
+     - 1 and 2
+   * - least pairwise Hamming distance at each corner
+     - 21
+     - 22
+   * - threshold_mv, worst over seeds 1 to 5 at the three corners
+     - 11.1 mV
+     - -1.69 mV (the whole run ``signoff run signoff/idtile.toml``)
+   * - supply current of idcore in the reference bench over the samples
+     - 28.6 uA to 39.1 uA
+     - 29.4 uA to 45.6 uA
+   * - area of idcore in the equation models
+     - 4305 um2
+     - 4405 um2
+
+So every flip of either comparator came from the comparator, none from the front, and the new comparator cut them from 9 to 2. Neither misread over these seeds, as the new draw order gives the old comparator other samples than the review's. Seeds 21 to 60 at tt, run the same way on the old comparator, misread at seeds 23, 24, 37 and 46, the last with eight steps of -17 mV to -67 mV latched as rises.
+
+Three of those misreading seeds were taken to the threshold bench with the same seed at tt, as a second simulation of the threshold. Each misread followed a decision of 1, so the threshold after a rise applies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Bit and step that misread in the readout
+     - Threshold after a rise
+     - Threshold after a fall
+   * - 23
+     - bit 38, -13.39 mV latched as 1
+     - -17.0 mV
+     - -13.9 mV
+   * - 24
+     - bit 51, -10.89 mV latched as 1
+     - -12.4 mV
+     - -8.9 mV
+   * - 37
+     - bit 15, -14.47 mV latched as 1
+     - -15.3 mV
+     - -12.4 mV
+
+Each misread step lies above the threshold after a rise, where the bench says that it reads as a rise. Seed 46 read -90.6 mV after a rise and -40.1 mV after a fall on a copy of the bench with a span of plus or minus 128 mV. These bench runs and the old comparator's readouts were made with the runner outside the repository, on the previous landing's cells with the new draw order.

@@ -261,11 +261,11 @@ Because the kit's res_xhigh_po model carries no drift with temperature in ngspic
 Comparator
 ----------
 
-The comparator, idcomp, compares each level of LD with the level before it. The sampling capacitor C_s runs from LD to the preamplifier's input X, with its top plate on X, and a shunt capacitor runs from X to VSS. X therefore moves by only about a third of each LD step and stays inside the supplies. While STORE_N is low, the storage switch, a pfet from the preamplifier's output OUT to X, puts the preamplifier in unity feedback, so that the capacitors store the level of LD together with the preamplifier's own offset. When the switch opens, X holds that level, and at the next address it moves by the coupled step.
+The comparator, idcomp, compares each level of LD with the level before it. The sampling capacitor C_s runs from LD to the preamplifier's input X, with its top plate on X, and a shunt capacitor runs from X to VSS, so that X moves by a fraction k of each LD step and stays inside the supplies. While STORE_N is low, three pfet switches of one size close together. The first holds X at VREF, so that C_s stores the level of LD. The second joins the preamplifier's output OUT to its other input XR, so that the preamplifier sits in unity feedback and XR keeps the preamplifier's own offset. XR carries a copy of X's two capacitors to VSS, so that when storage ends the two switches leave the same charge on both inputs and the preamplifier sees no difference. The third joins OUTR, a node with a capacitor like OUT's, to OUT, so that OUTR keeps the output's level at the end of storage.
 
-The preamplifier is an nfet pair with VREF on its non-inverting input and X on its inverting one, a pfet mirror, and a tail nfet whose gate is on VG. A rise of LD therefore lowers OUT. A StrongARM-type latch resets while LATCH is low and compares OUT with VREF on the rising edge of LATCH. A set-reset latch of two NAND2 gates holds the decision while the latch resets. The output register, a transmission-gate latch with a keeper, is open while REG is high and drives DOUT through an inverter.
+The preamplifier is an nfet pair with X on its non-inverting input and XR on its inverting one, a pfet mirror, and a tail nfet whose gate is on VG. A rise of LD therefore raises OUT above OUTR. X sits on the mirror's diode side, whose drain barely moves, and XR on OUT's side, so that the latch's kick into OUT reaches XR and not X, which would pass it on to LD. A StrongARM-type latch resets while LATCH is low and compares OUT with OUTR on the rising edge of LATCH, so the offset that storage left on both drops out. Each latch output drives an inverter alone, and the inverters set a set-reset latch of two NOR2 gates that holds the decision while the latch resets. The inverters are there because the input of a set-reset gate loads the latch by an amount that depends on the decision that it holds, which gave the first comparator a memory of its previous decision. The output register, a transmission-gate latch with a keeper, is open while REG is high and drives DOUT through an inverter.
 
-The sizing run chooses the sampling and shunt capacitors, the preamplifier's pair and the tail's width. The comparator's other devices keep the hand sizes of its first landing.
+The sizing run's variables in the comparator are the sampling and shunt capacitors, the preamplifier's pair, the tail's width and the latch's input pair and cross-coupled devices. The sizing run of this landing chose its start point, ``designs/idtile/start_sizes.yaml``, whose comparator sizes were set by hand against the threshold model, since no other trial of its first stage met every constraint (``doc/report.md``). The mirror and the comparator's other devices take the sizes of ``designs/idtile/hand_sizes.yaml``, where the mirror was widened at this landing.
 
 .. list-table::
    :header-rows: 1
@@ -275,39 +275,42 @@ The sizing run chooses the sampling and shunt capacitors, the preamplifier's pai
      - Reason
    * - sampling capacitor C_s, LD to X
      - cap_mim_m3_1, 4.89 um square, about 50.8 fF
-     - a larger capacitor lowers the residual offset but slows storage and enlarges the storage kick into LD
+     - a larger capacitor slows storage and enlarges the storage kick into LD
    * - shunt capacitor, X to VSS
-     - cap_mim_m3_1, 6.59 um square
-     - sets the coupling of X to LD, C_s / (C_s + C_shunt + pair gate), to about 0.345, so that X stays inside the supplies at every step
-   * - storage switch, OUT to X
+     - cap_mim_m3_1, 2.7 um square, about 16.2 fF
+     - sets the coupling k of X to LD, C_s / (C_s + C_shunt + pair gate), to about 0.64, which divides the latch's offset less than the first comparator's 0.345 did while X stays 0.1 V inside the supplies at the largest step
+   * - XR's capacitors, XR to VSS
+     - cap_mim_m3_1, 4.89 um and 2.7 um square
+     - the same two capacitors as X's, so that XR takes the same charge from its switch as X
+   * - OUT and OUTR capacitors, each to VSS
+     - cap_mim_m3_1, 4 um square, about 34.4 fF each
+     - hold OUT and its stored copy against the latch's kick, with the same load on both latch inputs
+   * - storage switches, VREF to X, OUT to XR and OUT to OUTR
      - pfet_01v8, 0.42 um by 0.15 um
-     - the kit's smallest device, whose channel and overlap charge, the source of the residual offset, is the least
+     - the kit's smallest device, whose channel and overlap charge, the source of the residual offset, is the least, and one size for all three, so that their charges match
    * - preamplifier pair
-     - nfet_01v8, 1.98 um by 0.33 um
-     - with the mirror and the tail, a gain of about 28 at tt in the equation models, so that a 10 mV step of LD gives the latch about 98 mV at its input
+     - nfet_01v8, 3.0 um by 0.5 um
+     - a gain of about 43 at tt in the equation models
    * - preamplifier mirror
-     - pfet_01v8, 1.0 um by 0.5 um
-     - the hand size of the comparator's first landing, which the sizing run keeps
+     - pfet_01v8, 4.0 um by 0.5 um
+     - at 1.0 um, the mirror's diode sat at 0.64 V at ff_cold with one mismatch sample, which pushed the pair's X side out of saturation and moved that sample's threshold to 4.7 mV
    * - preamplifier tail, gate on VG
      - nfet_01v8, 0.84 um by 0.21 um
      - the cell's length, biased by VG like the cells, for about 5.4 uA at tt in the equation models
-   * - latch input pair, OUT against VREF
-     - nfet_01v8, 0.42 um by 0.15 um
-     - the kit's smallest device, which loads OUT and VREF the least
+   * - latch input pair and the latch's tail switch
+     - nfet_01v8, 1.0 um by 0.4 um
+     - large enough that the cross-coupled devices set most of the latch's offset, and small enough that its gates kick OUT and OUTR little when the latch fires
    * - latch cross-coupled inverters
-     - nfet_01v8 and pfet_01v8, 0.84 um by 0.15 um
-     - twice the input pair's width, to regenerate the decision
+     - nfet_01v8 and pfet_01v8, 2.0 um by 0.15 um
+     - the widest that the design file allows, as their mismatch sets most of the latch's offset
    * - latch reset pfets, four
      - pfet_01v8, 0.42 um by 0.15 um
      - pull both outputs and both inner nodes to VDD while LATCH is low
-   * - OUT and VREF capacitors, each to VSS
-     - cap_mim_m3_1, 4 um square, about 35 fF each
-     - hold OUT and VREF against the latch's kick, with the same load on both latch inputs
-   * - set-reset latch, register, keeper and output inverter
+   * - buffer inverters, set-reset latch, register, keeper and output inverter
      - nfet_01v8 and pfet_01v8, 0.42 um by 0.15 um
      - the kit's smallest devices, as they carry logic levels only
 
-In the comparator's first trial, without the two 4 um capacitors, the latch's kick into the high-impedance OUT gave an offset of about 300 mV at OUT, and a transient of 18 bits at tt latched two steps, of -13 mV and -23 mV, wrongly. With them, every step of that transient was right.
+In the comparator's first trial, without capacitors on the latch's inputs, the latch's kick into the high-impedance OUT gave an offset of about 300 mV at OUT, and a transient of 18 bits at tt latched two steps, of -13 mV and -23 mV, wrongly. With them, every step of that transient was right. The design review records how the comparator of this landing was found, in its section "Runs of findings 15 and 16".
 
 Offset and reference
 --------------------
@@ -326,13 +329,16 @@ Three benches run on idcore's schematic with the phases of the table in Operatio
    * - reference
      - the settle bench's address chain at the rated timing
      - for each bit after the first, step_mv, bit, kickback_mv, the largest move of LD in the latch cycle, and reference_error_mv, the distance of LD from its settled level when storage ends, with kick_mv and tau_store_ns where the storage kick exceeds 2 mV. At the end it prints idd_ua, x_highest_v, x_lowest_v and hand_tau_store_ns.
+   * - threshold
+     - every select off and LD driven through the selected cell's Thevenin equivalent, one bisection of the LD step after a 300 mV rise and one after a 300 mV fall
+     - for each trial edge, trial_mv, step_mv and bit, then threshold_rise_mv, threshold_fall_mv, threshold_mv, the one further from zero with its sign, and memory_mv, the band between them. Its post model, ``python3 -m anaprint.models threshold``, adds preamplifier_gain, coupling, output_residue_mv, latch_sigma_mv, hand_threshold_mv and hand_threshold_sigma_mv.
    * - scan
      - one 64-bit readout, with a largest time step of 2 ns
-     - bit for each of the 64 bits. It has no row of its own.
+     - bit for each of the 64 bits, with latched_v, LD just before the latch, and stored_v, LD when the storage before it ends. It has no row of its own.
 
-The offset bench feeds the specification's offset_model row, which holds residual_ratio between 0.5 and 2. The reference bench feeds two rows of the project, reference_error at most 1 mV and the stretch row kickback at most 1 mV, each over 5 mismatch samples. Until idcore has a layout, signoff holds these rows to its schematic, and ``signoff/pending`` keeps offset_model and reference_error open for that reason.
+The offset bench feeds the specification's offset_model row, which holds residual_ratio between 0.5 and 2. The reference bench feeds two rows of the project, reference_error at most 1 mV and the stretch row kickback at most 1 mV, each over 5 mismatch samples. The threshold bench feeds the project's threshold_mv row, between -5 mV and 5 mV over 5 mismatch samples, half of the 10 mV that every step must resolve. Until idcore has a layout, signoff holds these rows to its schematic, and ``signoff/pending`` keeps each of them open for that reason.
 
-These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes. The offset bench ran nominally at each corner, and the reference bench ran with 5 mismatch samples at each corner.
+These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes, with the comparator and the draw order of this landing. The offset bench ran nominally at each corner, and the reference and threshold benches ran with 5 mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -344,29 +350,66 @@ These figures come from the whole run ``signoff run signoff/idtile.toml`` on idc
      - reference_error_mv, worst
      - kickback_mv, worst
    * - tt
-     - 1.348
-     - 1.095
-     - 1.23
+     - 3.428
+     - 2.097
+     - 1.63
      - 0.025
-     - 0.120
+     - 0.444
    * - ss_hot
-     - 1.53
-     - 1.227
-     - 1.25
-     - 0.020
-     - 0.104
+     - 3.935
+     - 2.328
+     - 1.69
+     - 0.033
+     - 0.243
    * - ff_cold
-     - 1.26
-     - 1.041
-     - 1.21
-     - 0.037
-     - 0.139
+     - 3.262
+     - 1.971
+     - 1.65
+     - 0.020
+     - 0.674
 
-The offset_model row is met on the schematic at every corner, and so are the project's reference_error row and its kickback stretch row, each against 1 mV. The hand model of the offset is in the section "Comparator and bias generator" of the equation models guide.
+The offset_model row is met on the schematic at every corner, and so are the project's reference_error row and its kickback stretch row, each against 1 mV. The hand model of the offset is in the section "Comparator and bias generator" of the equation models guide. The residual offset on X is larger than the first comparator's 1.35 mV at tt, because the smaller shunt leaves less capacitance on X. It no longer reaches the decision, since XR takes the same charge.
 
-In the same run, the largest storage kick reached 73 mV at tt, 66 mV at ss_hot and 83 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 1.2 ns to 10.4 ns, against 8.12 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can be much faster than the hand model. Over all the runs X stayed between 1.003 V and 1.482 V, and idd_ua, the supply current of the whole idcore, read 28.6 uA to 39.1 uA over the samples.
+In the same run, the largest storage kick reached 61 mV at tt, 48 mV at ss_hot and 92 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 1.3 ns to 8.7 ns, against 8.12 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can be much faster than the hand model. Over all the runs X stayed between 0.779 V and 1.580 V, and idd_ua, the supply current of the whole idcore, read 29.4 uA to 45.6 uA over the samples, against 28.6 uA to 39.1 uA with the first comparator in the whole run of the previous landing.
 
-The residual offset raises X as a rise of LD would. Referred to LD through the coupling, the offset bench's 1.348 mV at tt is a rise of 3.9 mV, and the equation models give 3.4 mV, so a fall of LD smaller than that latches as a rise. In a whole run on the comparator's first sizes, a fall of 0.51 mV at tt latched as 1 in this way, while every step over 10 mV latched right.
+In the first comparator the residual offset raised X alone, as a rise of LD would. Referred to LD through the coupling, that comparator's 1.348 mV at tt was a rise of 3.9 mV, so a fall of LD smaller than that latched as a rise. The present comparator gives XR the same charge, and the threshold bench measures what is left, which the next section gives.
+
+Decision threshold
+------------------
+
+The threshold bench, ``benches/threshold.sp``, finds the step of LD at which the comparator's decision changes, with the mismatch of idbias and idcomp. It runs on idcore with every select off. A source and a resistor of the bench stand for the selected cell: the resistor is Ron_mux + r_o of the equation models at tt, so that LD sees the load in parallel with it as in a readout, and a capacitor adds the selected path's capacitance with the extraction's wiring. The source sets LD to the equation models' level at tt. idcore instances idbias and idcomp ahead of idfront, so a mismatch seed draws the same comparator here as in a readout of idcore, and you can take a seed that misreads in a readout to this bench.
+
+Each trial starts in the storage phase of a first bit, which keeps a level 300 mV below the mid-range level. LD then rises by 300 mV, the latch decides that step, and storage keeps the new level. In the next bit LD steps by the trial's amount, and DOUT after the register has closed gives the trial's decision. Eight trials of a bisection over plus or minus 32 mV narrow the threshold to 0.25 mV, and the deck prints the mean of the measured steps of the last trial that read 0 and the last that read 1. It repeats the search with a first level 300 mV above, so that the latch's previous decision is a fall. A threshold outside plus or minus 31.75 mV leaves one decision only, and the deck then prints an error, which voids the run.
+
+The threshold bench feeds the project's threshold_mv row. These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes, 5 mismatch samples at each corner, with the post model's hand figures beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - threshold_mv over the samples
+     - memory_mv, widest
+     - hand_threshold_mv
+     - hand_threshold_sigma_mv
+   * - tt
+     - -1.69 mV to 0.91 mV
+     - 0.68 mV
+     - 0.17 mV
+     - 0.61 mV
+   * - ss_hot
+     - -1.69 mV to 0.66 mV
+     - 0.35 mV
+     - 0.23 mV
+     - 0.75 mV
+   * - ff_cold
+     - -0.92 mV to 1.11 mV
+     - 0.69 mV
+     - 0.14 mV
+     - 0.57 mV
+
+The row is met on the schematic at every corner, with -1.69 mV at worst against 5 mV. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20``, the threshold stayed between -2.23 mV and 1.35 mV and the memory under 1.11 mV at the three corners. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
+
+The deck's largest time step is 2 ns. A run of seed 1 at a largest step of 0.1 ns gave thresholds within 0.51 mV of the 2 ns ones at every corner, two steps of the bisection at most. At 2 ns one sample took 13.1 s of wall time in one ngspice process (tt, sample 1, the run.sp that the whole run left), so the row's 15 samples add about 3.3 core-minutes to a sign-off run, under 2 minutes on 2 cores.
 
 Readout cost
 ------------

@@ -225,6 +225,15 @@ These models size and check idcore's comparator and gate-bias generator. They li
    * - ``bias_current``
      - the bias generator's supply current
      - the reference current plus each replica branch at the cell's current from ``operating_point``
+   * - ``stored_output_residue``
+     - e_az, the charge that the output's storage switch leaves on OUTR, over OUTR's capacitor and the latch's input gate
+     - ``switch_overdrive`` and ``injected_charge`` at the stored level, the kit's cap_mim_m3_1 capacitance and the nfet's channel capacitance
+   * - ``latch_offset_sigma``
+     - sigma of V_latch, the latch's offset at its inputs, from the input pair and, at half weight, the cross-coupled nfets, two devices each
+     - the kit's threshold mismatch of nfet_01v8 at each device's size, and a weight fitted to threshold bench runs (see Decision threshold below)
+   * - ``threshold``
+     - the decision threshold at LD, its mean -(V_res + e_az / A) / k and its sigma sigma(V_latch) / A / k
+     - the functions above, with V_res = 0 in the mean, as X and XR take the same charge from their switches
 
 The storage model is ``storage`` in the first table. The reference bench prints its time constant, R_load x (C_s + C_LD) at tt, as hand_tau_store_ns beside each fitted tau_store_ns. The fitted recovery mixes the preamplifier's own settling of X with the load's time constant, so it can be much faster than the model. The ID core guide gives both in its section "Offset and reference".
 
@@ -263,6 +272,45 @@ The offset bench's post model, ``python3 -m anaprint.models offset``, takes the 
      - 1.21
 
 The bench reads 1.21 to 1.25 times the hand model, inside the specification's offset_model row of 0.5 to 2. The specification names the form charge injection over the sampling capacitor. The model divides by the whole node that the switch leaves its charge on, C_X, because the shunt capacitor counts as part of the preamplifier's input capacitance.
+
+Decision threshold
+~~~~~~~~~~~~~~~~~~
+
+``threshold`` is the plan's hand model V_th = (V_res + (V_latch + e_az) / A) / k, with the signs of this comparator: a residue that lifts X reads as a rise and moves the threshold down, and one that lifts OUTR reads as a fall and moves it up. Its mean is e_az / A / k, since X and XR take the same charge from their switches and V_res cancels. Its sigma is the root of the sum of the squares of V_res's sigma, from the two switches' threshold mismatch, and V_latch's sigma over A, all over k. A is the preamplifier's gain from the cell fit and k the coupling. The model leaves out the latch's memory, which the bench prints as memory_mv, and the preamplifier's own offset, which storage leaves on both of the latch's inputs.
+
+The latch's offset counts the input pair fully and the cross-coupled nfets and pfets at half weight, LATCH_CROSS_WEIGHT. The weight comes from threshold bench runs at tt with seeds 1 to 5 on seven comparators, from a 0.42 um by 0.15 um input pair with 0.84 um cross-coupled devices to a 3.6 um by 0.9 um pair with 2.0 um ones, all with X on OUT's side of the preamplifier. With the weight at 0.5, the sigma of the mean of each sample's two edges over the five samples lay between 0.54 and 1.91 times the model's at all seven. A weight of 0 put five of them more than twice the model's, and 0.7 put two under half. These runs were made with the runner outside the repository.
+
+The table holds the model against the threshold bench on the shipped sizes. The bench's mean is the mean of the two edges of a nominal run with 14 trials of bisection, 0.004 mV wide, on a deck that ``render_threshold`` writes with that count, and its sigma is the standard deviation of both edges' thresholds over seeds 1 to 20 from ``anaprint run threshold --seeds 1-20``. Both runs were made with the runner, and ``tests/cases/threshold/bench_figures.yaml`` keeps their figures for the test that holds the model to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean, bench
+     - Mean, model
+     - Sigma, bench
+     - Sigma, model
+     - Sigma ratio
+   * - tt
+     - -0.196 mV
+     - 0.167 mV
+     - 0.752 mV
+     - 0.608 mV
+     - 1.24
+   * - ss_hot
+     - -0.655 mV
+     - 0.226 mV
+     - 0.658 mV
+     - 0.746 mV
+     - 0.88
+   * - ff_cold
+     - -0.475 mV
+     - 0.136 mV
+     - 0.763 mV
+     - 0.567 mV
+     - 1.35
+
+The sigma is within a factor of 2 at every corner. The mean is not: the model's comes from the charge that the output's switch leaves on OUTR, while the bench's has the other sign and is larger. Probes of one sample at ff_cold on the sizes before the mirror was widened showed X rising by 3.8 mV when storage ended and XR by only 2.7 mV, so X takes more of its switch's charge than XR. X's switch meets VREF, a resistive source, on its far side, and XR's switch meets OUT, a high-impedance node, and the channel charge divides by the impedance on either side. The model takes the two residues as equal, and the miss is listed in ``signoff/pending`` as ``tests:threshold:model_mean``, with the test that holds the mean kept in as an expected failure. The same probes gave the preamplifier a gain at the latch instant of about 35 at tt against the model's 43, and a coupling of 0.53 to 0.55 against the model's 0.64.
 
 For the shipped reference resistor of 21.22 um, ``bias_gate_v`` gives 0.791 V at tt, 0.791 V at ss_hot and 0.783 V at ff_cold, 2 mV to 20 mV above the operating point of idbias in the ID core guide's section "Bias generator". At tt, ``reference_length`` gives 25.2 um for the sizes' gate bias of 0.778 V, against the 21.22 um that the diode bench gave. The model's current at the diode's low drain voltage is too low, so the sizing run sizes the resistor from the diode bench, ``benches/diode.sp``, an operating point of the reference nfet held at the gate bias at tt.
 

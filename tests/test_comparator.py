@@ -139,6 +139,74 @@ def test_switch_overdrive_at_and_past_the_top_of_the_grid(shipped, channel_v, pa
             equations.switch_overdrive(shipped, "tt", channel_v, 0.42, 0.15)
 
 
+# Decision threshold
+
+def hand_mismatch(width: float, length: float) -> float:
+    # The kit's sw_mm_vth0 over the root of the area, with the length, width and area terms of delvto
+    return (3.356e-3 / (width * length) ** 0.5 * (0.064 / length + 0.992) * (0.245 / width + 0.965)
+            * (0.056 / (width * length) + 0.999))
+
+
+@pytest.fixture(scope="module")
+def wide_latch(sizes):
+    wide = copy.deepcopy(sizes)
+    wide["comparator"].update(latch_input_width_um=2.0, latch_input_length_um=1.0)
+    return wide
+
+
+def test_latch_offset_against_the_kit_formula(wide_latch):
+    print("latch offset of a 2 x 1 um input pair and 0.84 x 0.15 um cross-coupled nfets and pfets")
+    pair, cross = hand_mismatch(2.0, 1.0), hand_mismatch(0.84, 0.15)
+
+    # Take the pfet's sw_mm_vth0 over the root of the area, as its delvto gives
+    pfet = 5.856e-3 / (0.84 * 0.15) ** 0.5
+    expected = (2 * (pair ** 2 + 0.5 ** 2 * (cross ** 2 + pfet ** 2))) ** 0.5
+    found = equations.latch_offset_sigma(kits.SKY130, wide_latch)
+    print(f"pair {pair * 1e3:.3f} mV, cross-coupled {cross * 1e3:.3f} mV, latch {found * 1e3:.3f} mV, "
+          f"hand {expected * 1e3:.3f} mV")
+    assert pair == pytest.approx(2.80e-3, rel=0.01)
+    assert found == pytest.approx(expected, rel=1e-6)
+
+
+def test_stored_output_residue_against_the_hand_calculation(shipped, wide_latch):
+    print("charge of the output's storage switch over OUTR's capacitor and the latch input")
+    overdrive = equations.switch_overdrive(shipped, "tt", STORED_V, 0.42, 0.15)
+    node = 2e-15 * 4.15 ** 2 + OXIDE_PERMITTIVITY / 4.148e-9 * 2.0 * 1.0 * 1e-12
+    found = equations.stored_output_residue(shipped, "tt", kits.SKY130, "tt", wide_latch, STORED_V, 1.8)
+    print(f"residue {found * 1e3:.4f} mV, hand {hand_charge(overdrive) / node * 1e3:.4f} mV")
+    assert found == pytest.approx(hand_charge(overdrive) / node, rel=0.03)
+
+
+def test_residual_sigma_against_the_hand_calculation(wide_latch):
+    print("threshold mismatch of the two storage switches over X's node")
+    channel = OXIDE_PERMITTIVITY / 4.23e-9 * 0.42 * 0.15 * 1e-12
+    charge = channel * 5.856e-3 / (0.42 * 0.15) ** 0.5 / 2
+    node = SAMPLING_F + SHUNT_F + OXIDE_PERMITTIVITY / 4.148e-9 * 1.0 * 0.5 * 1e-12
+    found = equations.residual_sigma(kits.SKY130, "tt", wide_latch)
+    print(f"residual sigma {found * 1e6:.2f} uV, hand {2 ** 0.5 * charge / node * 1e6:.2f} uV")
+    assert found == pytest.approx(2 ** 0.5 * charge / node, rel=0.03)
+
+
+def test_threshold_model_divides_by_gain_and_coupling(shipped, wide_latch):
+    found = equations.threshold(shipped, "tt", kits.SKY130, "tt", wide_latch, STORED_V, 1.8)
+    gain = equations.preamplifier_gain(shipped, "tt", wide_latch)
+    coupling = equations.coupling(kits.SKY130, wide_latch)
+    print(f"gain {gain:.2f}, coupling {coupling:.3f}, mean {found['mean_v'] * 1e3:.3f} mV, "
+          f"sigma {found['sigma_v'] * 1e3:.3f} mV")
+    assert found["residual_v"] == 0
+    assert found["mean_v"] == pytest.approx(found["residue_v"] / gain / coupling, rel=1e-9)
+    residual = equations.residual_sigma(kits.SKY130, "tt", wide_latch)
+    sigma = ((found["latch_sigma_v"] / gain) ** 2 + residual ** 2) ** 0.5 / coupling
+    assert found["sigma_v"] == pytest.approx(sigma, rel=1e-9)
+    assert 0 < found["mean_v"] and 0 < found["sigma_v"]
+
+    # Check that a larger shunt, with less coupling, moves the threshold out
+    loose = copy.deepcopy(wide_latch)
+    loose["comparator"]["shunt_side_um"] *= 2
+    wider = equations.threshold(shipped, "tt", kits.SKY130, "tt", loose, STORED_V, 1.8)
+    assert wider["sigma_v"] > found["sigma_v"] and wider["mean_v"] > found["mean_v"]
+
+
 # Gate-bias generator
 
 @pytest.mark.parametrize("length, width", [(8.96, 0.35), (24.0, 0.35), (0.5, 1.0)])
@@ -335,7 +403,9 @@ def test_unknown_kit_fails(sizes, shipped):
     nokit["kit"] = "nokit"
     for name, call in (("reference_length", lambda: equations.reference_length(shipped, "tt", nokit)),
                        ("bias_gate_v", lambda: equations.bias_gate_v(shipped, "tt", nokit)),
-                       ("render_diode", lambda: benches.render_diode(nokit))):
+                       ("render_diode", lambda: benches.render_diode(nokit)),
+                       ("threshold", lambda: equations.threshold(shipped, "tt", kits.get(nokit["kit"]), "tt", nokit,
+                                                                 STORED_V, 1.8))):
         print(f"{name} with kit nokit")
         with pytest.raises(kits.KitError, match="nokit"):
             call()
@@ -355,7 +425,7 @@ def assert_points(found: list[tuple[float, str]], expected: list[tuple[float, st
 
 
 def test_committed_comparator_decks_equal_the_generator(shipped_sizes):
-    for name in ("offset", "reference", "diode", "scan"):
+    for name in ("offset", "reference", "diode", "scan", "threshold"):
         print(f"comparing benches/{name}.sp with the generator")
         assert (benches.BENCH_FOLDER / f"{name}.sp").read_text() == benches.RENDERERS[name](shipped_sizes)
 

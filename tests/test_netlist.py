@@ -84,6 +84,58 @@ def test_sampling_capacitor_has_its_top_plate_on_the_preamplifier_input(texts):
     assert f"XCS X LD sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}" in texts["idcomp"]
 
 
+def nodes_of(text: str, name: str) -> list[str]:
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    return line.split()[1:]
+
+
+def test_reference_input_carries_the_preamplifier_inputs_capacitors_and_switch(texts):
+    print("capacitors and storage switches of X and XR")
+    comparator = texts["idcomp"]
+    for name in ("XCS", "XCSH", "XCSR", "XCSHR", "XCOUT", "XCOUTR"):
+        assert nodes_of(comparator, name)[2] == "sky130_fd_pr__cap_mim_m3_1"
+    assert nodes_of(comparator, "XCS")[3:] == nodes_of(comparator, "XCSR")[3:]
+    assert nodes_of(comparator, "XCSH")[3:] == nodes_of(comparator, "XCSHR")[3:]
+    assert nodes_of(comparator, "XCOUT")[3:] == nodes_of(comparator, "XCOUTR")[3:]
+    assert nodes_of(comparator, "XCSR")[:2] == nodes_of(comparator, "XCSHR")[:2] == ["XR", "VSS"]
+
+    # Give the three storage switches one size, each gated by STORE_N
+    switches = {name: nodes_of(comparator, name) for name in ("XMAZ", "XMAZR", "XMOR")}
+    assert switches["XMAZ"][:4] == ["VREF", "STORE_N", "X", "VDD"]
+    assert switches["XMAZR"][:4] == ["OUT", "STORE_N", "XR", "VDD"]
+    assert switches["XMOR"][:4] == ["OUT", "STORE_N", "OUTR", "VDD"]
+    assert len({" ".join(nodes[4:]) for nodes in switches.values()}) == 1
+
+
+def test_latch_compares_the_output_with_its_stored_copy(texts):
+    comparator = texts["idcomp"]
+    assert nodes_of(comparator, "XML1")[:3] == ["SIDE_P", "OUTR", "SOURCE"]
+    assert nodes_of(comparator, "XML2")[:3] == ["SIDE_N", "OUT", "SOURCE"]
+
+    # Keep X, LD's side, off OUT, on the mirror's diode
+    assert nodes_of(comparator, "XMPA")[:2] == ["MIRROR", "X"]
+    assert nodes_of(comparator, "XMPB")[:2] == ["OUT", "XR"]
+    assert nodes_of(comparator, "XMLA")[:2] == ["MIRROR", "MIRROR"]
+    assert " VREF " not in " ".join(line for line in comparator.splitlines() if line.startswith(("XML", "XMP")))
+
+
+def test_latch_outputs_drive_inverters_alone(texts):
+    print("loads of DECIDE and DECIDE_N")
+    comparator = texts["idcomp"]
+    for node in ("DECIDE", "DECIDE_N"):
+        gates = [line.split()[0] for line in comparator.splitlines() if line.startswith("X") and line.split()[2] == node]
+        outside = [name for name in gates if not name.startswith("XML")]
+        print(f"{node} drives the gates of {gates}")
+        assert len(outside) == 2 and all(name.startswith(("XBA", "XBB")) for name in outside)
+
+
+def test_core_draws_the_bias_generator_and_comparator_first(texts):
+    instances = [line.split()[0] for line in texts["idcore"].split(".subckt idcore")[1].splitlines()
+                 if line.startswith("x")]
+    print(f"idcore instances in order: {instances}")
+    assert instances == ["xbias", "xcomp", "xfront"]
+
+
 def test_bias_generator_has_one_replica_branch_per_count(texts):
     sizes = design.load_sizes()
     count = sizes["bias"]["replica_count"]

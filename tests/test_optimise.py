@@ -31,16 +31,18 @@ def fitted():
 
 
 def small_design(loaded: dict) -> dict:
-    # Two corners, three seeds, relaxed margins and the front's variables with one of the comparator's,
+    # Two corners, three seeds, relaxed margins and the front's variables with five of the comparator's,
     # so that a few dozen trials find feasible points
     small = copy.deepcopy(loaded)
     small["corners"] = {name: loaded["corners"][name] for name in ("tt", "ff_cold")}
     small["seeds"] = [1, 2, 3]
     variables = [name for name in loaded["optimiser"]["variables"] if not name.startswith(("comparator.", "bias.reference"))]
-    small["optimiser"].update(trials=96, population=24, points=1, evaluations=0, settle_samples=1,
-                              storage_samples=1, signal_mv=50, bench_margin=1.0,
+    small["optimiser"].update(trials=192, population=32, points=1, evaluations=0, settle_samples=1,
+                              storage_samples=1, threshold_samples=1, signal_mv=50, bench_margin=1.0,
                               margins={name: 1.0 for name in optimise.MARGINS},
-                              variables=variables + ["comparator.sampling_side_um"])
+                              variables=variables + ["comparator.sampling_side_um", "comparator.shunt_side_um",
+                                                     "comparator.latch_input_width_um",
+                                                     "comparator.latch_input_length_um", "comparator.latch_width_um"])
     return small
 
 
@@ -128,10 +130,14 @@ def test_bits_are_the_signs_of_consecutive_steps_with_the_wrap():
     (lambda settings: settings.update(seed=-1), "seed must be a whole number"),
     (lambda settings: settings.update(seed="seven"), "seed must be a whole number"),
     (lambda settings: settings.update(settle_samples=21), "settle_samples = 21 is more than"),
+    (lambda settings: settings.update(threshold_samples=21), "threshold_samples = 21 is more than"),
+    (lambda settings: settings["margins"].pop("threshold"), "margins must give"),
     (lambda settings: settings.update(variables=["mux.row_nfet_widht_um"]), "variable 'mux.row_nfet_widht_um' has no bounds"),
     (lambda settings: settings["margins"].update(settling=0.5), "margin settling must be a factor"),
     (lambda settings: settings.update(bench_margin=11), "bench_margin must be a factor"),
     (lambda settings: settings.update(speed=3), "unknown entry speed"),
+    (lambda settings: settings.update(starts="designs/idtile/start_sizes.yaml"), "starts must be a list"),
+    (lambda settings: settings.update(starts=["designs/idtile/nosuch.yaml"]), "start designs/idtile/nosuch.yaml is not"),
 ])
 def test_bad_optimiser_entry_fails(loaded, change, message):
     broken = copy.deepcopy(loaded)
@@ -244,6 +250,10 @@ def test_comparator_constraints_follow_their_figures(loaded, fitted):
     assert constraints["resolution"] == pytest.approx(optimise.LATCH_INPUT_MV / least - 1)
     largest = max(figures[f"offset_mv_{corner}"] for corner in corners)
     assert constraints["residual_offset"] == pytest.approx(largest * 2 / optimise.RESOLVED_MV - 1)
+    spread = max(abs(figures[f"threshold_mv_{corner}"]) + 3 * figures[f"threshold_sigma_mv_{corner}"]
+                 for corner in corners)
+    margin = loaded["optimiser"]["margins"]["threshold"]
+    assert constraints["threshold"] == pytest.approx(spread * margin / optimise.THRESHOLD_MV - 1)
     assert all(value <= 0 for name, value in constraints.items())
 
 
@@ -251,9 +261,24 @@ def test_comparator_constraints_follow_their_figures(loaded, fitted):
     ({"shunt_side_um": 20.0}, "resolution"),
     ({"sampling_side_um": 2.0}, "residual_offset"),
     ({"shunt_side_um": 2.0}, "input_range"),
+    ({"latch_input_width_um": 0.42, "latch_input_length_um": 0.15}, "threshold"),
 ])
 def test_comparator_constraints_fail_past_their_limits(loaded, fitted, change, name):
     settings = optimise.read_optimiser(loaded)
     result = optimise.stage_one(fitted, loaded, settings, shipped_with(loaded, **change))
     print(f"{change}: {name} constraint {result['constraints'][name]:.3g}")
     assert result["constraints"][name] > 0
+
+
+def test_first_generation_holds_the_hand_sizes_and_the_start_points(loaded, hand):
+    small = copy.deepcopy(loaded)
+    small["optimiser"].update(trials=4, population=4)
+    settings = optimise.read_optimiser(small)
+    variables = settings["variables"]
+    print(f"first trials of a search with the start points {settings['starts']}")
+    trials = optimise.search(small, settings, hand, "nsga2", 2, equations.FIT_FILE)
+    starts = optimise.start_points(small, settings)
+    assert len(starts) == len(settings["starts"]) >= 1
+    assert trials[0].values == pytest.approx(optimise.variable_values(hand, variables))
+    for trial, start in zip(trials[1:], starts):
+        assert trial.values == pytest.approx(optimise.variable_values(start, variables))

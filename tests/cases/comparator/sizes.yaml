@@ -33,4 +33,5 @@ comparator:
   mirror_length_um: 0.5
   tail_width_um: 1.14
   latch_input_width_um: 0.42
+  latch_input_length_um: 0.15
   latch_width_um: 0.84
