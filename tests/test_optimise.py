@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from anaprint import design, equations, kit, optimise
+from anaprint import design, equations, kit, ngspice, optimise
 
 ROOT = Path(__file__).resolve().parent.parent
 HAND_SIZES = ROOT / "designs" / "idtile" / "hand_sizes.yaml"
@@ -282,3 +282,20 @@ def test_first_generation_holds_the_hand_sizes_and_the_start_points(loaded, hand
     assert trials[0].values == pytest.approx(optimise.variable_values(hand, variables))
     for trial, start in zip(trials[1:], starts):
         assert trial.values == pytest.approx(optimise.variable_values(start, variables))
+
+
+@pytest.mark.parametrize("message, caught", [
+    ("deck (log run.log): ngspice error in seed 2 at line 9: Error: threshold bench found no step that reads as a "
+     "rise after edge 1 within 31.75 mV", True),
+    ("deck (log run.log): ngspice exited with code 1", False),
+])
+def test_threshold_beyond_the_span_fails_the_row_and_other_errors_stop(message, caught):
+    def run(name, seeds):
+        raise ngspice.RunnerError(message)
+
+    print(f"threshold run that stops with {message!r}")
+    if caught:
+        assert optimise.threshold_run(run, [1, 2]) == []
+    else:
+        with pytest.raises(ngspice.RunnerError, match="exited with code 1"):
+            optimise.threshold_run(run, [1, 2])
