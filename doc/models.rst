@@ -237,7 +237,7 @@ These models size and check idcore's comparator and gate-bias generator. They li
 
 The storage model is ``storage`` in the first table. The reference bench prints its time constant, R_load x (C_s + C_LD) at tt, as hand_tau_store_ns beside each fitted tau_store_ns. The fitted recovery mixes the preamplifier's own settling of X with the load's time constant, so it can be much faster than the model. The ID core guide gives both in its section "Offset and reference".
 
-The offset bench's post model, ``python3 -m anaprint.models offset``, takes the bench's x_v as the stored level and prints the hand model beside the simulated residual offset. These figures come from the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes, nominal at each corner on idcore's schematic. stored_node_ff, the model's C_X, read 147.1 fF at every corner.
+The offset bench's post model, ``python3 -m anaprint.models offset``, takes the bench's x_v as the stored level and prints the hand model beside the simulated residual offset. These figures come from the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes, nominal at each corner on idcore's schematic. The switch now joins X to VREF, so x_v is VREF's level. stored_node_ff, the model's C_X, read 79.5 fF at every corner, against 147.1 fF with the first comparator's larger shunt.
 
 .. list-table::
    :header-rows: 1
@@ -250,28 +250,28 @@ The offset bench's post model, ``python3 -m anaprint.models offset``, takes the 
      - residual_offset_mv, offset bench
      - residual_ratio
    * - tt
-     - 1.291 V
-     - 0.488
-     - 0.161
-     - 1.095
-     - 1.348
-     - 1.23
+     - 1.304 V
+     - 0.513
+     - 0.167
+     - 2.097
+     - 3.428
+     - 1.63
    * - ss_hot
-     - 1.297 V
-     - 0.577
-     - 0.180
-     - 1.227
-     - 1.53
-     - 1.25
+     - 1.308 V
+     - 0.597
+     - 0.185
+     - 2.328
+     - 3.935
+     - 1.69
    * - ff_cold
-     - 1.278 V
-     - 0.449
-     - 0.153
-     - 1.041
-     - 1.26
-     - 1.21
+     - 1.292 V
+     - 0.465
+     - 0.157
+     - 1.971
+     - 3.262
+     - 1.65
 
-The bench reads 1.21 to 1.25 times the hand model, inside the specification's offset_model row of 0.5 to 2. The specification names the form charge injection over the sampling capacitor. The model divides by the whole node that the switch leaves its charge on, C_X, because the shunt capacitor counts as part of the preamplifier's input capacitance.
+The bench reads 1.63 to 1.69 times the hand model, inside the specification's offset_model row of 0.5 to 2, against 1.21 to 1.25 with the first comparator, whose switch joined X to OUT. That fits more than half of the channel's charge going to X, as the probes in Decision threshold below find for X against XR. The specification names the form charge injection over the sampling capacitor. The model divides by the whole node that the switch leaves its charge on, C_X, because the shunt capacitor counts as part of the preamplifier's input capacitance.
 
 Decision threshold
 ~~~~~~~~~~~~~~~~~~
