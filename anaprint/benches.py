@@ -582,8 +582,8 @@ def render_scan(sizes: dict, maximum_step_ns: float = SCAN_MAXIMUM_STEP_NS) -> s
     return "\n".join(lines) + "\n"
 
 
-# Steps of the threshold bench. Its largest time step of 2 ns gave the same thresholds as 0.1 ns
-# on the first comparator (doc/design_review.rst).
+# Steps of the threshold bench. Its largest time step of 2 ns gave thresholds within 0.51 mV of a
+# run at 0.1 ns on the shipped comparator (doc/idcore.rst, section "Decision threshold").
 PRECEDING_STEP_MV = 300
 THRESHOLD_MAXIMUM_STEP_NS = 2
 

@@ -407,7 +407,7 @@ The threshold bench feeds the project's threshold_mv row. These figures come fro
      - 0.14 mV
      - 0.57 mV
 
-The row is met on the schematic at every corner, with -1.69 mV at worst against 5 mV. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20``, the threshold stayed between -2.23 mV and 1.35 mV and the memory under 1.11 mV at the three corners. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
+The row is met on the schematic at every corner, with -1.69 mV at worst against 5 mV. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20``, the threshold stayed between -2.23 mV and 1.35 mV and the memory at 1.11 mV or less at the three corners. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
 
 The deck's largest time step is 2 ns. A run of seed 1 at a largest step of 0.1 ns gave thresholds within 0.51 mV of the 2 ns ones at every corner, two steps of the bisection at most. At 2 ns one sample took 13.1 s of wall time in one ngspice process (tt, sample 1, the run.sp that the whole run left), so the row's 15 samples add about 3.3 core-minutes to a sign-off run, under 2 minutes on 2 cores.
 
