@@ -13,7 +13,7 @@ import optuna
 import yaml
 from scipy.optimize import minimize
 
-from anaprint import benches, design, equations, models, netlist, ngspice
+from anaprint import benches, design, equations, idscan, models, netlist, ngspice
 from anaprint import kit as kits
 
 BUILD = design.ROOT / "build" / "size"
@@ -55,7 +55,7 @@ STORAGE_CYCLES = 5
 # LD must stay under half that step, and the preamplifier input must keep INPUT_HEADROOM_V from
 # either supply at the largest step of the LD range. The threshold model's mean and THRESHOLD_SIGMAS
 # of its sigma must stay inside the project's threshold row.
-RESOLVED_MV = 10
+RESOLVED_MV = idscan.RESOLVED_MV
 LATCH_INPUT_MV = 60
 INPUT_HEADROOM_V = 0.1
 THRESHOLD_SIGMAS = 3
@@ -377,7 +377,7 @@ def bits_of(levels: list[float]) -> list[int]:
 
 
 def hamming(first: list[int], second: list[int]) -> int:
-    return sum(a != b for a, b in zip(first, second))
+    return len(idscan.differing(first, second))
 
 
 def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int, cache: Path,
@@ -413,8 +413,9 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
     kick = max(max(result.figures["kickback_mv"]) for result in reference)
     worst = (max((result.figures["threshold_mv"][0] for result in threshold), key=abs) if threshold
              else models.THRESHOLD_SPAN_MV)
-    wrong = sum(1 for result in reference for step, bit in zip(result.figures["step_mv"], result.figures["bit"])
-                if abs(step) > RESOLVED_MV and bit != (1.0 if step > 0 else 0.0))
+    wrong = sum(len(idscan.misreads(idscan.Readout(result.corner, result.seed, tuple(result.figures["bit"]),
+                                                   tuple(result.figures["step_mv"]))))
+                for result in reference)
 
     # Time constant against the specification's form of the equation models
     ratios = []

@@ -272,18 +272,16 @@ def model_at(loaded: dict, sizes: dict, corner: str) -> dict:
     return equations.threshold(fitted, corner, kits.SKY130, process, sizes, point["ld_v"], vdd)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_threshold_sigma_within_a_factor_of_two_of_the_bench(loaded, sizes, corner):
-    bench = recorded(sizes)[corner]["sigma_mv"]
-    model = model_at(loaded, sizes, corner)["sigma_v"] * 1e3
-    print(f"{corner}: bench sigma {bench} mV, model {model:.3f} mV, ratio {bench / model:.2f}")
-    assert 0.5 <= bench / model <= 2
+MEAN_MISS = pytest.mark.xfail(strict=True, reason="listed miss tests:threshold:model_mean in signoff/pending")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss tests:threshold:model_mean in signoff/pending")
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
-def test_threshold_mean_within_a_factor_of_two_of_the_bench(loaded, sizes, corner):
-    bench = recorded(sizes)[corner]["mean_mv"]
-    model = model_at(loaded, sizes, corner)["mean_v"] * 1e3
-    print(f"{corner}: bench mean {bench} mV, model {model:.3f} mV, ratio {bench / model:.2f}")
+@pytest.mark.parametrize("bench_name, model_name", [
+    ("sigma_mv", "sigma_v"),
+    pytest.param("mean_mv", "mean_v", marks=MEAN_MISS),
+])
+def test_threshold_model_within_a_factor_of_two_of_the_bench(loaded, sizes, corner, bench_name, model_name):
+    bench = recorded(sizes)[corner][bench_name]
+    model = model_at(loaded, sizes, corner)[model_name] * 1e3
+    print(f"{corner}: bench {bench_name} {bench} mV, model {model:.3f} mV, ratio {bench / model:.2f}")
     assert 0.5 <= bench / model <= 2
