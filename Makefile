@@ -8,7 +8,7 @@ INSTALLED := $(VENV)/installed
 # fall back to the machine's python3 on a fresh clone, before setup has made the environment.
 PY := $(VENV)/bin/python
 
-.PHONY: all setup size netlist bench layout signoff test clean
+.PHONY: all setup size netlist bench vdsat layout signoff test clean
 
 # Run the steps of one call in order, since the sizing run rewrites what the views are built from
 .NOTPARALLEL:
@@ -37,8 +37,12 @@ bench: $(INSTALLED)
 layout: netlist
 	$(PY) -m anaprint.cli layout
 
+# VDSAT of the preamplifier at every corner and crossing, which the headroom bench reads
+vdsat: netlist
+	$(PY) -m anaprint.cli vdsat
+
 # Sizing and sign-off of the shipped design
-signoff: size bench layout
+signoff: size bench vdsat layout
 	signoff run signoff/idtile.toml
 
 # Unit tests

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from anaprint import benches, design, equations, fit, idscan, layout, netlist, ngspice, optimise, report
+from anaprint import benches, design, equations, fit, idscan, layout, models, netlist, ngspice, optimise, report
 from anaprint.kit import KitError
 from anaprint.layout import LayoutError
 
@@ -123,11 +123,44 @@ def command_idscan(arguments) -> None:
                   f"step {scan.steps_mv[index]:+.2f} mV latched {scan.bits[index]}")
 
 
+def command_vdsat(arguments) -> None:
+    loaded = design.load_design(arguments.design)
+    sizes = design.load_sizes(arguments.sizes, loaded)
+    deck = benches.write("vdsat", sizes)
+    corners = list(design.all_corners(loaded))
+    print(f"anaprint vdsat: nominal runs of {deck.name} at {', '.join(corners)}")
+    results = ngspice.run(deck, ngspice.kit_setup(loaded), corners, None, arguments.jobs, Path(arguments.build),
+                          progress=ProgressBar("vdsat"))
+    print(f"anaprint vdsat: wrote {models.write_vdsat(results)}")
+
+
+def command_headroom(arguments) -> None:
+    loaded = design.load_design(arguments.design)
+    sizes = design.load_sizes(arguments.sizes, loaded)
+    table = models.load_vdsat()
+    deck = benches.write("headroom", sizes, Path(arguments.build) / "decks" / "headroom.sp")
+    corners = [name for text in arguments.corner for name in text.split(",")] if arguments.corner else (
+        list(design.all_corners(loaded)) if arguments.crossings else list(loaded["corners"]))
+    seeds = parse_seeds(arguments.seeds, loaded["seeds"]) or list(loaded["seeds"])
+    print(f"anaprint headroom: {len(seeds)} samples at {', '.join(corners)}")
+    results = ngspice.run(deck, ngspice.kit_setup(loaded), corners, seeds, arguments.jobs, Path(arguments.build),
+                          progress=ProgressBar("headroom"))
+    rows = models.headroom_study(results, table)
+    print(f"{'corner':<12} {'samples':>7} {'least mV':>9} {'device':<13} {'seed':>6} {'under':>6} {'triode':>6} "
+          f"{'VREF 5%':>8} {'VREF 95%':>9} {'sigma mV':>9} {'X-XR mV':>16}")
+    for corner in corners:
+        row = rows[corner]
+        print(f"{corner:<12} {row['count']:>7} {row['least_mv']:>9.1f} {row['device']:<13} {row['seed']:>6} "
+              f"{row['under']:>6} {row['triode']:>6} {row['vref_low_v']:>8.3f} {row['vref_high_v']:>9.3f} "
+              f"{row['vref_sigma_mv']:>9.2f} {row['offset_low_mv']:>7.1f} to {row['offset_high_mv']:>5.1f}")
+
+
 HAND_SIZES = design.ROOT / "designs" / "idtile" / "hand_sizes.yaml"
 
 
 def model_rows(loaded: dict, settings: dict, evaluation, fitted) -> dict:
     first = optimise.stage_one(fitted, loaded, settings, evaluation.sizes)["figures"]
+    margins = optimise.headroom_margins(evaluation.results)
     rows = {}
     for corner in loaded["corners"]:
         mine = [result for result in evaluation.results if result.corner == corner]
@@ -136,6 +169,8 @@ def model_rows(loaded: dict, settings: dict, evaluation, fitted) -> dict:
         levels = [result for result in mine if result.bench == "levels"]
         reference = [result for result in mine if result.bench == "reference"]
         threshold = [result.figures["threshold_mv"][0] for result in mine if result.bench == "threshold"]
+        headroom = [result for result in mine if result.bench == "headroom"]
+        window = equations.window(fitted, corner, evaluation.sizes)
         point = equations.operating_point(fitted, corner, evaluation.sizes)
         node = equations.node_capacitance(fitted, corner, evaluation.sizes, point["ld_v"],
                                           benches.SAMPLING_CAPACITOR_FF * 1e-15)
@@ -162,6 +197,12 @@ def model_rows(loaded: dict, settings: dict, evaluation, fitted) -> dict:
             ("decision threshold at LD over the samples (mV)",
              f"{min(threshold):.3g} to {max(threshold):.3g}" if threshold else "beyond the bench's span",
              f"{first[f'threshold_mv_{corner}']:.3g} mean, {first[f'threshold_sigma_mv_{corner}']:.3g} sigma"),
+            ("VREF over the samples (V)",
+             f"{min(result.figures['vref_v'][0] for result in headroom):.4g} to "
+             f"{max(result.figures['vref_v'][0] for result in headroom):.4g}",
+             f"{window['reference_v']:.4g} nominal, {window['sigma_v'] * 1e3:.3g} mV sigma"),
+            ("least headroom of the preamplifier, worst sample (mV)", f"{margins[corner]:.4g}",
+             f"{window['least_v'] * 1e3:.4g} at VREF +-3 sigma, {window['device']}"),
         ]
     return rows
 
@@ -238,6 +279,19 @@ def main(argv: list[str] | None = None) -> int:
     verb.add_argument("--build", default=design.ROOT / "build" / "idscan", type=Path)
     verb.set_defaults(run=command_idscan)
 
+    verb = verbs.add_parser("vdsat", help="record each preamplifier device's VDSAT at every corner and crossing")
+    verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")
+    verb.add_argument("--build", default=design.ROOT / "build", type=Path)
+    verb.set_defaults(run=command_vdsat)
+
+    verb = verbs.add_parser("headroom", help="run the headroom bench over mismatch samples and print the least margins")
+    verb.add_argument("--corner", action="append", help="corners or crossings of the design file (default: the corners)")
+    verb.add_argument("--crossings", action="store_true", help="add the design file's crossings to its corners")
+    verb.add_argument("--seeds", help="mismatch seeds such as 2001-2200 (default: the design file's)")
+    verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")
+    verb.add_argument("--build", default=design.ROOT / "build" / "headroom", type=Path)
+    verb.set_defaults(run=command_headroom)
+
     verb = verbs.add_parser("size", help="run the sizing: NSGA-II on the equation models, then ngspice benches")
     verb.add_argument("--seed", type=int, help="the optimiser's seed (default: the design file's)")
     verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")
@@ -253,7 +307,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         arguments.run(arguments)
     except (design.DesignError, KitError, LayoutError, ngspice.RunnerError, equations.FitError,
-            optimise.SizingError, idscan.ScanError) as error:
+            optimise.SizingError, idscan.ScanError, models.ModelError) as error:
         print(f"anaprint {arguments.verb}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -11,9 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN_FILE = ROOT / "designs" / "idtile" / "idtile.yaml"
 SIZES_FILE = ROOT / "designs" / "idtile" / "sizes.yaml"
 
-DESIGN_KEYS = {"kit", "specification", "bounds", "corners", "seeds", "optimiser"}
+DESIGN_KEYS = {"kit", "specification", "bounds", "corners", "crossings", "seeds", "optimiser"}
 SPEC_KEYS = {"name", "figure", "min", "max", "stretch"}
-INTEGER_ENTRIES = {"cycles_per_bit", "array.rows", "array.columns", "bias.replica_count"}
+INTEGER_ENTRIES = {"cycles_per_bit", "array.rows", "array.columns", "bias.divider_upper_units",
+                   "bias.divider_lower_units"}
 
 # Entries held to the kit's smallest device as well as to the bounds
 KIT_MINIMUM = {
@@ -28,14 +29,15 @@ KIT_MINIMUM = {
     "load.length_um": ("load", "length"),
     "bias.reference_width_um": ("nfet", "width"),
     "bias.reference_length_um": ("load", "length"),
+    "bias.divider_unit_length_um": ("load", "length"),
     "comparator.sampling_side_um": ("capacitor", "width"),
     "comparator.shunt_side_um": ("capacitor", "width"),
     "comparator.output_side_um": ("capacitor", "width"),
     "comparator.switch_width_um": ("pfet", "width"),
     "comparator.pair_width_um": ("nfet", "width"),
     "comparator.pair_length_um": ("nfet", "length"),
-    "comparator.mirror_width_um": ("pfet", "width"),
-    "comparator.mirror_length_um": ("pfet", "length"),
+    "comparator.mirror_width_um": ("pfet_lvt", "width"),
+    "comparator.mirror_length_um": ("pfet_lvt", "length"),
     "comparator.tail_width_um": ("nfet", "width"),
     "comparator.latch_input_width_um": ("nfet", "width"),
     "comparator.latch_input_length_um": ("nfet", "length"),
@@ -113,8 +115,16 @@ def load_design(path: Path = DESIGN_FILE) -> dict:
             raise DesignError(f"{path}: bounds of {name} must be [low, high], got {bound!r}")
 
     design["corners"] = read_corners(design["corners"], path)
+    design["crossings"] = read_corners(design["crossings"], path)
+    for name in design["crossings"]:
+        if name in design["corners"]:
+            raise DesignError(f"{path}: crossing {name} has the name of a corner")
     check_seeds(design["seeds"], f"{path}: seeds")
     return design
+
+
+def all_corners(design: dict) -> dict:
+    return {**design["corners"], **design["crossings"]}
 
 
 def read_corners(rows, path) -> dict:

@@ -14,6 +14,7 @@ from anaprint.layout import rules
 FIT_FILE = design.ROOT / "designs" / "idtile" / "fit.yaml"
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
 PARAMETERS = ("vt0", "n", "specific_a", "dibl", "lambda", "theta")
+BODY_PARAMETERS = ("gamma", "phi")
 
 # Wiring capacitance on each node of the selected path, per um of the array's width
 # (columns times the column pitch). Taken from the first extraction of idfront at tt,
@@ -65,6 +66,7 @@ def load_fit(kit_name: str, path: Path = FIT_FILE) -> Fit:
         cells = len(grid["cell_widths"]) * len(grid["cell_lengths"])
         switches = len(grid["switch_widths"]) * len(grid["switch_lengths"])
         volts = len(grid["switch_volts"])
+        mirrors = len(grid["mirror_widths"]) * len(grid["mirror_lengths"])
         for name, corner in data["corners"].items():
             if len(corner["cell"]) != cells:
                 raise FitError(f"{path}: corner {name} has {len(corner['cell'])} cell fits, expected {cells}")
@@ -72,10 +74,26 @@ def load_fit(kit_name: str, path: Path = FIT_FILE) -> Fit:
                 for key in PARAMETERS:
                     if not isinstance(row[key], (int, float)) or not math.isfinite(row[key]):
                         raise FitError(f"{path}: corner {name}: {key} is not a number")
+            for row in corner["cell"] + corner["mirror"]:
+                if not isinstance(row["slope"], (int, float)) or not math.isfinite(row["slope"]) or row["slope"] <= 0:
+                    raise FitError(f"{path}: corner {name}: an output slope is not a positive number")
             for kind in ("nfet_siemens_per_um", "pfet_siemens_per_um"):
                 table = corner[kind]
                 if len(table) != switches or any(len(row) != volts for row in table):
                     raise FitError(f"{path}: corner {name}: {kind} does not match the grid")
+            if len(corner["mirror"]) != mirrors:
+                raise FitError(f"{path}: corner {name} has {len(corner['mirror'])} mirror fits, expected {mirrors}")
+            if len(corner["body"]) != len(grid["cell_lengths"]):
+                raise FitError(f"{path}: corner {name} has {len(corner['body'])} body-effect fits, "
+                               f"expected {len(grid['cell_lengths'])}")
+            for row in corner["mirror"]:
+                for key in PARAMETERS:
+                    if not isinstance(row[key], (int, float)) or not math.isfinite(row[key]):
+                        raise FitError(f"{path}: corner {name}: mirror {key} is not a number")
+            for row in corner["body"]:
+                for key in BODY_PARAMETERS:
+                    if not isinstance(row[key], (int, float)) or not math.isfinite(row[key]) or row[key] < 0:
+                        raise FitError(f"{path}: corner {name}: body effect {key} is not a number of 0 or more")
             float(corner["temp"]), float(corner["vdd"]), str(corner["process"])
     except (KeyError, TypeError, ValueError) as error:
         raise FitError(f"{path}: the device fit is garbled ({error!r})") from None
@@ -117,10 +135,10 @@ def cell_parameters(fit: Fit, corner: str, width: float, length: float) -> dict:
     return fit.remember(("cell", corner, width, length), lambda: blend_cell(fit, corner, width, length))
 
 
-def blend_cell(fit: Fit, corner: str, width: float, length: float) -> dict:
+def blend_cell(fit: Fit, corner: str, width: float, length: float, device: str = "cell") -> dict:
     grid = fit.grid
-    p00, p10, p01, p11, a, b = interpolate(corner_fit(fit, corner)["cell"], grid["cell_widths"],
-                                           grid["cell_lengths"], width, length, "cell")
+    p00, p10, p01, p11, a, b = interpolate(corner_fit(fit, corner)[device], grid[f"{device}_widths"],
+                                           grid[f"{device}_lengths"], width, length, device)
     blended = {key: (1 - a) * (1 - b) * p00[key] + a * (1 - b) * p10[key] + (1 - a) * b * p01[key] + a * b * p11[key]
                for key in PARAMETERS}
     blended["specific_a"] *= width / length
@@ -161,6 +179,83 @@ def cell_ro(fit: Fit, corner: str, gate_v: float, drain_v: float, width: float, 
     if slope <= 0:
         raise FitError(f"the cell's output conductance is not positive at {drain_v:g} V")
     return 1 / slope
+
+
+def saturation_voltage(parameters: dict, gate_v: float, drain_v: float, thermal: float, shift_v: float = 0.0) -> float:
+    # Take BSIM's long-channel form (VGS - VT + 2 UT) / n in EKV's terms, 2 UT (sqrt(IC) + 1 / n),
+    # which the kit's own VDSAT follows in moderate inversion where EKV's saturation form reads high
+    pinch = (gate_v - parameters["vt0"] - shift_v + parameters["dibl"] * drain_v) / parameters["n"]
+    return 2 * thermal * (softplus(pinch / (2 * thermal)) + 1 / parameters["n"])
+
+
+# Preamplifier devices
+
+def output_slope(fit: Fit, corner: str, device: str, width: float, length: float) -> float:
+    # Take the slope of a width beyond the grid from its nearest point
+    grid = fit.grid
+    widths = grid[f"{device}_widths"]
+    width = min(max(width, widths[0]), widths[-1])
+    s00, s10, s01, s11, a, b = interpolate(corner_fit(fit, corner)[device], widths, grid[f"{device}_lengths"],
+                                           width, length, device)
+    return ((1 - a) * (1 - b) * s00["slope"] + a * (1 - b) * s10["slope"] + (1 - a) * b * s01["slope"]
+            + a * b * s11["slope"])
+
+
+def body_shift(parameters: dict, source_v):
+    phi = parameters["phi"]
+    return parameters["gamma"] * (np.sqrt(phi + np.maximum(source_v, 0.0)) - math.sqrt(phi))
+
+
+def body_parameters(fit: Fit, corner: str, length: float) -> dict:
+    index, part = bracket(fit.grid["cell_lengths"], length, "body-effect length")
+    rows = corner_fit(fit, corner)["body"]
+    return {key: (1 - part) * rows[index][key] + part * rows[index + 1][key] for key in BODY_PARAMETERS}
+
+
+def nfet_parameters(fit: Fit, corner: str, width: float, length: float) -> tuple[dict, float]:
+    # Scale a width beyond the fit's grid from its nearest point, as the current is linear in width
+    widths = fit.grid["cell_widths"]
+    fitted = min(max(width, widths[0]), widths[-1])
+    parameters = dict(cell_parameters(fit, corner, fitted, length))
+    parameters["specific_a"] *= width / fitted
+    return parameters, thermal_voltage(corner_fit(fit, corner)["temp"])
+
+
+def nfet_current(fit: Fit, corner: str, gate_v: float, drain_v: float, source_v: float, width: float,
+                 length: float) -> float:
+    parameters, thermal = nfet_parameters(fit, corner, width, length)
+    shift = float(body_shift(body_parameters(fit, corner, length), source_v))
+    return float(ekv(parameters, gate_v - source_v, drain_v - source_v, thermal, shift))
+
+
+def nfet_saturation(fit: Fit, corner: str, gate_v: float, drain_v: float, source_v: float, width: float,
+                    length: float) -> float:
+    parameters, thermal = nfet_parameters(fit, corner, width, length)
+    shift = float(body_shift(body_parameters(fit, corner, length), source_v))
+    return saturation_voltage(parameters, gate_v - source_v, drain_v - source_v, thermal, shift)
+
+
+def mirror_parameters(fit: Fit, corner: str, width: float, length: float) -> tuple[dict, float]:
+    parameters = fit.remember(("mirror", corner, width, length),
+                              lambda: blend_cell(fit, corner, width, length, "mirror"))
+    return parameters, thermal_voltage(corner_fit(fit, corner)["temp"])
+
+
+def mirror_current(fit: Fit, corner: str, source_gate_v: float, source_drain_v: float, width: float,
+                   length: float) -> float:
+    parameters, thermal = mirror_parameters(fit, corner, width, length)
+    return float(ekv(parameters, source_gate_v, source_drain_v, thermal))
+
+
+def solve(function, target: float, low: float, high: float, rising: bool = True) -> float:
+    # Bisect for the argument at which a monotonic function reaches the target
+    for _ in range(50):
+        middle = (low + high) / 2
+        if (function(middle) < target) == rising:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 # Switches and load
@@ -252,10 +347,21 @@ def bias_gate_v(fit: Fit, corner: str, sizes: dict) -> float:
     return (low + high) / 2
 
 
+def divider_resistance(sizes: dict) -> tuple[float, float]:
+    bias = sizes["bias"]
+    unit = load_unit_resistance(sizes)
+    return bias["divider_upper_units"] * unit, bias["divider_lower_units"] * unit
+
+
+def load_unit_resistance(sizes: dict) -> float:
+    kit = kits.get(sizes["kit"])
+    return kit.load().resistance(sizes["bias"]["divider_unit_length_um"], sizes["load"]["width_um"])
+
+
 def bias_current(fit: Fit, corner: str, sizes: dict) -> float:
-    # Take each replica branch's current as the cell's, which differs only by the mux's drop
-    replica = operating_point(fit, corner, sizes)["current_a"]
-    return reference_current(fit, corner, sizes, sizes["bias"]["gate_v"]) + sizes["bias"]["replica_count"] * replica
+    upper, lower = divider_resistance(sizes)
+    vdd = corner_fit(fit, corner)["vdd"]
+    return reference_current(fit, corner, sizes, sizes["bias"]["gate_v"]) + vdd / (upper + lower)
 
 
 # Operating point
@@ -500,29 +606,126 @@ def tail_current(fit: Fit, corner: str, sizes: dict) -> float:
                           sizes["array"]["cell_length_um"])
 
 
-def preamplifier_gain(fit: Fit, corner: str, sizes: dict, drain_v: float = 0.9) -> float:
+def preamplifier_gain(fit: Fit, corner: str, sizes: dict) -> float:
+    # Take the pair's gm at the storage point, X at VREF and OUT at XR, and each output
+    # conductance from the fitted output slope at half the tail current
     comparator = sizes["comparator"]
-    width, length = comparator["pair_width_um"], comparator["pair_length_um"]
-    half = tail_current(fit, corner, sizes) / 2
+    vdd = corner_fit(fit, corner)["vdd"]
+    reference_v = reference_level(sizes, vdd)
+    point = preamplifier_point(fit, corner, sizes, reference_v)
+    pair = (comparator["pair_width_um"], comparator["pair_length_um"])
+    mirror = (comparator["mirror_width_um"], comparator["mirror_length_um"])
+    tail_v, step = point["tail_v"], 1e-3
+    gm = (nfet_current(fit, corner, reference_v + step, reference_v, tail_v, *pair)
+          - nfet_current(fit, corner, reference_v - step, reference_v, tail_v, *pair)) / (2 * step)
+    output = point["tail_a"] / 2 * (output_slope(fit, corner, "cell", *pair) + output_slope(fit, corner, "mirror", *mirror))
+    return gm / output
 
-    # Find the pair's gate drive for half the tail current
-    low, high = 0.0, 1.8
-    for _ in range(50):
-        middle = (low + high) / 2
-        if scaled_current(fit, corner, middle, drain_v, width, length) < half:
-            low = middle
-        else:
-            high = middle
-    step = 1e-3
-    gm = (scaled_current(fit, corner, middle + step, drain_v, width, length)
-          - scaled_current(fit, corner, middle - step, drain_v, width, length)) / (2 * step)
-    output = (scaled_current(fit, corner, middle, drain_v + step, width, length)
-              - scaled_current(fit, corner, middle, drain_v - step, width, length)) / (2 * step)
-    if output <= 0:
-        raise FitError(f"the preamplifier pair's output conductance is not positive at {drain_v:g} V")
 
-    # Take the mirror's output conductance as the pair's, for want of a pfet fit
-    return gm / (2 * output)
+# Preamplifier input window
+
+# Least margin of VDS over VDSAT of the project's headroom row
+HEADROOM_V = 0.05
+
+# Overdrive of the storage switch, a pfet that must pass VREF onto X, below which it no longer
+# settles X within storage at cold. At VREF = 1.03 V and ss, -40 C the threshold bench read a
+# memory of 34.6 mV, where this overdrive is about 0.07 V (the plan's section Comparator headroom).
+FLOOR_OVERDRIVE_V = 0.1
+
+# Spread of VREF that the window must hold, in sigmas
+WINDOW_SIGMAS = 3
+
+
+def reference_level(sizes: dict, vdd: float) -> float:
+    upper, lower = divider_resistance(sizes)
+    return vdd * lower / (upper + lower)
+
+
+def reference_sigma(sizes: dict, vdd: float) -> float:
+    # Each unit's body varies on its own, and the heads are left out
+    kit = kits.get(sizes["kit"])
+    bias = sizes["bias"]
+    upper, lower = bias["divider_upper_units"], bias["divider_lower_units"]
+    unit = kit.load().sigma(bias["divider_unit_length_um"], sizes["load"]["width_um"])
+    ratio = lower / (upper + lower)
+    return vdd * ratio * (1 - ratio) * unit * math.sqrt(1 / upper + 1 / lower)
+
+
+def reference_resistance(sizes: dict) -> float:
+    upper, lower = divider_resistance(sizes)
+    return upper * lower / (upper + lower)
+
+
+def preamplifier_point(fit: Fit, corner: str, sizes: dict, reference_v: float) -> dict:
+    comparator = sizes["comparator"]
+    vdd = corner_fit(fit, corner)["vdd"]
+    pair = (comparator["pair_width_um"], comparator["pair_length_um"])
+    mirror = (comparator["mirror_width_um"], comparator["mirror_length_um"])
+    tail = (comparator["tail_width_um"], sizes["array"]["cell_length_um"])
+    gate_v = bias_gate_v(fit, corner, sizes)
+
+    # Tail current at the tail's own drain, which the pair's source sets
+    tail_v = TAIL_DRAIN_V
+    for _ in range(3):
+        current = nfet_current(fit, corner, gate_v, tail_v, 0.0, *tail)
+        tail_v = solve(lambda source: nfet_current(fit, corner, reference_v, reference_v, source, *pair),
+                       current / 2, 0.0, reference_v, rising=False)
+
+    # Mirror's diode at half the tail current, and OUT at XR, which storage holds at X
+    source_gate = solve(lambda value: mirror_current(fit, corner, value, value, *mirror), current / 2, 0.0, vdd)
+    mirror_v = vdd - source_gate
+    output_v = reference_v
+    pair_saturation = nfet_saturation(fit, corner, reference_v, output_v, tail_v, *pair)
+    parameters, thermal = mirror_parameters(fit, corner, *mirror)
+    mirror_saturation = saturation_voltage(parameters, source_gate, vdd - output_v, thermal)
+    tail_saturation = nfet_saturation(fit, corner, gate_v, tail_v, 0.0, *tail)
+    return {
+        "tail_a": current,
+        "tail_v": tail_v,
+        "mirror_v": mirror_v,
+        "gate_v": gate_v,
+        "margins": {
+            "pair_x": mirror_v - tail_v - pair_saturation,
+            "pair_xr": output_v - tail_v - pair_saturation,
+            "mirror_out": vdd - output_v - mirror_saturation,
+            "tail": tail_v - tail_saturation,
+        },
+        "saturation": {"pair": pair_saturation, "mirror": mirror_saturation, "tail": tail_saturation},
+    }
+
+
+def window(fit: Fit, corner: str, sizes: dict) -> dict:
+    kit = kits.get(sizes["kit"])
+    vdd = corner_fit(fit, corner)["vdd"]
+    reference_v = reference_level(sizes, vdd)
+    sigma = reference_sigma(sizes, vdd)
+    low, high = reference_v - WINDOW_SIGMAS * sigma, reference_v + WINDOW_SIGMAS * sigma
+
+    # Least margin of every device at either end of VREF's spread
+    least = {}
+    for level in (low, reference_v, high):
+        for name, margin in preamplifier_point(fit, corner, sizes, level)["margins"].items():
+            least[name] = min(least.get(name, math.inf), margin)
+    device = min(least, key=least.get)
+    floor = switch_overdrive(fit, corner, low, sizes["comparator"]["switch_width_um"],
+                             kit.device("pfet").min_length_um)
+    return {"reference_v": reference_v, "sigma_v": sigma, "least_v": least[device], "device": device,
+            "margins": least, "overdrive_v": floor}
+
+
+def storage_residue(fit: Fit, corner: str, sizes: dict, step_v: float, window_s: float) -> float:
+    # Take X back to VREF through the switch and the divider, with C_s's far plate on LD held, and
+    # refer what is left to LD, which divides X's excursion by the coupling again
+    kit = kits.get(sizes["kit"])
+    vdd = corner_fit(fit, corner)["vdd"]
+    reference_v = reference_level(sizes, vdd)
+    conductance = switch_conductance(fit, corner, "pfet", reference_v, sizes["comparator"]["switch_width_um"],
+                                     kit.device("pfet").min_length_um)
+    if conductance <= 0:
+        raise FitError(f"the storage switch is not on at {reference_v:g} V")
+    node = sampling_capacitance(kit, sizes) + input_capacitance(kit, sizes, corner_fit(fit, corner)["process"])
+    tau = (1 / conductance + reference_resistance(sizes)) * node
+    return step_v * math.exp(-window_s / tau)
 
 
 # Supply current, energy and area
@@ -582,7 +785,7 @@ def comparator_devices(sizes: dict, kit: kits.Kit) -> list[tuple[float, float]]:
             + [(comparator["latch_input_width_um"], comparator["latch_input_length_um"])] * 3
             + [(comparator["latch_width_um"], short)] * 4
             + [least] * LOGIC_DEVICES
-            + [(bias["reference_width_um"], cell[1])] + [cell] * bias["replica_count"])
+            + [(bias["reference_width_um"], cell[1])])
 
 
 def comparator_area(sizes: dict) -> float:
@@ -592,7 +795,8 @@ def comparator_area(sizes: dict) -> float:
                   for width, length in comparator_devices(sizes, kit))
     sides = [comparator["sampling_side_um"], comparator["shunt_side_um"]] * 2 + [comparator["output_side_um"]] * 2
     capacitors = sum((side + CAPACITOR_EXTRA_UM) ** 2 for side in sides)
-    lengths = [bias["reference_length_um"]] + [sizes["load"]["length_um"]] * bias["replica_count"]
+    units = bias["divider_upper_units"] + bias["divider_lower_units"]
+    lengths = [bias["reference_length_um"]] + [bias["divider_unit_length_um"]] * units
     resistors = sum((length + RESISTOR_EXTRA_UM[0]) * (sizes["load"]["width_um"] + RESISTOR_EXTRA_UM[1])
                     for length in lengths)
     return WIRING_FACTOR * (devices + capacitors + resistors)

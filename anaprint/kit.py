@@ -62,6 +62,7 @@ class PolyResistor:
     head_width_um: float
     substrate_f_um2: float
     end_length_um: float
+    mismatch_um: float = 0.0
 
     def resistance(self, length_um: float, width_um: float) -> float:
         narrow = self.narrow_slope * max(self.narrow_width_um - width_um, 0.0)
@@ -76,6 +77,10 @@ class PolyResistor:
 
     def end_capacitance(self, length_um: float, width_um: float) -> float:
         return self.substrate_f_um2 * (width_um - self.width_offset_um) * (length_um + self.end_length_um) / 2
+
+    def sigma(self, length_um: float, width_um: float) -> float:
+        # Relative sigma of the body's resistance; the heads' share of a long resistor is left out
+        return self.mismatch_um / math.sqrt(width_um * length_um)
 
 
 @dataclass(frozen=True)
@@ -208,6 +213,7 @@ SKY130 = Kit(
     devices={
         "nfet": Device("sky130_fd_pr__nfet_01v8", 0.42, 0.15),
         "pfet": Device("sky130_fd_pr__pfet_01v8", 0.42, 0.15),
+        "pfet_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.35),
         "load": Device("sky130_fd_pr__res_xhigh_po_0p35", 0.35, 0.50),
         "capacitor": Device("sky130_fd_pr__cap_mim_m3_1", 2.0, 2.0),
     },
@@ -239,17 +245,19 @@ SKY130 = Kit(
         }.items()
     },
 
-    # The res_xhigh_po body, heads and substrate capacitance at the kit's nominal sheet resistance.
-    # In ngspice the kit's load keeps the same resistance from -40 C to 125 C, as the body's tc1
-    # and tc2 do not act on its expression, so this model leaves temperature out as well.
-    load_model=PolyResistor(2000.0, 0.0592, 0.056, 0.69, 0.0672, 188.2, 1.41, 1.06e-16, 2.08),
+    # The res_xhigh_po body, heads and substrate capacitance at the kit's nominal sheet resistance,
+    # and the body's mismatch coefficient sw_mm_sky130_fd_pr__res_xhigh_po. In ngspice the kit's
+    # load keeps the same resistance from -40 C to 125 C, as the body's tc1 and tc2 do not act on
+    # its expression, so this model leaves temperature out as well.
+    load_model=PolyResistor(2000.0, 0.0592, 0.056, 0.69, 0.0672, 188.2, 1.41, 1.06e-16, 2.08, 4.64e-2),
 
     # Threshold mismatch: the coefficient sw_mm_vth0 of the global parameters over the root of
     # the area, times the length, width and area terms of the model's delvto for nfet_01v8,
-    # while pfet_01v8's delvto applies no terms to its mismatch
+    # while the delvto of pfet_01v8 and pfet_01v8_lvt applies no terms to its mismatch
     mismatches={
         "nfet": Mismatch(3.356e-3, (0.008 * 8, 0.992), (0.035 * 7, 0.965), (0.001 * 56, 0.999)),
         "pfet": Mismatch(5.856e-3, (0.0, 1.0), (0.0, 1.0), (0.0, 1.0)),
+        "pfet_lvt": Mismatch(1.089e-2, (0.0, 1.0), (0.0, 1.0), (0.0, 1.0)),
     },
 )
 

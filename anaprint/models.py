@@ -1,5 +1,6 @@
 """Hand models"""
 
+import hashlib
 import math
 import os
 import re
@@ -7,7 +8,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from anaprint import design, equations
+import yaml
+
+from anaprint import design, equations, netlist
 from anaprint import kit as kits
 
 
@@ -565,14 +568,154 @@ def threshold_search(path: Path, trials_per_edge: int = THRESHOLD_TRIALS) -> dic
 def threshold_figures(folder: Path, sizes: dict, process: str, vdd: float, corner: str, fit) -> list[str]:
     kit = kits.get(sizes["kit"])
     threshold_search(Path(folder) / "run.log")
-    point = equations.operating_point(fit, corner, sizes)
-    hand = equations.threshold(fit, corner, kit, process, sizes, point["ld_v"], vdd)
+    hand = equations.threshold(fit, corner, kit, process, sizes, equations.reference_level(sizes, vdd), vdd)
     return [f"preamplifier_gain = {hand['gain']:.6g}",
             f"coupling = {hand['coupling']:.6g}",
             f"output_residue_mv = {hand['residue_v'] * 1e3:.6g}",
             f"latch_sigma_mv = {hand['latch_sigma_v'] * 1e3:.6g}",
             f"hand_threshold_mv = {hand['mean_v'] * 1e3:.6g}",
             f"hand_threshold_sigma_mv = {hand['sigma_v'] * 1e3:.6g}"]
+
+
+# Headroom of the preamplifier in storage
+
+VDSAT_FILE = design.ROOT / "designs" / "idtile" / "vdsat.yaml"
+CORE_NETLIST = design.ROOT / "cells" / "idcore.spice"
+SATURATED_NAMES = tuple(name for name, *_ in netlist.SATURATED)
+HEADROOM_FIGURES = ("vref_v", "x_less_xr_mv", *(f"vds_{name}_mv" for name in SATURATED_NAMES))
+
+# Least margin of VDS over VDSAT of the project's headroom row
+HEADROOM_MV = 50
+
+
+def netlist_hash(path: Path = CORE_NETLIST) -> str:
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such netlist")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def load_vdsat(path: Path = VDSAT_FILE, netlist_path: Path = CORE_NETLIST) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no VDSAT table; make it with `anaprint vdsat`")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise ModelError(f"{path}: the VDSAT table is not readable as YAML ({error})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("corners"), dict):
+        raise ModelError(f"{path}: the VDSAT table is garbled")
+    if data.get("netlist_sha256") != netlist_hash(netlist_path):
+        raise ModelError(f"{path}: the VDSAT table was made from another {Path(netlist_path).name}; "
+                         "run `anaprint vdsat` again")
+
+    # Every device at every corner, as a positive number of millivolts
+    table = {}
+    for corner, row in data["corners"].items():
+        if not isinstance(row, dict):
+            raise ModelError(f"{path}: corner {corner} is garbled")
+        for name in SATURATED_NAMES:
+            value = row.get(name)
+            if not design.is_number(value) or not math.isfinite(value) or value <= 0:
+                raise ModelError(f"{path}: corner {corner}: VDSAT of {name} is not a positive number: {value!r}")
+        table[corner] = {name: float(row[name]) for name in SATURATED_NAMES}
+    return table
+
+
+def headroom(vds_mv: dict, vdsat_mv: dict) -> dict:
+    margins = {}
+    for name in SATURATED_NAMES:
+        for what, values in (("VDS", vds_mv), ("VDSAT", vdsat_mv)):
+            value = values.get(name)
+            if not design.is_number(value) or not math.isfinite(value):
+                raise ModelError(f"no {what} of {name}: {value!r}")
+        margins[name] = vds_mv[name] - vdsat_mv[name]
+
+    # The least margin, and the first device that sets it
+    least = min(margins, key=lambda name: (margins[name], SATURATED_NAMES.index(name)))
+    return {"margins": margins, "least_mv": margins[least], "device": least}
+
+
+def corner_vdsat(table: dict, corner: str, path: Path = VDSAT_FILE) -> dict:
+    if corner not in table:
+        raise ModelError(f"{path}: no VDSAT at corner {corner!r}")
+    return table[corner]
+
+
+def headroom_figures(folder: Path, sizes: dict, process: str, vdd: float, corner: str, fit) -> list[str]:
+    figures = read_figures(Path(folder) / "run.log", HEADROOM_FIGURES)
+    found = headroom({name: figures[f"vds_{name}_mv"] for name in SATURATED_NAMES},
+                     corner_vdsat(load_vdsat(), corner))
+    lines = [f"headroom_{name}_mv = {value:.6g}" for name, value in found["margins"].items()]
+    return lines + [f"headroom_mv = {found['least_mv']:.6g}"]
+
+
+def write_vdsat(results, path: Path = VDSAT_FILE, netlist_path: Path = CORE_NETLIST) -> Path:
+    corners = {}
+    for result in results:
+        if result.seed is not None:
+            raise ModelError(f"vdsat at {result.corner}: the table takes nominal runs only")
+        row = {}
+        for name in SATURATED_NAMES:
+            values = result.figures.get(f"vdsat_{name}_mv")
+            if not values or len(values) != 1:
+                raise ModelError(f"vdsat at {result.corner}: expected one vdsat_{name}_mv, got {values!r}")
+            row[name] = float(f"{values[0]:.6g}")
+        corners[result.corner] = row
+    header = ("# VDSAT of every device of idcore's preamplifier that must be saturated, in mV, from a\n"
+              "# nominal schematic operating point in storage at each corner and crossing of the design file.\n"
+              "# Generated by `anaprint vdsat` from benches/vdsat.sp on cells/idcore.spice. Do not edit.\n")
+    data = {"netlist_sha256": netlist_hash(netlist_path), "corners": corners}
+    path = Path(path)
+    path.write_text(header + yaml.safe_dump(data, sort_keys=False, default_flow_style=None, width=120))
+    return path
+
+
+def percentile(values: list[float], fraction: float) -> float:
+    ordered = sorted(values)
+    place = fraction * (len(ordered) - 1)
+    low = math.floor(place)
+    high = min(low + 1, len(ordered) - 1)
+    return ordered[low] + (ordered[high] - ordered[low]) * (place - low)
+
+
+def headroom_study(results, table: dict) -> dict:
+    rows = {}
+    for result in results:
+        if result.seed is None:
+            raise ModelError(f"headroom at {result.corner}: the study takes mismatch samples only")
+        figures = {}
+        for name in HEADROOM_FIGURES:
+            values = result.figures.get(name)
+            if not values or len(values) != 1:
+                raise ModelError(f"headroom at {result.corner}, seed {result.seed}: expected one {name}, got {values!r}")
+            figures[name] = values[0]
+        found = headroom({name: figures[f"vds_{name}_mv"] for name in SATURATED_NAMES},
+                         corner_vdsat(table, result.corner))
+        row = rows.setdefault(result.corner, {"samples": []})
+        row["samples"].append((result.seed, found, figures))
+
+    # Least margin, counts under the row's limit and in triode, and the spread of VREF
+    for corner, row in rows.items():
+        samples = row.pop("samples")
+        seed, found, _ = min(samples, key=lambda sample: (sample[1]["least_mv"], sample[0]))
+        references = [figures["vref_v"] for _, _, figures in samples]
+        offsets = [figures["x_less_xr_mv"] for _, _, figures in samples]
+        mean = sum(references) / len(references)
+        row.update(
+            count=len(samples),
+            least_mv=found["least_mv"],
+            device=found["device"],
+            seed=seed,
+            under=sum(1 for _, found, _ in samples if found["least_mv"] < HEADROOM_MV),
+            triode=sum(1 for _, found, _ in samples if found["margins"]["pair_x"] < 0),
+            vref_low_v=percentile(references, 0.05),
+            vref_high_v=percentile(references, 0.95),
+            vref_sigma_mv=math.sqrt(sum((value - mean) ** 2 for value in references) / len(references)) * 1e3,
+            offset_low_mv=min(offsets),
+            offset_high_mv=max(offsets),
+        )
+    return rows
 
 
 def corner_environment() -> tuple[Path, str, float]:
@@ -590,14 +733,18 @@ def corner_environment() -> tuple[Path, str, float]:
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    models = {"settle": settle_figures, "offset": offset_figures, "threshold": threshold_figures}
+    models = {"settle": settle_figures, "offset": offset_figures, "threshold": threshold_figures,
+              "headroom": headroom_figures}
     if len(argv) != 1 or argv[0] not in models:
-        print("usage: python3 -m anaprint.models settle|offset|threshold", file=sys.stderr)
+        print("usage: python3 -m anaprint.models settle|offset|threshold|headroom", file=sys.stderr)
         return 2
     try:
         folder, process, vdd, corner = corner_environment()
         sizes = design.load_sizes(design.SIZES_FILE, design.load_design())
-        fit = equations.load_fit(sizes["kit"])
+
+        # Leave the device fit unread where the model has no use for it, as the headroom bench's 150
+        # samples each run the post model
+        fit = None if argv[0] == "headroom" else equations.load_fit(sizes["kit"])
         for line in models[argv[0]](folder, sizes, process, vdd, corner, fit):
             print(line)
     except (ModelError, design.DesignError, kits.KitError, equations.FitError) as error:

@@ -39,6 +39,18 @@ def select_ports(sizes: dict) -> list[str]:
 PHASE_PORTS = ["STORE_N", "LATCH", "REG", "REG_N"]
 
 
+# Devices of idcore that must be saturated while storage is closed: the figure's name, the
+# instance, the drain and source nets, and the kit role of the device. The mirror's diode is
+# left out, since a diode-connected device cannot leave saturation, while the model's VDSAT
+# exceeds its VSG in weak inversion at ff and 125 C.
+SATURATED = (
+    ("pair_x", "xcomp.xmpa", "xcomp.mirror", "xcomp.tail", "nfet"),
+    ("pair_xr", "xcomp.xmpb", "xcomp.out", "xcomp.tail", "nfet"),
+    ("mirror_out", "xcomp.xmlb", "xcomp.out", "vdd", "pfet_lvt"),
+    ("tail", "xcomp.xmt", "xcomp.tail", "vss", "nfet"),
+)
+
+
 def front_ports(sizes: dict) -> list[str]:
     return ["VDD", "VSS", "VG", "LD"] + select_ports(sizes)
 
@@ -130,19 +142,27 @@ def capacitor(name: str, top: str, bottom: str, side: float, kit: kits.Kit) -> s
     return instance(name, [top, bottom], kit.device("capacitor").name, f"w={number(side)} l={number(side)}")
 
 
+def divider_chain(prefix: str, top: str, bottom: str, units: int, length: float, load: str) -> list[str]:
+    nodes = [top] + [f"{prefix}{index}" for index in range(1, units)] + [bottom]
+    return [instance(f"XR{prefix}{index}", [nodes[index], nodes[index + 1], "VSS"], load, f"l={number(length)}")
+            for index in range(units)]
+
+
 def idbias(sizes: dict, kit: kits.Kit) -> list[str]:
     bias = sizes["bias"]
     nfet = kit.device("nfet").name
     load = kit.device("load").name
-    cell = mos(sizes["array"]["cell_width_um"], sizes["array"]["cell_length_um"])
     lines = [".subckt idbias VDD VSS VG VREF", "", "* Reference branch"]
     lines.append(instance("XRREF", ["VDD", "VG", "VSS"], load, f"l={number(bias['reference_length_um'])}"))
     lines.append(instance("XMREF", ["VG", "VG", "VSS", "VSS"], nfet,
                           mos(bias["reference_width_um"], sizes["array"]["cell_length_um"])))
-    lines += ["", "* Replica branches of one cell and the load"]
-    for index in range(bias["replica_count"]):
-        lines.append(instance(f"XRREP{index}", ["VDD", "VREF", "VSS"], load, f"l={number(sizes['load']['length_um'])}"))
-        lines.append(instance(f"XMREP{index}", ["VREF", "VG", "VSS", "VSS"], nfet, cell))
+
+    # Divide VDD with equal resistors, so that VREF carries no cell's mismatch and its ratio
+    # follows the unit counts
+    lines += ["", "* Divider of equal res_xhigh_po units from VDD to VSS, tapped at VREF"]
+    unit = bias["divider_unit_length_um"]
+    lines += divider_chain("UPPER", "VDD", "VREF", bias["divider_upper_units"], unit, load)
+    lines += divider_chain("LOWER", "VREF", "VSS", bias["divider_lower_units"], unit, load)
     lines.append(".ends idbias")
     return lines
 
@@ -151,6 +171,7 @@ def idcomp(sizes: dict, kit: kits.Kit) -> list[str]:
     comparator = sizes["comparator"]
     nfet = kit.device("nfet").name
     pfet = kit.device("pfet").name
+    mirror_pfet = kit.device("pfet_lvt").name
     least = kit.device("nfet").min_length_um
     logic = {"n": mos(kit.device("nfet").min_width_um, least), "p": mos(kit.device("pfet").min_width_um, least)}
     switch = mos(comparator["switch_width_um"], least)
@@ -175,17 +196,19 @@ def idcomp(sizes: dict, kit: kits.Kit) -> list[str]:
     lines.append(instance("XMAZR", ["OUT", "STORE_N", "XR", "VDD"], pfet, switch))
     lines.append(instance("XMOR", ["OUT", "STORE_N", "OUTR", "VDD"], pfet, switch))
 
-    # Preamplifier with X on the inverting input
+    # Preamplifier
     pair = mos(comparator["pair_width_um"], comparator["pair_length_um"])
     mirror = mos(comparator["mirror_width_um"], comparator["mirror_length_um"])
+
     # Put X on the mirror's diode side, whose drain barely moves, so that the latch's kick into OUT
-    # reaches XR and not X, LD's side
+    # reaches XR and not X, LD's side. Take a low-threshold mirror, whose diode sits high enough
+    # that the pair stays saturated with X above the storage switches' floor at cold and low supply.
     lines += ["", "* Preamplifier, X on the non-inverting input at the mirror's diode, XR on the inverting",
-              "* input at OUT, and the tail biased from VG"]
+              "* input at OUT, a low-threshold pfet mirror, and the tail biased from VG"]
     lines.append(instance("XMPA", ["MIRROR", "X", "TAIL", "VSS"], nfet, pair))
     lines.append(instance("XMPB", ["OUT", "XR", "TAIL", "VSS"], nfet, pair))
-    lines.append(instance("XMLA", ["MIRROR", "MIRROR", "VDD", "VDD"], pfet, mirror))
-    lines.append(instance("XMLB", ["OUT", "MIRROR", "VDD", "VDD"], pfet, mirror))
+    lines.append(instance("XMLA", ["MIRROR", "MIRROR", "VDD", "VDD"], mirror_pfet, mirror))
+    lines.append(instance("XMLB", ["OUT", "MIRROR", "VDD", "VDD"], mirror_pfet, mirror))
     lines.append(instance("XMT", ["TAIL", "VG", "VSS", "VSS"], nfet,
                           mos(comparator["tail_width_um"], sizes["array"]["cell_length_um"])))
 

@@ -17,7 +17,7 @@ from pathlib import Path
 from typing import Callable
 
 from anaprint import kit as kits
-from anaprint.design import ROOT, Corner, DesignError, check_seeds
+from anaprint.design import ROOT, Corner, DesignError, all_corners, check_seeds
 
 BUILD = ROOT / "build"
 CELLS = ROOT / "cells"
@@ -88,6 +88,7 @@ class Setup:
     header: Callable[[Corner, int | None], str]
     netlist: Callable[[Bench], str]
     corners: dict[str, Corner] = field(default_factory=dict)
+    defaults: list[str] | None = None
 
 
 # Bench decks
@@ -148,8 +149,16 @@ def join_continuations(lines) -> list[str]:
 
 # Decks of samples and workers
 
+# First lines of every standalone deck after its title
+STANDALONE_NOTE = (
+    "* One sample of the anaprint runner. Run it with `ngspice -b run.sp` in this folder, beside its",
+    "* .spiceinit, whose ngbehavior=hsa the runner's draw depends on: elsewhere ngspice draws other",
+    "* mismatch for the same seed.",
+)
+
+
 def standalone_deck(bench: Bench, header: str) -> str:
-    lines = [bench.title, header.rstrip("\n"), ".include cells.spice", *bench.circuit,
+    lines = [bench.title, *STANDALONE_NOTE, header.rstrip("\n"), ".include cells.spice", *bench.circuit,
              ".control", "set num_threads=1", *bench.control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -350,7 +359,8 @@ def kit_setup(design: dict, cells: Path = CELLS) -> Setup:
         paths = [Path(cells) / f"{cell}.spice" for cell in bench.cells]
         return "".join(path.read_text() for path in paths if path.is_file())
 
-    return Setup(header=kit.header, netlist=netlist, corners=dict(design["corners"]))
+    # Run the specification's corners unless the crossings are named
+    return Setup(header=kit.header, netlist=netlist, corners=all_corners(design), defaults=list(design["corners"]))
 
 
 def signoff_setup(environment: dict) -> Setup:
@@ -396,12 +406,12 @@ def check_ngspice() -> str:
 
 def pick_corners(setup: Setup, names: list[str] | None) -> list[Corner]:
     if not names:
-        return list(setup.corners.values())
+        names = setup.defaults if setup.defaults is not None else list(setup.corners)
     picked = []
     for name in names:
         if name not in setup.corners:
             known = ", ".join(setup.corners)
-            raise RunnerError(f"corner {name!r} is not in the design file (it has {known})")
+            raise RunnerError(f"corner {name!r} is not in the design file's corners or crossings (it has {known})")
         picked.append(setup.corners[name])
     return picked
 

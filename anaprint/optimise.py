@@ -20,13 +20,16 @@ BUILD = design.ROOT / "build" / "size"
 PARETO_FILE = design.ROOT / "designs" / "idtile" / "pareto.csv"
 
 OPTIMISER_KEYS = {"seed", "trials", "population", "points", "evaluations", "settle_samples",
-                  "storage_samples", "threshold_samples", "variables", "margins", "signal_mv", "bench_margin",
-                  "starts"}
+                  "storage_samples", "threshold_samples", "headroom_samples", "variables", "margins", "signal_mv",
+                  "bench_margin", "starts"}
 COUNT_LIMITS = {"trials": (1, 100000), "population": (4, 10000), "points": (1, 100), "evaluations": (0, 1000),
-                "settle_samples": (1, 100), "storage_samples": (1, 100), "threshold_samples": (1, 100)}
-MARGINS = ("settling", "settle_model", "reference_error", "threshold", "supply_current", "tile_area")
+                "settle_samples": (1, 100), "storage_samples": (1, 100), "threshold_samples": (1, 100),
+                "headroom_samples": (1, 100)}
+MARGINS = ("settling", "settle_model", "reference_error", "threshold", "supply_current", "tile_area", "headroom",
+           "floor")
 CONSTRAINTS = ("settling", "latch", "settle_model_low", "settle_model_high", "reference_error", "threshold",
-               "supply_current", "signal", "resolution", "input_range", "residual_offset", "tile_area")
+               "supply_current", "signal", "resolution", "input_range", "residual_offset", "tile_area", "window",
+               "floor", "input_storage")
 
 # Rounding of every variable. Sizes go to 0.01 um because Magic's device generators centre
 # each device and draw both halves of a width or length on the 0.005 um grid.
@@ -52,13 +55,16 @@ STORAGE_CYCLES = 5
 
 # The comparator's own margins. A step of RESOLVED_MV on LD must reach the latch as
 # LATCH_INPUT_MV or more, three times a latch offset of 20 mV, the residual offset referred to
-# LD must stay under half that step, and the preamplifier input must keep INPUT_HEADROOM_V from
-# either supply at the largest step of the LD range. The threshold model's mean and THRESHOLD_SIGMAS
-# of its sigma must stay inside the project's threshold row.
+# LD must stay under half that step, and the preamplifier input must stay between the supplies
+# at the largest step of the LD range, where no junction on X conducts and the decision of so
+# large a step is clear whether or not the pair is saturated. The threshold model's mean and THRESHOLD_SIGMAS
+# of its sigma must stay inside the project's threshold row, and what storage leaves of the last
+# step on X, referred to LD, under STORAGE_RESIDUE_MV, with the threshold's margin.
 RESOLVED_MV = idscan.RESOLVED_MV
 LATCH_INPUT_MV = 60
-INPUT_HEADROOM_V = 0.1
+INPUT_HEADROOM_V = 0.0
 THRESHOLD_SIGMAS = 3
+STORAGE_RESIDUE_MV = 1.0
 
 
 class SizingError(ValueError):
@@ -85,7 +91,7 @@ def read_optimiser(loaded: dict) -> dict:
         value = settings[name]
         if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= high:
             raise SizingError(f"{where}: {name} must be a whole number from {low} to {high}, got {value!r}")
-    for name in ("settle_samples", "storage_samples", "threshold_samples"):
+    for name in ("settle_samples", "storage_samples", "threshold_samples", "headroom_samples"):
         if settings[name] > len(loaded["seeds"]):
             raise SizingError(f"{where}: {name} = {settings[name]} is more than the design file's "
                               f"{len(loaded['seeds'])} seeds")
@@ -121,10 +127,12 @@ def start_points(loaded: dict, settings: dict) -> list[dict]:
 def candidate(base: dict, values: dict, loaded: dict) -> dict:
     sizes = copy.deepcopy(base)
     for name, value in values.items():
-        step = STEP.get(name, SIZE_STEP)
-        value = round(round(value / step) * step, 6)
         low, high = loaded["bounds"][name]
-        value = min(max(value, low), high)
+        if name in design.INTEGER_ENTRIES:
+            value = min(max(int(round(value)), low), high)
+        else:
+            step = STEP.get(name, SIZE_STEP)
+            value = min(max(round(round(value / step) * step, 6), low), high)
         *groups, key = name.split(".")
         target = sizes
         for group in groups:
@@ -164,6 +172,7 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
     for corner in loaded["corners"]:
         process = loaded["corners"][corner].process
         vdd = loaded["corners"][corner].vdd
+        reference_v = equations.reference_level(sizes, vdd)
         point = equations.operating_point(fit, corner, sizes)
         low = equations.operating_point(fit, corner, sizes, 3 * sigma)["ld_v"]
         high = equations.operating_point(fit, corner, sizes, -3 * sigma)["ld_v"]
@@ -181,9 +190,11 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
         path = point["mux_ohm"] + ro
         store = equations.storage(point["load_ohm"] * path / (point["load_ohm"] + path), sampling,
                                   stored - sampling, step, STORAGE_CYCLES * bit / sizes["cycles_per_bit"], coupling)
-        offset = equations.residual_offset(fit, corner, kit, process, sizes, point["ld_v"], vdd)
+        offset = equations.residual_offset(fit, corner, kit, process, sizes, reference_v, vdd)
         signal = equations.sigma_delta_v(fit, corner, sizes)
-        threshold = equations.threshold(fit, corner, kit, process, sizes, point["ld_v"], vdd)
+        threshold = equations.threshold(fit, corner, kit, process, sizes, reference_v, vdd)
+        closed = STORAGE_CYCLES * bit / sizes["cycles_per_bit"] - benches.PHASE_GAP_NS * 1e-9
+        residue = equations.storage_residue(fit, corner, sizes, step, closed)
         supply = equations.core_supply_current(fit, corner, sizes, point["current_a"])
         values = {
             "settle_ns": settle * 1e9,
@@ -196,8 +207,9 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
             "offset_mv": offset["offset_v"] / coupling * 1e3,
             "threshold_mv": threshold["mean_v"] * 1e3,
             "threshold_sigma_mv": threshold["sigma_v"] * 1e3,
-            "input_high_v": point["ld_v"] + coupling * step,
-            "input_low_v": point["ld_v"] - coupling * step,
+            "input_high_v": reference_v + coupling * step,
+            "input_low_v": reference_v - coupling * step,
+            "storage_residue_mv": residue * 1e3,
         }
         for name, value in values.items():
             key = f"{name}_{corner}"
@@ -219,6 +231,20 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
             "residual_offset": values["offset_mv"] * 2 / RESOLVED_MV - 1,
             "threshold": (abs(values["threshold_mv"]) + THRESHOLD_SIGMAS * values["threshold_sigma_mv"])
                          * margins["threshold"] / THRESHOLD_MV - 1,
+            "input_storage": values["storage_residue_mv"] * margins["threshold"] / STORAGE_RESIDUE_MV - 1,
+        }
+        for name, value in checks.items():
+            worst[name] = max(worst.get(name, -math.inf), value)
+
+    # Preamplifier's input window and the storage switches' floor, at the corners and the crossings
+    for corner in design.all_corners(loaded):
+        window = equations.window(fit, corner, sizes)
+        figures[f"window_mv_{corner}"] = window["least_v"] * 1e3
+        figures[f"overdrive_v_{corner}"] = window["overdrive_v"]
+        checks = {
+            "window": (equations.HEADROOM_V * margins["headroom"] - window["least_v"]) / equations.HEADROOM_V,
+            "floor": (equations.FLOOR_OVERDRIVE_V * margins["floor"] - window["overdrive_v"])
+                     / equations.FLOOR_OVERDRIVE_V,
         }
         for name, value in checks.items():
             worst[name] = max(worst.get(name, -math.inf), value)
@@ -387,7 +413,7 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
     cells = folder / "cells"
     netlist.write(sizes, cells)
     decks = {name: benches.write(name, sizes, folder / "benches" / f"{name}.sp")
-             for name in ("settle", "levels", "reference", "threshold")}
+             for name in ("settle", "levels", "reference", "threshold", "vdsat", "headroom")}
     setup = ngspice.kit_setup(loaded, cells)
     seeds = list(loaded["seeds"])
     corners = list(loaded["corners"])
@@ -399,6 +425,8 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
     nominal = run("settle", None)
     reference = run("reference", seeds[:settings["storage_samples"]])
     threshold = threshold_run(run, seeds[:settings["threshold_samples"]])
+    saturation = run("vdsat", None)
+    headroom = run("headroom", seeds[:settings["headroom_samples"]])
 
     # ID of every seed at every corner, from the settled levels
     ids = {(result.corner, result.seed): bits_of(result.figures["ld_v"]) for result in levels}
@@ -416,6 +444,9 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
     wrong = sum(len(idscan.misreads(idscan.Readout(result.corner, result.seed, tuple(result.figures["bit"]),
                                                    tuple(result.figures["step_mv"]))))
                 for result in reference)
+
+    # Least margin of the preamplifier's devices over the nominal VDSAT of their own corner
+    least_headroom = min(headroom_margins(saturation + headroom).values())
 
     # Time constant against the specification's form of the equation models
     ratios = []
@@ -440,6 +471,7 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
         "kickback_mv": kick,
         "threshold_mv": worst,
         "memory_mv": max(result.figures["memory_mv"][0] for result in threshold) if threshold else math.nan,
+        "headroom_mv": least_headroom,
         "wrong_bits": wrong,
         "flips_pct": flips,
         "hd_bits": distance,
@@ -453,11 +485,27 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
         "reference_error": error * margin / REFERENCE_MV - 1,
         "kickback": kick * margin / KICKBACK_MV - 1,
         "threshold": abs(worst) * margin / THRESHOLD_MV - 1,
+        "headroom": (models.HEADROOM_MV * margin - least_headroom) / models.HEADROOM_MV,
         "bits": float(wrong),
         "bit_flips": flips * margin / FLIPS_PCT - 1,
         "min_hamming": HAMMING_BITS * margin / max(distance, 1e-9) - 1,
     }
-    return Evaluation(sizes, figures, violations, levels + settle + nominal + reference + threshold)
+    return Evaluation(sizes, figures, violations,
+                      levels + settle + nominal + reference + threshold + saturation + headroom)
+
+
+def headroom_margins(results) -> dict:
+    # Take the least margin of each corner's samples over that corner's nominal VDSAT
+    table = {result.corner: {name: result.figures[f"vdsat_{name}_mv"][0] for name in models.SATURATED_NAMES}
+             for result in results if result.bench == "vdsat"}
+    least = {}
+    for result in results:
+        if result.bench != "headroom":
+            continue
+        found = models.headroom({name: result.figures[f"vds_{name}_mv"][0] for name in models.SATURATED_NAMES},
+                                models.corner_vdsat(table, result.corner, "the second stage's vdsat runs"))
+        least[result.corner] = min(least.get(result.corner, math.inf), found["least_mv"])
+    return least
 
 
 def threshold_run(run, seeds: list[int]) -> list:

@@ -67,6 +67,7 @@ LIMITS = [
     ("kickback_mv", "kickback into LD in the latch cycle, worst, a stretch row", "mV", "at most 1"),
     ("threshold_mv", "decision threshold at LD, worse edge, worst sample", "mV", "between -5 and 5"),
     ("memory_mv", "band between the thresholds after a rise and after a fall, widest (mV)", "", "no limit"),
+    ("headroom_mv", "least margin of VDS over VDSAT in the preamplifier in storage, worst sample", "mV", "at least 50"),
     ("wrong_bits", "latched bits that differ from the sign of a settled step over 10 mV", "", "none"),
     ("flips_pct", "bit flips against tt, worst seed", "%", "at most 8"),
     ("hd_bits", "least pairwise Hamming distance", "bits", "at least 16"),
@@ -84,6 +85,11 @@ def markdown(command: str, settings: dict, result, hand, random_volume: float, m
              variables: list[str], hand_values: dict, chosen_values: dict) -> str:
     trials = result.trials
     feasible = sum(trial.feasible for trial in trials)
+
+    # Trials from the hand sizes and the start points come first, and the search's own follow
+    starts = 1 + len(settings["starts"])
+    found = sum(trial.feasible for trial in trials if trial.number >= starts)
+    front_found = sum(trial.number >= starts for trial in result.front)
     ratio = result.hypervolume / random_volume if random_volume > 0 else 0.0
     lines = [
         "# Sizing report of the ID core",
@@ -95,8 +101,10 @@ def markdown(command: str, settings: dict, result, hand, random_volume: float, m
         f"The first stage ran {len(trials)} trials of Optuna's NSGA-II sampler (seed {settings['seed']}, "
         f"population {settings['population']}) on the equation models, with the hand sizes and "
         + (", ".join(settings["starts"]) if settings["starts"] else "no start point")
-        + f" in its first generation. {feasible} met every constraint, "
-        f"and {len(result.front)} of those form the Pareto front in designs/idtile/pareto.csv and doc/pareto.png.",
+        + f" in its first generation. {feasible} met every constraint, {found} of them found by the search and "
+        f"{feasible - found} from the hand sizes and start points. {len(result.front)} of them form the Pareto front "
+        f"in designs/idtile/pareto.csv and doc/pareto.png, {front_found} found by the search and "
+        f"{len(result.front) - front_found} from the hand sizes and start points.",
         (f"A random search with the same trial count and seed on the same models reached a hypervolume of "
          f"{random_volume:.4g} against NSGA-II's {result.hypervolume:.4g}, a ratio of {ratio:.3g}. "
          if random_volume > 0 else
@@ -105,7 +113,8 @@ def markdown(command: str, settings: dict, result, hand, random_volume: float, m
         + "The hypervolume is taken in (minus the rate in Mbit/s, idcore supply current in uA, idcore area in um2) "
         "up to the point (-2.5, 150, 10000).",
         "",
-        f"The second stage ran the settle, levels, reference and threshold benches on the schematic at every corner for "
+        f"The second stage ran the settle, levels, reference, threshold and headroom benches on the schematic at every "
+        f"corner for "
         f"{settings['points']} points spread along the front, and SciPy's Nelder-Mead took "
         f"{len(result.evaluations) - min(settings['points'], len(result.front))} more evaluations from the best of them. "
         + ("The chosen point is the evaluation with the highest rate among those that meet every limit with the "
@@ -130,7 +139,8 @@ def markdown(command: str, settings: dict, result, hand, random_volume: float, m
         f"with {settings['settle_samples']} mismatch samples and nominally, tau_ratio of the nominal runs against "
         "the specification's form of the equation models, the reference error, the latched bits and the supply "
         f"current of the reference bench on idcore with its comparator over {settings['storage_samples']} samples, "
-        f"the threshold bench over {settings['threshold_samples']} samples, "
+        f"the threshold bench over {settings['threshold_samples']} samples, the headroom bench over "
+        f"{settings['headroom_samples']} samples against the VDSAT of a nominal run at the same corner, "
         "and the ID of every seed of the design file from the levels bench's settled levels. The hand sizes "
         "run through the same generators as the chosen ones, so they carry the same comparator circuit with "
         "their own sizes. A threshold beyond the bench's span reads as the span.",

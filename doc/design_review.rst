@@ -360,3 +360,67 @@ Three of those misreading seeds were taken to the threshold bench with the same 
      - -12.4 mV
 
 Each misread step lies above the threshold after a rise, where the bench says that it reads as a rise. Seed 46 read -90.6 mV after a rise and -40.1 mV after a fall on a copy of the bench with a span of plus or minus 128 mV. These bench runs and the old comparator's readouts were made with the runner outside the repository, on the previous landing's cells with the new draw order.
+
+Fourth review round
+-------------------
+
+The plan went through a fourth round of review after the landing of the comparator that stores OUTR, on the comparator's headroom. An ID study on samples that no design run used had traced every remaining flip to the preamplifier leaving saturation at cold, and the plan added the preamplifier's input window, a headroom bench and row, a VREF without a cell's mismatch, a first stage that must search, and a recounted budget. The round's six findings are entered here as the plan gives them, with what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+   * - 18
+     - On samples that no design run used, a +13.2 mV step latched as a fall at ff_cold. In that sample's storage the pair's device on the mirror side had 26 mV across it against a VDSAT of 89 mV, so the preamplifier's gain fell to about 5. VREF, from two replicas of a cell, spread from 1.07 V to 1.46 V at tt, and put that device in triode on 26 of 200 samples at ff_cold and more at the cold crossings.
+     - high
+     - Every device that must be saturated stays 50 mV above its VDSAT for every sample, VREF comes from a branch of small sigma inside the window, and a headroom bench, a row and a window model join the sizing run.
+     - Built. The headroom bench and the project's headroom_mv row, 50 samples at every corner, and the study over 200 samples at the corners and the crossings in the ID core guide, section Headroom, which gives the figures before and after. VREF now comes from a divider of 11 equal res_xhigh_po units.
+   * - 19
+     - A lower VREF breaks the pfet storage switches: at VREF = 1.03 V the threshold bench at ss and -40 C read -34.5 mV after a fall, and at ss, -40 C and 1.62 V little room was left between the switches' floor and the window's top.
+     - high
+     - The lower VREF is dropped. A pfet_01v8_lvt mirror raises the window's top, the window model carries the switches' floor, and the crossing study runs the threshold bench with both edges at ss and -40 C at 1.8 V and 1.62 V.
+     - Built. ``equations.window`` gives the storage switch's overdrive at VREF - 3 sigma, which the first stage holds at 1.5 times 0.1 V at every corner and crossing, and ``test_floor_constraint_just_past_its_margin`` holds the constraint just either side. The threshold bench at both crossings reads -1.33 mV at worst over 5 samples, with a memory of 0.62 mV at most (ID core guide, section Headroom).
+   * - 20
+     - The headroom row could not run on the extracted idcore, because its bench read VDS and VDSAT through device probes, which signoff renumbers on an extraction.
+     - high
+     - VDS comes from net voltages, against VDSAT of the same device from a nominal schematic run at the same corner.
+     - Built, and run on the schematic only so far. ``test_headroom_deck_reads_only_net_voltages`` holds the deck free of device probes, and ``designs/idtile/vdsat.yaml`` keeps the VDSAT with the hash of the netlist that it was made on. The bench on the extracted idcore comes with idcore's layout, and the row stays listed as ``idtile:spec:headroom_mv`` until then.
+   * - 21
+     - The CI budget does not close at the plan's 35 s a readout: measured on the schematic, a readout took 63 s, the threshold bench 30 s a sample, the settle bench 26 s a run and the reference bench 20.5 s, so CI on 2 cores came to about 64 minutes at 35 s a readout and more above it.
+     - high
+     - One readout of the extracted idcore must cost 25 s of CPU or less, and the budget is recounted with the measured costs.
+     - Not built in this landing. The readout's cost is the subject of its own repair, which comes before the ID scan bench. The headroom bench's cost on CI is in Runs of findings 18 to 23 below.
+   * - 22
+     - The layout rule put X, XR, OUT and OUTR on metal 1 or 2 under no digital wire, but a MIM's top plate contacts only metal 4, and one metal 5 line across X's plate moves X by about 12 mV on an edge.
+     - medium
+     - The four nets reach their plates on metal 4 with the same routing on both sides, and no digital wire runs on metal 3 to 5 over any MIM of idcomp.
+     - Not built. The rule belongs to idcomp's layout (``unbuilt:idcomp``), and the threshold bench on the extracted idcomp and idcore comes with it.
+   * - 23
+     - The first stage had no feasible region once the window joined it: the VREF branch had no area variables, the mirror's size was no variable, and the models were fitted at the three 1.8 V corners only.
+     - medium
+     - Device types are chosen by hand before the sizing run, the VREF branch and the mirror get variables, and the models are fitted at the crossings too.
+     - Built. The sizing report, ``doc/report.md``, counts 452 feasible points found by the search and 15 of them on the front of 16. Runs of findings 18 to 23 below say which models were mended.
+
+Runs of findings 18 to 23
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The repair chose the device types by hand first. A DC sweep of the old preamplifier alone, with X at VREF in unity feedback, put the top of its input window at 1.15 V to 1.18 V at ss and ff, -40 C and 1.62 V with the 4.0 um by 0.5 um pfet_01v8 mirror. With a pfet_01v8_lvt mirror of the same size the pair stayed saturated up to 1.7 V, the end of the sweep, at every corner and crossing, and the storage switch's on-resistance at VREF = 1.18 V was 38 kOhm at ss, -40 C and 1.62 V. VREF then came from a divider, whose ratio puts it at 1.309 V at 1.8 V and 1.178 V at 1.62 V. These sweeps were made outside the repository on the kit's models with the runner's settings.
+
+The first stage found no feasible point in its first trials on the new comparator, and each constraint was checked against its bench.
+
+- The residual offset and the threshold models took the storage switch at the level of LD, while the switch passes VREF. Where a trial's LD lay near VDD or near VSS, the switch model stopped the trial, 264 of 384 random trials in one count. The models now take VREF.
+- The preamplifier's gain took the mirror's output conductance equal to the pair's. For the lvt mirror that read 43 against 27 in an open-loop simulation at 0.5 um, and the EKV fit's own conductance read 32 against 56 at 1.0 um. The fit now reads each device's output slope from the sweep, and the model gives 56.3 against the simulation's 56.4 at 1.0 um (the equation models guide, section Preamplifier input window).
+- The input-range constraint held X 0.1 V inside the supplies at the largest step of the LD range, which the floor, pushing VREF up, and a coupling of 0.64 left no room for. X is judged only for a large step there, whose decision is clear whether the pair is saturated or not, and no junction on X conducts below VDD, so the constraint now holds X between the supplies.
+- The divider's bounds first allowed units of up to 40 um, 1 to 8 of them above VREF and 1 to 16 below, where most trials left X too slow to return to VREF in storage or put VREF outside the window. They are now 2 um to 10 um, 1 to 4 units above VREF and 3 to 16 below, which holds every ratio from 0.43 to 0.94. The latch's cross-coupled devices, whose mismatch sets most of the threshold's sigma and where the start point sat on the bound of 2.0 um, may now reach 4.0 um.
+- The first stage ran 960 trials, after about 800 of which the search found its first feasible points. It now runs 1920.
+
+The sizing run ``anaprint size --seed 7`` of this landing then found 453 points that meet every constraint in its first stage, 452 of them by the search, and its front holds 16 points, 15 found by the search. Its second stage ran the headroom bench over 20 samples at every corner beside the other benches, and chose the start point again at 4.95 Mbit/s, since the search's points on the front stay at 2.58 Mbit/s to 2.70 Mbit/s (``doc/report.md``).
+
+In the whole run ``signoff run signoff/idtile.toml`` on 8 cores, 2.7 minutes of wall time, the headroom row reads 262.1 mV at worst over 50 samples at each corner, the threshold row -2.58 mV, the reference row 0.143 mV and the offset_model row 1.77 to 1.92, while settling (87.4 ns) and settle_model (0.755) are unchanged, as idfront did not change. The headroom bench alone, ``signoff sim signoff/idtile.toml headroom --samples 50 -j 2``, took 98 s of wall time and 3.1 minutes of CPU for its 150 samples with their post model.
+
+The ID study and the crossings before and after the repair are in the ID core guide, section Headroom.

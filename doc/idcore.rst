@@ -218,7 +218,9 @@ The kit's res_xhigh_po model gives the hand sizes' load the same 103 kOhm at -40
 Bias generator
 --------------
 
-The bias generator, idbias, makes VG and VREF from VDD alone. A res_xhigh_po of ``bias.reference_length_um`` runs from VDD into a diode-connected nfet_01v8 of ``bias.reference_width_um`` and the cell's length, and the node between them is VG. ``bias.replica_count`` replica branches, each a cell-sized nfet on VG under a load-sized res_xhigh_po from VDD, join at VREF, the preamplifier's reference.
+The bias generator, idbias, makes VG and VREF from VDD alone. A res_xhigh_po of ``bias.reference_length_um`` runs from VDD into a diode-connected nfet_01v8 of ``bias.reference_width_um`` and the cell's length, and the node between them is VG. A divider of equal res_xhigh_po units of ``bias.divider_unit_length_um`` runs from VDD to VSS, ``bias.divider_upper_units`` of them above VREF, the preamplifier's reference, and ``bias.divider_lower_units`` below it.
+
+VREF sets only the preamplifier's input common mode, since storage samples X from VREF whatever LD is. It must lie inside the preamplifier's input window for every mismatch sample at every corner and crossing, and above the floor where the pfet storage switch still passes it onto X within storage. Until the headroom repair VREF came from two replicas of a cell and the load, which carried a cell's threshold mismatch, about 120 mV of sigma, and put the pair's X side in triode at cold (section Headroom below). The divider carries only the resistors' mismatch, a few millivolts, and its ratio follows the unit counts at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -232,13 +234,11 @@ The bias generator, idbias, makes VG and VREF from VDD alone. A res_xhigh_po of 
    * - reference nfet, diode-connected
      - nfet_01v8, 0.66 um by 0.21 um
      - the cell's length at the sizing run's width, so that VG is the gate voltage at which a device of the cell's length carries the reference current
-   * - replica branches, 2
-     - each an nfet_01v8 of 0.69 um by 0.21 um and a res_xhigh_po of 0.35 um by 8.76 um
-     - a cell and the load without the mux, so that VREF sits near the median LD level, and two of them in parallel, so that their mismatch averages over two devices and VREF's sigma is about 1/sqrt(2) of one cell's
+   * - divider, 11 units
+     - res_xhigh_po, 0.35 um by 4 um each, 3 above VREF and 8 below
+     - a ratio of 8/11, which puts VREF at 1.309 V at 1.8 V and 1.178 V at 1.62 V, inside the window and above the switches' floor at every corner and crossing. Units of one size keep the ratio under process and temperature, and 4 um units keep the divider's resistance seen from VREF at 64 kOhm, so that X returns to VREF within storage. With 10 um units, 160 kOhm, the threshold bench's memory read 2.4 mV to 2.5 mV over two samples at ss, -40 C and 1.62 V, against 0.02 mV to 0.07 mV with 4 um units
 
-The sizing run sizes the reference resistor from an operating point of the reference nfet held at the gate bias, the diode bench ``benches/diode.sp`` at tt, because the equation model's current at that low drain voltage is too low. The section "Comparator and bias generator" of the equation models guide compares the two.
-
-An operating point of idbias on its own at the shipped sizes, nominal in ngspice with the runner's settings, gave these levels.
+An operating point of idbias on its own at the shipped sizes, nominal in ngspice with the runner's settings, gave these levels and a supply current of 12.1 uA to 12.2 uA.
 
 .. list-table::
    :header-rows: 1
@@ -248,15 +248,15 @@ An operating point of idbias on its own at the shipped sizes, nominal in ngspice
      - VREF
    * - tt
      - 0.778 V
-     - 1.304 V
+     - 1.309 V
    * - ss_hot
      - 0.771 V
-     - 1.308 V
+     - 1.309 V
    * - ff_cold
      - 0.781 V
-     - 1.292 V
+     - 1.309 V
 
-Because the kit's res_xhigh_po model carries no drift with temperature in ngspice (see Settling), these levels show none of the resistors' drift either. The equation model of the bias generator's supply current gives 20 uA at tt.
+Because the kit's res_xhigh_po model carries no drift with temperature in ngspice (see Settling), these levels show none of the resistors' drift either, and VREF would keep its ratio under any drift that all the units share. The equation model of the bias generator's supply current gives 11.1 uA at tt.
 
 Comparator
 ----------
@@ -265,7 +265,7 @@ The comparator, idcomp, compares each level of LD with the level before it. The 
 
 The preamplifier is an nfet pair with X on its non-inverting input and XR on its inverting one, a pfet mirror, and a tail nfet whose gate is on VG. A rise of LD therefore raises OUT above OUTR. X sits on the mirror's diode side, whose drain barely moves, and XR on OUT's side, so that the latch's kick into OUT reaches XR and not X, which would pass it on to LD. A StrongARM-type latch resets while LATCH is low and compares OUT with OUTR on the rising edge of LATCH, so the offset that storage left on both drops out. Each latch output drives an inverter alone, and the inverters set a set-reset latch of two NOR2 gates that holds the decision while the latch resets. The inverters are there because the input of a set-reset gate loads the latch by an amount that depends on the decision that it holds, which gave the first comparator a memory of its previous decision. The output register, a transmission-gate latch with a keeper, is open while REG is high and drives DOUT through an inverter.
 
-The sizing run's variables in the comparator are the sampling and shunt capacitors, the preamplifier's pair, the tail's width and the latch's input pair and cross-coupled devices. The sizing run of this landing chose its start point, ``designs/idtile/start_sizes.yaml``, whose comparator sizes were set by hand against the threshold model, since no other trial of its first stage met every constraint (``doc/report.md``). The mirror and the comparator's other devices take the sizes of ``designs/idtile/hand_sizes.yaml``, where the mirror was widened at this landing.
+The sizing run's variables in the comparator are the sampling and shunt capacitors, the preamplifier's pair, mirror and tail width, and the latch's input pair and cross-coupled devices, and in the bias generator the divider's unit length and counts. The sizing run of this landing chose its start point, ``designs/idtile/start_sizes.yaml``, at 4.95 Mbit/s, the highest rate among the points that met every limit of its second stage, while its first stage found 452 points of its own that meet every constraint (``doc/report.md``). The comparator's other devices take the sizes of ``designs/idtile/hand_sizes.yaml``. The preamplifier's device types were chosen by hand before the sizing run: a pfet_01v8_lvt mirror, whose diode sits about 0.5 V higher than a pfet_01v8's, so that the pair keeps saturated with X at VREF at cold and low supply.
 
 .. list-table::
    :header-rows: 1
@@ -290,10 +290,10 @@ The sizing run's variables in the comparator are the sampling and shunt capacito
      - the kit's smallest device, whose channel and overlap charge, the source of the residual offset, is the least, and one size for all three, so that their charges match
    * - preamplifier pair
      - nfet_01v8, 3.0 um by 0.5 um
-     - a gain of about 43 at tt in the equation models
+     - with the mirror, a gain of about 56 at tt, in the equation models and in an open-loop simulation
    * - preamplifier mirror
-     - pfet_01v8, 4.0 um by 0.5 um
-     - at 1.0 um, the mirror's diode sat at 0.64 V at ff_cold with one mismatch sample, which pushed the pair's X side out of saturation and moved that sample's threshold to 4.7 mV
+     - pfet_01v8_lvt, 4.0 um by 1.0 um
+     - the low threshold lifts the mirror's diode to 1.20 V at tt and 0.86 V at ss, -40 C and 1.62 V in the headroom bench, where a 4.0 um by 0.5 um pfet_01v8's sat at 0.52 V with X at 1.2 V. The 1.0 um length cuts its output conductance to about a third of a 0.5 um device's
    * - preamplifier tail, gate on VG
      - nfet_01v8, 0.84 um by 0.21 um
      - the cell's length, biased by VG like the cells, for about 5.4 uA at tt in the equation models
@@ -350,27 +350,27 @@ These figures come from the whole run ``signoff run signoff/idtile.toml`` on idc
      - reference_error_mv, worst
      - kickback_mv, worst
    * - tt
-     - 3.428
-     - 2.097
-     - 1.63
-     - 0.025
-     - 0.444
+     - 3.916
+     - 2.131
+     - 1.84
+     - 0.134
+     - 0.248
    * - ss_hot
-     - 3.935
-     - 2.328
-     - 1.69
-     - 0.033
-     - 0.243
+     - 4.485
+     - 2.338
+     - 1.92
+     - 0.143
+     - 0.218
    * - ff_cold
-     - 3.262
-     - 1.971
-     - 1.65
-     - 0.020
-     - 0.674
+     - 3.680
+     - 2.076
+     - 1.77
+     - 0.114
+     - 0.413
 
-The offset_model row is met on the schematic at every corner, and so are the project's reference_error row and its kickback stretch row, each against 1 mV. The hand model of the offset is in the section "Comparator and bias generator" of the equation models guide. The residual offset on X is larger than the first comparator's 1.35 mV at tt, because the smaller shunt leaves less capacitance on X. It no longer reaches the decision, since XR takes the same charge.
+The offset_model row is met on the schematic at every corner, and so are the project's reference_error row and its kickback stretch row, each against 1 mV. The hand model of the offset is in the section "Comparator and bias generator" of the equation models guide. The residual offset on X is larger than the first comparator's 1.35 mV at tt, because the smaller shunt leaves less capacitance on X. It no longer reaches the decision, since XR takes the same charge. residual_ratio reads 1.77 to 1.92, against 1.63 to 1.69 in the previous landing, whose VREF came from two replicas with about 32 kOhm behind it, and the reference error 0.143 mV at worst, against 0.033 mV. Both fit the divider's 64 kOhm behind VREF, which sends more of the X switch's channel charge onto X and lets X settle more slowly towards the end of storage. The offset_model row keeps 4% of its limit at ss_hot on the schematic.
 
-In the same run, the largest storage kick reached 61 mV at tt, 48 mV at ss_hot and 92 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 1.3 ns to 8.7 ns, against 8.12 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can be much faster than the hand model. Over all the runs X stayed between 0.779 V and 1.580 V, and idd_ua, the supply current of the whole idcore, read 29.4 uA to 45.6 uA over the samples, against 28.6 uA to 39.1 uA with the first comparator in the whole run of the previous landing.
+In the same run, the largest storage kick reached 50 mV at tt, 45 mV at ss_hot and 74 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 1.3 ns to 12.0 ns, against 8.12 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can be much faster than the hand model. Over all the runs X stayed between 0.929 V and 1.654 V, and idd_ua, the supply current of the whole idcore, read 22.2 uA to 29.2 uA over the samples, against 29.4 uA to 45.6 uA before the divider replaced the replicas.
 
 In the first comparator the residual offset raised X alone, as a rise of LD would. Referred to LD through the coupling, that comparator's 1.348 mV at tt was a rise of 3.9 mV, so a fall of LD smaller than that latched as a rise. The present comparator gives XR the same charge, and the threshold bench measures what is left, which the next section gives.
 
@@ -392,24 +392,138 @@ The threshold bench feeds the project's threshold_mv row. These figures come fro
      - hand_threshold_mv
      - hand_threshold_sigma_mv
    * - tt
-     - -1.69 mV to 0.91 mV
-     - 0.68 mV
-     - 0.17 mV
-     - 0.61 mV
+     - -1.78 mV to -1.24 mV
+     - 0.76 mV
+     - 0.12 mV
+     - 0.48 mV
    * - ss_hot
-     - -1.69 mV to 0.66 mV
-     - 0.35 mV
-     - 0.23 mV
-     - 0.75 mV
-   * - ff_cold
-     - -0.92 mV to 1.11 mV
-     - 0.69 mV
-     - 0.14 mV
+     - -2.58 mV to -0.75 mV
+     - 0.30 mV
+     - 0.17 mV
      - 0.57 mV
+   * - ff_cold
+     - -2.31 mV to -1.00 mV
+     - 0.99 mV
+     - 0.11 mV
+     - 0.43 mV
 
-The row is met on the schematic at every corner, with -1.69 mV at worst against 5 mV. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20``, the threshold stayed between -2.23 mV and 1.35 mV and the memory at 1.11 mV or less at the three corners. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
+The row is met on the schematic at every corner, with -2.58 mV at worst against 5 mV, against -1.69 mV before the headroom repair. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20``, the threshold stayed between -2.58 mV and 0.75 mV and the memory at 0.99 mV or less at the three corners. In nominal runs the threshold's mean lies at -0.63 mV to -1.26 mV, against -0.20 mV to -0.66 mV before, which fits the larger share of the switch's charge that X now takes. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
 
 The deck's largest time step is 2 ns. A run of seed 1 at a largest step of 0.1 ns gave thresholds within 0.51 mV of the 2 ns ones at every corner, two steps of the bisection at most. At 2 ns one sample took 13.1 s of wall time in one ngspice process (tt, sample 1, the run.sp that the whole run left), so the row's 15 samples add about 3.3 core-minutes to a sign-off run, under 2 minutes on 2 cores.
+
+Headroom
+--------
+
+Every device of the preamplifier that must be saturated stays at least 50 mV above its VDSAT in storage, for every mismatch sample at every corner, by the project's headroom_mv row. These are the pair's two devices, the mirror's output device and the tail. The mirror's diode cannot leave saturation and is not counted, while its VDSAT in the kit's model exceeds its VSG in weak inversion at ff and 125 C. The storage operating point stands for the latch instant near a zero step too, since X then sits within a few millivolts of VREF.
+
+The headroom bench, ``benches/headroom.sp``, holds address 0 with STORE_N low and takes one operating point. It prints vref_v, x_less_xr_mv, the offset that storage leaves between the preamplifier's inputs, and vds_DEVICE_mv for each device from net voltages, so that it runs on the extracted idcore as well, where signoff renumbers the devices. Its post model, ``python3 -m anaprint.models headroom``, subtracts each device's VDSAT from a nominal schematic run at the same corner and prints headroom_DEVICE_mv and headroom_mv, the least of them. The VDSAT table is ``designs/idtile/vdsat.yaml``, which ``anaprint vdsat`` writes from ``benches/vdsat.sp`` at every corner and crossing, with the SHA-256 of the ``cells/idcore.spice`` that it was made on. The post model refuses a table made on another netlist, so run ``anaprint vdsat`` again after you change the sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDSAT of the pair, X side
+     - pair, XR side
+     - mirror's output
+     - tail
+   * - tt
+     - 76.8 mV
+     - 76.2 mV
+     - 162.5 mV
+     - 100.1 mV
+   * - ss_hot
+     - 104.6 mV
+     - 104.2 mV
+     - 201.9 mV
+     - 140.5 mV
+   * - ff_cold
+     - 57.8 mV
+     - 57.2 mV
+     - 134.8 mV
+     - 72.2 mV
+
+The table gives the nominal VDSAT at the three corners, and the file holds the four crossings as well.
+
+The study below ran outside CI through the runner, with ``anaprint headroom --crossings --seeds 2001-2200``, 200 mismatch samples at the three corners and at the four crossings of the design file. The comparator before the repair, with the replica VREF and the pfet_01v8 mirror, ran the same bench and VDSAT deck, written by hand for its netlist, with the replicas' nfets added, through the runner on its own cells. Each cell gives the least headroom over the 200 samples, then the samples under 50 mV, then those whose pair has its X side in triode, VDS under VDSAT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Before the repair
+     - After the repair
+   * - tt
+     - -27.7 mV, 24, 4
+     - 301.3 mV, 0, 0
+   * - ss_hot
+     - 66.9 mV, 0, 0
+     - 261.1 mV, 0, 0
+   * - ff_cold
+     - -48.2 mV, 54, 27
+     - 329.0 mV, 0, 0
+   * - ss, -40 C, 1.8 V
+     - -52.2 mV, 76, 45
+     - 349.0 mV, 0, 0
+   * - ss, -40 C, 1.62 V
+     - -58.7 mV, 151, 115
+     - 275.2 mV, 0, 0
+   * - ff, -40 C, 1.62 V
+     - -52.8 mV, 120, 75
+     - 296.6 mV, 0, 0
+   * - ff, 125 C, 1.62 V
+     - 29.3 mV, 3, 0
+     - 203.9 mV, 0, 0
+
+Before the repair the pair's X side set the least headroom at every corner and crossing, and its VDS fell as VREF rose, with VREF spread over 1.07 V to 1.46 V (5% to 95%) at tt and a sigma of 102 mV to 143 mV. After it, the mirror's output device sets the least headroom, except at ss, -40 C and 1.62 V, where the tail does, and VREF spreads over 1.294 V to 1.322 V at 1.8 V and 1.165 V to 1.190 V at 1.62 V, a sigma of 8.9 mV and 8.0 mV. x_less_xr_mv stayed within -21.0 mV to 17.6 mV, against up to 184 mV before, where the X side's triode left X and XR apart.
+
+The threshold bench ran at ss and -40 C at 1.8 V and 1.62 V, nominally and with seeds 1 to 5, through the runner with the crossings named, ``anaprint run threshold --corner ss_cold,ss_cold_low --seeds 1-5``. The comparator before the repair ran its own threshold bench the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - threshold_mv before, nominal and worst sample
+     - threshold_mv after, nominal and worst sample
+     - memory_mv after, widest
+   * - ss, -40 C, 1.8 V
+     - -0.33 mV and 2.37 mV
+     - -0.55 mV and -1.33 mV
+     - 0.35 mV
+   * - ss, -40 C, 1.62 V
+     - 1.81 mV and 20.68 mV
+     - -0.43 mV and -1.18 mV
+     - 0.62 mV
+
+Both edges stay within 5 mV at both crossings after the repair. Before it, seeds 3 and 5 at 1.62 V read 7.98 mV and 20.68 mV.
+
+The ID study on seeds 1 to 20 of the design file, ``anaprint idscan``, ran on idcore's schematic before and after the repair, each on its own cells at 4.95 Mbit/s. A misread is a step larger than 10 mV whose bit has the wrong sign, a flip a bit that differs from the tt ID of the same seed, and an ideal flip one that the signs of the same steps give. The repair adds devices to idbias, which is drawn first, so the same seed draws other cells and another comparator after it, and the two columns judge different samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before the repair
+     - After the repair
+   * - misreads at tt, ss_hot and ff_cold
+     - 0, 0 and 0
+     - 0, 0 and 0
+   * - flips between tt and ss_hot, worst seed
+     - 0
+     - 2, 1 bit
+   * - flips between tt and ff_cold, worst seed
+     - 2, 1 bit
+     - 1, 1 bit
+   * - of those, also given by the ideal comparisons
+     - 0
+     - 0
+   * - ideal flips between tt and ss_hot, and tt and ff_cold
+     - 1 and 2
+     - 0 and 2
+   * - least pairwise Hamming distance at each corner, latched and ideal
+     - 22 and 22
+     - 19 and 19
+
+Every flip before and after came from the comparator, none from the front, and all lie far inside the specification's 8% (one bit is 1.6%). The plan's study that found the saturation ran on seeds that no design run used, and this page does not repeat it. After the repair the scan took 11.2 minutes of wall time and 33 minutes of CPU for its 60 readouts on 5 workers, beside other runs.
 
 Readout cost
 ------------

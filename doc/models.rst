@@ -1,7 +1,7 @@
 Equation models
 ===============
 
-The equation models give the ID core's figures from the sizes and the corner without a simulation, so that the optimiser's first stage can try thousands of points. They live in ``anaprint/equations.py`` and stand on a device fit, ``designs/idtile/fit.yaml``, which the runner makes from one DC sweep of the kit's devices at every corner. This page says what each model computes, how the fit is made, and how the models compare with ngspice.
+The equation models give the ID core's figures from the sizes and the corner without a simulation, so that the optimiser's first stage can try thousands of points. They live in ``anaprint/equations.py`` and stand on a device fit, ``designs/idtile/fit.yaml``, which the runner makes from DC sweeps of the kit's devices at every corner and crossing of the design file. This page says what each model computes, how the fit is made, and how the models compare with ngspice.
 
 The models
 ----------
@@ -51,14 +51,44 @@ The comparator's and the bias generator's models have a section of their own, Co
 Making the fit
 --------------
 
-The device deck ``benches/devices.sp`` is generated from the design file's bounds. Its first DC sweep takes 16 nfet_01v8 cell devices, a 4 by 4 grid from 0.42 um to 1.0 um wide and 0.15 um to 0.5 um long, over gate voltages of 0.3 V to 1.3 V at drain voltages of 0.1 V to 1.7 V. Its second sweep takes 12 nfet and 12 pfet switches, fully on, 0.42 um to 5 um wide and 0.15 um to 0.5 um long, with 5 mV across them at channel voltages of 0 V to 1.75 V. To make the fit again, run:
+The device deck ``benches/devices.sp`` is generated from the design file's bounds. Its first DC sweep takes 16 nfet_01v8 cell devices, a 4 by 4 grid from 0.42 um to 1.0 um wide and 0.15 um to 0.5 um long, over gate voltages of 0.3 V to 1.3 V at drain voltages of 0.1 V to 1.7 V. Its second sweep takes 12 nfet and 12 pfet switches, fully on, 0.42 um to 5 um wide and 0.15 um to 0.5 um long, with 5 mV across them at channel voltages of 0 V to 1.75 V. Its third sweep takes 9 pfet_01v8_lvt devices, the preamplifier mirror's grid of 0.42 um to 8 um wide and 0.35 um to 1.0 um long, over source-gate voltages of 0.1 V to 1.1 V at source-drain voltages of 0.1 V to 1.7 V. Its fourth takes one nfet of 1.0 um at each cell length, with its drain at 1.6 V and its body on ground, over gate-source voltages of 0.5 V to 1.1 V with its source from 0 V to 0.8 V. To make the fit again, run:
 
 .. code-block:: console
 
    $ .venv/bin/anaprint bench devices
    $ .venv/bin/anaprint fit
 
-``anaprint fit`` runs the deck nominally at every corner through the runner, fits six EKV parameters to each cell device by least squares on the logarithm of the current, and writes the parameters and the switch tables with the deck's SHA-256. A test holds the committed fit to the committed deck. The largest error of the cell fit over the gate bias's bounds, with 0.3 V or more on the drain, is 14.4% at tt, 14.3% at ss_hot and 21.6% at ff_cold.
+``anaprint fit`` runs the deck nominally through the runner at every corner and at every crossing of the design file, the four points of ss, -40 C and 1.8 V, ss, -40 C and 1.62 V, ff, -40 C and 1.62 V, and ff, 125 C and 1.62 V, where the preamplifier's input window is narrowest. It fits six EKV parameters to each cell device and each mirror device by least squares on the logarithm of the current, and a body effect gamma x (sqrt(phi + VSB) - sqrt(phi)) to each body-effect device on top of the cell fit of its length. For every cell and mirror device it also reads the output slope, the median rise of ln(I) per volt of drain voltage between 0.5 V and 0.9 V at current densities of 0.3 uA to 10 uA per um of width, because the EKV fit's own output conductance reads about 1.5 times too high, and the preamplifier's gain rests on it. It writes all of this with the deck's SHA-256, and a test holds the committed fit to the committed deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Largest error of the cell fit, gate bias's bounds, 0.3 V or more on the drain
+     - Largest error of the mirror fit, 0.2 V to 1.0 V of source-gate voltage, 0.3 V or more on the drain
+   * - tt
+     - 14.4%
+     - 18.2%
+   * - ss_hot
+     - 14.3%
+     - 11.7%
+   * - ff_cold
+     - 21.6%
+     - 29.0%
+   * - ss_cold
+     - 56.5%
+     - 63.9%
+   * - ss_cold_low
+     - 56.5%
+     - 63.9%
+   * - ff_cold_low
+     - 21.6%
+     - 29.0%
+   * - ff_hot_low
+     - 15.1%
+     - 18.6%
+
+The large errors at ss and -40 C lie at the low ends of the gate ranges, in weak inversion, where the devices of the preamplifier do not work. The window model built on these fits follows the headroom bench to within 42 mV at every corner and crossing (see Preamplifier input window below).
 
 The models stop with a message that names the file where the fit is missing, is not readable, was made for another kit, or does not match its own grid, and where a size lies outside the fit's grid.
 
@@ -217,14 +247,23 @@ These models size and check idcore's comparator and gate-bias generator. They li
      - the preamplifier's tail current, with its gate on VG and 0.5 V on its drain
      - the cell fit, scaled by width beyond the fit's widest width of 1.0 um
    * - ``preamplifier_gain``
-     - the preamplifier's gain, gm / (2 gds)
-     - the cell fit at the pair's size and half the tail current, with the pfet mirror's output conductance taken equal to the pair's, for want of a pfet fit
+     - the preamplifier's gain, gm / (gds_pair + gds_mirror), at the storage point with X at VREF and OUT at XR
+     - the pair's gm from the cell fit with its body effect, and each output conductance as half the tail current times the device's output slope
    * - ``reference_current``, ``reference_length``, ``bias_gate_v``
      - the reference nfet's current, the resistor length that solves (VDD - VG) / I_diode(VG) for the gate bias, and the inverse, the gate bias that a given resistor gives
      - the cell fit at the reference nfet's size and the kit's res_xhigh_po formula
    * - ``bias_current``
      - the bias generator's supply current
-     - the reference current plus each replica branch at the cell's current from ``operating_point``
+     - the reference current plus VDD over the divider's units in series
+   * - ``reference_level``, ``reference_sigma``, ``reference_resistance``
+     - VREF, its sigma over mismatch, and the divider's resistance seen from VREF
+     - VDD x N_lower / (N_upper + N_lower), and for the sigma VDD x r (1 - r) x s x sqrt(1 / N_upper + 1 / N_lower), with r the ratio and s a unit's relative sigma from the kit's res_xhigh_po mismatch coefficient (4.64%/sqrt(W x L)), the heads left out
+   * - ``preamplifier_point``, ``window``
+     - the tail current, the tail and mirror nodes, and each saturated device's margin VDS - VDSAT in storage, and the least margin over VREF and VREF +- 3 sigma with the storage switch's overdrive at VREF - 3 sigma
+     - the cell fit with its body effect for the pair and the tail, the mirror fit, the gate bias from ``bias_gate_v`` and VDSAT = 2 UT (sqrt(IC) + 1 / n) (see Preamplifier input window below)
+   * - ``storage_residue``
+     - what storage leaves of the last step on X, referred to LD
+     - the step times exp(-t_store / tau_X), with tau_X = (R_switch + R_VREF) x C_X
    * - ``stored_output_residue``
      - e_az, the charge that the output's storage switch leaves on OUTR, over OUTR's capacitor and the latch's input gate
      - ``switch_overdrive`` and ``injected_charge`` at the stored level, the kit's cap_mim_m3_1 capacitance and the nfet's channel capacitance
@@ -250,28 +289,28 @@ The offset bench's post model, ``python3 -m anaprint.models offset``, takes the 
      - residual_offset_mv, offset bench
      - residual_ratio
    * - tt
-     - 1.304 V
-     - 0.513
-     - 0.167
-     - 2.097
-     - 3.428
-     - 1.63
+     - 1.309 V
+     - 0.525
+     - 0.169
+     - 2.131
+     - 3.916
+     - 1.84
    * - ss_hot
-     - 1.308 V
-     - 0.597
-     - 0.185
-     - 2.328
-     - 3.935
-     - 1.69
+     - 1.309 V
+     - 0.600
+     - 0.186
+     - 2.338
+     - 4.485
+     - 1.92
    * - ff_cold
-     - 1.292 V
-     - 0.465
-     - 0.157
-     - 1.971
-     - 3.262
-     - 1.65
+     - 1.309 V
+     - 0.501
+     - 0.165
+     - 2.076
+     - 3.680
+     - 1.77
 
-The bench reads 1.63 to 1.69 times the hand model, inside the specification's offset_model row of 0.5 to 2, against 1.21 to 1.25 with the first comparator, whose switch joined X to OUT. That fits more than half of the channel's charge going to X, as the probes in Decision threshold below find for X against XR. The specification names the form charge injection over the sampling capacitor. The model divides by the whole node that the switch leaves its charge on, C_X, because the shunt capacitor counts as part of the preamplifier's input capacitance.
+The bench reads 1.77 to 1.92 times the hand model, inside the specification's offset_model row of 0.5 to 2, against 1.63 to 1.69 with the replica VREF of the previous landing and 1.21 to 1.25 with the first comparator, whose switch joined X to OUT. That fits more than half of the channel's charge going to X, and a larger share behind the divider's 64 kOhm than behind the replicas' 32 kOhm, as the probes in Decision threshold below find for X against XR. The specification names the form charge injection over the sampling capacitor. The model divides by the whole node that the switch leaves its charge on, C_X, because the shunt capacitor counts as part of the preamplifier's input capacitance.
 
 Decision threshold
 ~~~~~~~~~~~~~~~~~~
@@ -280,7 +319,7 @@ Decision threshold
 
 The latch's offset counts the input pair fully and the cross-coupled nfets and pfets at half weight, LATCH_CROSS_WEIGHT. The weight comes from threshold bench runs at tt with seeds 1 to 5 on seven comparators, from a 0.42 um by 0.15 um input pair with 0.84 um cross-coupled devices to a 3.6 um by 0.9 um pair with 2.0 um ones, all with X on OUT's side of the preamplifier. With the weight at 0.5, the sigma of the mean of each sample's two edges over the five samples lay between 0.54 and 1.91 times the model's at all seven. A weight of 0 put five of them more than twice the model's, and 0.7 put two under half. These runs were made with the runner outside the repository.
 
-The table holds the model against the threshold bench on the shipped sizes. The bench's mean is the mean of the two edges of a nominal run with 14 trials of bisection, 0.004 mV wide, on a deck that ``render_threshold`` writes with that count, and its sigma is the standard deviation of both edges' thresholds over seeds 1 to 20 from ``anaprint run threshold --seeds 1-20``. Both runs were made with the runner, and ``tests/cases/threshold/bench_figures.yaml`` keeps their figures for the test that holds the model to them.
+The table holds the model against the threshold bench on the shipped sizes of the headroom repair. The bench's mean is the mean of the two edges of a nominal run with 14 trials of bisection, 0.004 mV wide, on a deck that ``render_threshold`` writes with that count, and its sigma is the standard deviation of both edges' thresholds over seeds 1 to 20 from ``anaprint run threshold --seeds 1-20``. Both runs were made with the runner, and ``tests/cases/threshold/bench_figures.yaml`` keeps their figures for the test that holds the model to them.
 
 .. list-table::
    :header-rows: 1
@@ -292,29 +331,92 @@ The table holds the model against the threshold bench on the shipped sizes. The 
      - Sigma, model
      - Sigma ratio
    * - tt
-     - -0.196 mV
-     - 0.167 mV
-     - 0.752 mV
-     - 0.608 mV
-     - 1.24
+     - -0.626 mV
+     - 0.125 mV
+     - 0.674 mV
+     - 0.480 mV
+     - 1.40
    * - ss_hot
-     - -0.655 mV
-     - 0.226 mV
-     - 0.658 mV
-     - 0.746 mV
-     - 0.88
+     - -1.260 mV
+     - 0.167 mV
+     - 0.646 mV
+     - 0.573 mV
+     - 1.13
    * - ff_cold
-     - -0.475 mV
-     - 0.136 mV
-     - 0.763 mV
-     - 0.567 mV
-     - 1.35
+     - -1.229 mV
+     - 0.106 mV
+     - 0.717 mV
+     - 0.427 mV
+     - 1.68
 
-The sigma is within a factor of 2 at every corner. The mean is not: the model's comes from the charge that the output's switch leaves on OUTR, while the bench's has the other sign and is larger. Probes of one sample at ff_cold on the sizes before the mirror was widened showed X rising by 3.8 mV when storage ended and XR by only 2.7 mV, so X takes more of its switch's charge than XR. X's switch meets VREF, a resistive source, on its far side, and XR's switch meets OUT, a high-impedance node, and the channel charge divides by the impedance on either side. The model takes the two residues as equal, and the miss is listed in ``signoff/pending`` as ``tests:threshold:model_mean``, with the test that holds the mean kept in as an expected failure. The same probes gave the preamplifier a gain at the latch instant of about 35 at tt against the model's 43, and a coupling of 0.53 to 0.55 against the model's 0.64.
+The sigma is within a factor of 2 at every corner. The mean is not: the model's comes from the charge that the output's switch leaves on OUTR, while the bench's has the other sign and is larger. Probes of one sample at ff_cold on the sizes before the mirror was widened showed X rising by 3.8 mV when storage ended and XR by only 2.7 mV, so X takes more of its switch's charge than XR. X's switch meets VREF, a resistive source, on its far side, and XR's switch meets OUT, a high-impedance node, and the channel charge divides by the impedance on either side. The model takes the two residues as equal, and the miss is listed in ``signoff/pending`` as ``tests:threshold:model_mean``, with the test that holds the mean kept in as an expected failure. The same probes gave the preamplifier a gain at the latch instant of about 35 at tt against the gain model of that time, which took the mirror's output conductance equal to the pair's and read 43, and a coupling of 0.53 to 0.55 against the model's 0.64.
 
 For the shipped reference resistor of 21.22 um, ``bias_gate_v`` gives 0.791 V at tt, 0.791 V at ss_hot and 0.783 V at ff_cold, 2 mV to 20 mV above the operating point of idbias in the ID core guide's section "Bias generator". At tt, ``reference_length`` gives 25.2 um for the sizes' gate bias of 0.778 V, against the 21.22 um that the diode bench gave. The model's current at the diode's low drain voltage is too low, so the sizing run sizes the resistor from the diode bench, ``benches/diode.sp``, an operating point of the reference nfet held at the gate bias at tt.
+
+Preamplifier input window
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``preamplifier_point`` sets X at VREF and OUT at XR, as storage does, and solves the tail current with the tail's gate at the bias generator's VG, the pair's source for half of it with the body effect, and the mirror's diode for the same half. Each device that the headroom bench checks then has a margin: the pair's X side MIRROR - TAIL - VDSAT, its XR side OUT - TAIL - VDSAT, the mirror's output VDD - OUT - VDSAT, and the tail TAIL - VDSAT. VDSAT is BSIM's long-channel form (VGS - VT + 2 UT) / n in the EKV fit's terms, 2 UT (sqrt(IC) + 1 / n), with IC the forward inversion coefficient. EKV's own saturation form, 2 UT sqrt(IC + 1/4) + 3 UT, read about 1.6 times the kit's VDSAT in moderate inversion. ``window`` takes the least margin of each device at VREF and at VREF +- 3 sigma, and the storage switch's overdrive at VREF - 3 sigma, which is the floor that VREF must clear.
+
+The sizing run's first stage holds the least margin at every corner and crossing at twice the project's 50 mV headroom row, and the overdrive at 1.5 times 0.1 V. At VREF = 1.03 V and ss, -40 C, where the plan's section Comparator headroom gives a memory of 34.6 mV for the old switch, the overdrive is about 0.07 V.
+
+The table holds the model against the headroom bench on the shipped sizes, nominally at every corner and crossing, from ``anaprint run headroom`` with the crossings named and the VDSAT of ``designs/idtile/vdsat.yaml``. Each pair of figures is model against bench, in mV. ``test_window_of_the_shipped_sizes_against_the_bench`` holds every device at tt within 50 mV, the amount by which the constraint tightens the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - VREF
+     - pair, X side
+     - pair, XR side
+     - mirror's output
+     - tail
+   * - tt
+     - 1.309 V
+     - 582 / 574
+     - 705 / 687
+     - 350 / 330
+     - 414 / 444
+   * - ss_hot
+     - 1.309 V
+     - 594 / 577
+     - 666 / 634
+     - 306 / 290
+     - 403 / 430
+   * - ff_cold
+     - 1.309 V
+     - 591 / 596
+     - 728 / 723
+     - 386 / 358
+     - 431 / 454
+   * - ss_cold
+     - 1.309 V
+     - 464 / 463
+     - 766 / 752
+     - 390 / 414
+     - 373 / 415
+   * - ss_cold_low
+     - 1.178 V
+     - 409 / 408
+     - 740 / 727
+     - 350 / 341
+     - 281 / 319
+   * - ff_cold_low
+     - 1.178 V
+     - 538 / 543
+     - 702 / 698
+     - 347 / 323
+     - 337 / 357
+   * - ff_hot_low
+     - 1.178 V
+     - 666 / 654
+     - 593 / 581
+     - 262 / 231
+     - 383 / 381
+
+The model's VREF equals the bench's to the millivolt, and its margins lie within 42 mV of the bench's. The gain model was held once against a second simulation, the shipped preamplifier alone at tt with XR held at its closed-loop level and the small-signal gain from X to OUT. That gain read 56.4 against the model's 56.3, where the mirror's output conductance from the EKV fit alone gave 32. ``test_preamplifier_gain_against_an_open_loop_simulation`` repeats the run. ``reference_sigma`` gives 9.48 mV at 1.8 V and 8.53 mV at 1.62 V for the shipped divider, against 8.91 mV and 8.02 mV over seeds 2001 to 2200 of the headroom bench, from ``anaprint headroom --crossings --seeds 2001-2200``. ``test_reference_sigma_against_200_runner_samples`` holds the two within a factor of 2 at every corner and crossing.
 
 Cost
 ----
 
-Once a fit's interpolated parameters are cached for a size, one operating point of the model takes about 2.1 ms in Python and ``sigma_ld``, which takes 24 of them, about 58 ms, measured as the mean of 50 calls and one call at tt on the hand sizes. The runner's operating point of the schematic costs 0.12 s a sample and needs a worker, so the models are the cheaper way to the LD level, its sigma and the time constants, but not by a thousandfold. One first-stage trial of the sizing run, at three corners, takes about 0.3 s of one core, so its 960 trials take about 3 minutes on 8 cores.
+Once a fit's interpolated parameters are cached for a size, one operating point of the model takes about 2.1 ms in Python and ``sigma_ld``, which takes 24 of them, about 58 ms, measured as the mean of 50 calls and one call at tt on the hand sizes. The runner's operating point of the schematic costs 0.12 s a sample and needs a worker, so the models are the cheaper way to the LD level, its sigma and the time constants, but not by a thousandfold. One first-stage trial of the sizing run, at the three corners and the window at the four crossings, takes about 0.36 s of one core, so its 1920 trials take about 2 minutes on 6 workers.

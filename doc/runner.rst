@@ -23,8 +23,8 @@ You name a deck under ``benches/`` (or give the path of any deck) and choose the
      - a deck name under ``benches/``, or the path of a ``.sp`` deck
      - none
    * - ``--corner NAME``
-     - a corner of ``designs/idtile/idtile.yaml``, repeated or separated by commas
-     - every corner of the design file
+     - a corner or a crossing of ``designs/idtile/idtile.yaml``, repeated or separated by commas
+     - every corner of the design file, and no crossing
    * - ``--seeds LIST``
      - mismatch seeds such as ``1-5,8``, or ``design`` for the design file's seed list
      - one nominal run a corner, with mismatch off
@@ -37,7 +37,7 @@ You name a deck under ``benches/`` (or give the path of any deck) and choose the
 
 While it runs, the command shows a bar with the count of finished samples. At the end it prints a short table with the least and greatest value of each figure at each corner, and writes ``build/report.csv``. That file has one line for each corner and seed, with every figure that the deck printed. A figure that the deck prints several times, such as ``t_settle_ns`` of the settle bench, gets one column for each value, ``t_settle_ns[1]``, ``t_settle_ns[2]`` and so on, in the order that the deck printed them.
 
-The corners come from the design file, which repeats the locked corners of ``signoff/idtile.limits.toml``. A test holds the two equal.
+The corners come from the design file, which repeats the locked corners of ``signoff/idtile.limits.toml``. A test holds the two equal. The design file also lists four crossings of the specification's ranges, ss_cold, ss_cold_low, ff_cold_low and ff_hot_low, where the preamplifier's input window is narrowest. The runner takes a crossing only where you name it, as in ``anaprint run threshold --corner ss_cold,ss_cold_low --seeds 1-5``.
 
 Writing a deck for the runner
 -----------------------------
@@ -86,7 +86,7 @@ To recompute a figure, change to the sample's folder and run its deck:
    $ cd build/runs/settle/tt/seed_3
    $ ngspice -b run.sp
 
-The ``.spiceinit`` beside each deck holds the settings that ``signoff`` also uses (``ngbehavior=hsa``, ``ng_nomodcheck``, ``norefvalue``, ``numdgt=10`` and one thread), so run the deck from its own folder.
+The ``.spiceinit`` beside each deck holds the settings that ``signoff`` also uses (``ngbehavior=hsa``, ``ng_nomodcheck``, ``norefvalue``, ``numdgt=10`` and one thread), so run the deck from its own folder. A deck draws its mismatch as the runner did only beside that ``.spiceinit``, since ``ngbehavior=hsa`` changes the draw of a seed. Seed 3 of the level bench at tt gave LD = 1.18165 V in its folder and 1.17399 V in a folder without the file. The deck's own first comment lines, under its title, say the same, and ``test_kept_deck_draws_as_the_runner_only_beside_its_spiceinit`` repeats both runs.
 
 The cache
 ---------

@@ -258,10 +258,11 @@ def test_reference_length_just_inside_and_at_the_supply(shipped, sizes, gate_v, 
             equations.reference_length(shipped, "tt", high)
 
 
-def test_bias_current_of_the_reference_and_its_replicas(shipped, sizes):
-    print("bias current against the reference and two replica branches")
-    replica = equations.operating_point(shipped, "tt", sizes)["current_a"]
-    expected = equations.cell_current(shipped, "tt", 0.764, 0.764, 0.57, 0.22) + 2 * replica
+def test_bias_current_of_the_reference_and_the_divider(shipped, sizes):
+    print("bias current against the reference nfet and the divider's units by the kit formula")
+    width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
+    unit = 2000 * (10 - 0.0592) / width + 2 * 188.2 / (width + 1.41)
+    expected = equations.cell_current(shipped, "tt", 0.764, 0.764, 0.57, 0.22) + 1.8 / (11 * unit)
     found = equations.bias_current(shipped, "tt", sizes)
     print(f"bias current {found * 1e6:.3f} uA, hand {expected * 1e6:.3f} uA")
     assert found == pytest.approx(expected, rel=0.02)
@@ -287,24 +288,57 @@ def test_scaled_current_refuses_a_length_past_the_grid(shipped):
         equations.scaled_current(shipped, "tt", 0.764, 0.9, 1.0, 0.51)
 
 
-def test_preamplifier_gain_against_finite_differences(shipped, sizes):
-    print("preamplifier gain against gm over twice gds from finite differences")
-
-    def pair(gate_v: float, drain_v: float) -> float:
-        return equations.cell_current(shipped, "tt", gate_v, drain_v, 1.0, 0.5)
-
-    # Find the pair's gate drive
-    half = equations.cell_current(shipped, "tt", 0.764, 0.5, 1.0, 0.22) * 1.14 / 2
-    gate = brentq(lambda gate_v: pair(gate_v, 0.9) - half, 0.0, 1.8, xtol=1e-9)
-
-    # Differentiate at that drive
-    step = 2e-3
-    gm = (pair(gate + step, 0.9) - pair(gate - step, 0.9)) / (2 * step)
-    gds = (pair(gate, 0.9 + step) - pair(gate, 0.9 - step)) / (2 * step)
+def test_preamplifier_gain_is_gm_over_both_output_slopes(shipped, sizes):
+    print("preamplifier gain against the pair's gm over half the tail current times both output slopes")
+    comparator = sizes["comparator"]
+    reference_v = equations.reference_level(sizes, 1.8)
+    point = equations.preamplifier_point(shipped, "tt", sizes, reference_v)
+    pair = (comparator["pair_width_um"], comparator["pair_length_um"])
+    step = 1e-3
+    gm = (equations.nfet_current(shipped, "tt", reference_v + step, reference_v, point["tail_v"], *pair)
+          - equations.nfet_current(shipped, "tt", reference_v - step, reference_v, point["tail_v"], *pair)) / (2 * step)
+    slopes = (equations.output_slope(shipped, "tt", "cell", *pair)
+              + equations.output_slope(shipped, "tt", "mirror", comparator["mirror_width_um"],
+                                       comparator["mirror_length_um"]))
     found = equations.preamplifier_gain(shipped, "tt", sizes)
-    print(f"gain {found:.2f}, hand {gm / (2 * gds):.2f} at a gate drive of {gate:.4f} V")
-    assert found == pytest.approx(gm / (2 * gds), rel=0.05)
-    assert 10 < found < 200
+    hand = gm / (point["tail_a"] / 2 * slopes)
+    print(f"gain {found:.2f}, hand {hand:.2f}")
+    assert found == pytest.approx(hand, rel=1e-6)
+    assert found != pytest.approx(gm / (point["tail_a"] * slopes), rel=0.2)
+
+
+def test_preamplifier_gain_against_an_open_loop_simulation(shipped, shipped_sizes, tmp_path):
+    # Close the loop once to find XR, then hold XR there and take the small-signal gain from X to OUT
+    print("preamplifier gain of the shipped sizes at tt against an open-loop simulation")
+    comparator, kit = shipped_sizes["comparator"], kits.SKY130
+    reference_v = equations.reference_level(shipped_sizes, 1.8)
+    gate_v = equations.bias_gate_v(shipped, "tt", shipped_sizes)
+    pair = f"w={comparator['pair_width_um']:g} l={comparator['pair_length_um']:g}"
+    mirror = f"w={comparator['mirror_width_um']:g} l={comparator['mirror_length_um']:g}"
+    tail = f"w={comparator['tail_width_um']:g} l={shipped_sizes['array']['cell_length_um']:g}"
+    nfet, lvt = kit.device("nfet").name, kit.device("pfet_lvt").name
+    circuit = [f"Vg vg 0 {gate_v:.6g}", "Vdd vdd 0 1.8",
+               f"XMPA mirror x tail 0 {nfet} {pair}", f"XMPB out xr tail 0 {nfet} {pair}",
+               f"XMLA mirror mirror vdd vdd {lvt} {mirror}", f"XMLB out mirror vdd vdd {lvt} {mirror}",
+               f"XMT tail vg 0 0 {nfet} {tail}"]
+    header = kit.header(design.load_design()["corners"]["tt"])
+
+    def simulate(name: str, lines: list[str], control: list[str]) -> str:
+        deck = tmp_path / f"{name}.sp"
+        deck.write_text("\n".join([f"* {name}", header, *circuit, *lines, ".control", *control, ".endc", ".end"]) + "\n")
+        (tmp_path / ".spiceinit").write_text(ngspice.SPICEINIT)
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+        assert run.returncode == 0, run.stdout[-2000:]
+        return run.stdout
+
+    closed = simulate("closed", [f"Vx x 0 {reference_v:.6g}", "Vloop out xr 0"], ["op", "let held = v(xr)", "print held"])
+    held = float(re.search(r"^held = (\S+)", closed, re.MULTILINE).group(1))
+    opened = simulate("opened", [f"Vx x 0 {reference_v:.6g} ac 1", f"Vxr xr 0 {held:.9g}"],
+                      ["ac lin 1 10 10", "let gain = abs(v(out))", "print gain"])
+    simulated = float(re.search(r"^gain = (\S+)", opened, re.MULTILINE).group(1))
+    model = equations.preamplifier_gain(shipped, "tt", shipped_sizes)
+    print(f"simulated gain {simulated:.2f}, model {model:.2f}, ratio {model / simulated:.2f}")
+    assert 0.75 <= model / simulated <= 1.33
 
 
 # Offset post model

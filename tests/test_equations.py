@@ -234,7 +234,7 @@ def test_committed_fit_was_made_from_the_committed_deck(sizes):
     assert fit.DEVICES_DECK.read_text() == fit.render_devices(sizes)
     loaded = equations.load_fit("sky130")
     assert (loaded.path.read_text().count(fit.deck_hash()) == 1)
-    assert set(loaded.corners) == set(design.load_design()["corners"])
+    assert set(loaded.corners) == set(design.all_corners(design.load_design()))
 
 
 # Against ngspice

@@ -136,13 +136,27 @@ def test_core_draws_the_bias_generator_and_comparator_first(texts):
     assert instances == ["xbias", "xcomp", "xfront"]
 
 
-def test_bias_generator_has_one_replica_branch_per_count(texts):
+def test_bias_generator_divides_vdd_with_equal_units(texts):
     sizes = design.load_sizes()
-    count = sizes["bias"]["replica_count"]
-    replicas = [line for line in texts["idbias"].splitlines() if line.startswith("XMREP")]
-    assert len(replicas) == count
-    cell = f"w={sizes['array']['cell_width_um']:g} l={sizes['array']['cell_length_um']:g}"
-    assert all(line.split()[1:5] == ["VREF", "VG", "VSS", "VSS"] and cell in line for line in replicas)
+    bias = sizes["bias"]
+    units = [line.split() for line in texts["idbias"].splitlines() if line.startswith(("XRUPPER", "XRLOWER"))]
+    print(f"{len(units)} divider units: {[unit[0] for unit in units]}")
+    assert len(units) == bias["divider_upper_units"] + bias["divider_lower_units"]
+    assert all(unit[-1] == f"l={bias['divider_unit_length_um']:g}" for unit in units)
+
+    # Follow the chain from VDD through VREF to VSS, with every unit's body on VSS
+    chain = [unit[1] for unit in units] + [units[-1][2]]
+    assert all(first[2] == second[1] for first, second in zip(units, units[1:]))
+    assert all(unit[3] == "VSS" for unit in units)
+    assert chain[0] == "VDD" and chain[-1] == "VSS"
+    assert chain.index("VREF") == bias["divider_upper_units"]
+
+
+def test_mirror_is_the_low_threshold_pfet(texts):
+    mirror = [line.split() for line in texts["idcomp"].splitlines() if line.startswith(("XMLA", "XMLB"))]
+    print(mirror)
+    assert len(mirror) == 2
+    assert all(line[5] == "sky130_fd_pr__pfet_01v8_lvt" for line in mirror)
 
 
 def test_widths_follow_the_sizes():

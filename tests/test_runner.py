@@ -59,6 +59,24 @@ def test_reparsed_samples_equal_their_standalone_decks(tmp_path, setup):
     assert results[0].figures != results[1].figures
 
 
+def test_kept_deck_draws_as_the_runner_only_beside_its_spiceinit(tmp_path, setup):
+    print("seed 3 at tt through the runner, then its kept deck in its folder and in a folder without .spiceinit")
+    result = ngspice.run(LEVEL, setup, ["tt"], [3], jobs=1, build=tmp_path)[0]
+    lines = result.deck.read_text().splitlines()
+    assert lines[1:1 + len(ngspice.STANDALONE_NOTE)] == list(ngspice.STANDALONE_NOTE)
+    assert "ngbehavior=hsa" in (result.deck.parent / ".spiceinit").read_text()
+    assert standalone_figures(result.deck) == result.figures
+
+    # Copy the deck and its cells without the .spiceinit
+    bare = tmp_path / "bare"
+    bare.mkdir()
+    for name in (result.deck.name, "cells.spice"):
+        shutil.copy(result.deck.parent / name, bare / name)
+    alone = standalone_figures(bare / result.deck.name)
+    print(f"runner {result.figures}, without .spiceinit {alone}")
+    assert alone["ld_v"] != pytest.approx(result.figures["ld_v"], abs=1e-4)
+
+
 def test_a_seed_draws_the_same_threshold_at_tt_and_ss(tmp_path, setup):
     setup.corners = {"tt": Corner("tt", "tt", 1.8, 27), "ss": Corner("ss", "ss", 1.8, 27)}
     results = ngspice.run(CASES / "vth.sp", setup, ["tt", "ss"], [1, 2, 3], jobs=2, build=tmp_path)

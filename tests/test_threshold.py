@@ -213,8 +213,7 @@ def test_post_model_prints_the_hand_threshold_under_signoff(tmp_path, sizes):
     found = dict((name, float(value)) for name, _, value in (line.partition(" = ") for line in run.stdout.splitlines()))
     print(found)
     fitted = equations.load_fit("sky130")
-    point = equations.operating_point(fitted, "ss_hot", sizes)
-    hand = equations.threshold(fitted, "ss_hot", kits.SKY130, "ss", sizes, point["ld_v"], 1.8)
+    hand = equations.threshold(fitted, "ss_hot", kits.SKY130, "ss", sizes, equations.reference_level(sizes, 1.8), 1.8)
     assert found["hand_threshold_mv"] == pytest.approx(hand["mean_v"] * 1e3, rel=1e-5)
     assert found["hand_threshold_sigma_mv"] == pytest.approx(hand["sigma_v"] * 1e3, rel=1e-5)
 
@@ -267,9 +266,8 @@ def recorded(sizes: dict) -> dict:
 
 def model_at(loaded: dict, sizes: dict, corner: str) -> dict:
     fitted = equations.load_fit(sizes["kit"])
-    point = equations.operating_point(fitted, corner, sizes)
     process, vdd = loaded["corners"][corner].process, loaded["corners"][corner].vdd
-    return equations.threshold(fitted, corner, kits.SKY130, process, sizes, point["ld_v"], vdd)
+    return equations.threshold(fitted, corner, kits.SKY130, process, sizes, equations.reference_level(sizes, vdd), vdd)
 
 
 MEAN_MISS = pytest.mark.xfail(strict=True, reason="listed miss tests:threshold:model_mean in signoff/pending")

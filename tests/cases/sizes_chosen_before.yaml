@@ -22,7 +22,9 @@ bias:
   gate_v: 0.764
   reference_width_um: 0.66
   reference_length_um: 21.22
-  replica_count: 2
+  divider_unit_length_um: 10.0
+  divider_upper_units: 3
+  divider_lower_units: 8
 comparator:
   sampling_side_um: 4.89
   shunt_side_um: 6.59

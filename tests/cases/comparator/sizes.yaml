@@ -21,7 +21,9 @@ bias:
   gate_v: 0.764
   reference_width_um: 0.57
   reference_length_um: 24.0
-  replica_count: 2
+  divider_unit_length_um: 10.0
+  divider_upper_units: 3
+  divider_lower_units: 8
 comparator:
   sampling_side_um: 7.07
   shunt_side_um: 10.0

@@ -1,5 +1,6 @@
 # Hand case of the equation models: one set of EKV parameters on the whole grid
-# (specific_a per square) and 10 uS per um of every switch at every channel voltage
+# (specific_a per square) with an output slope of 0.1 /V, 10 uS per um of every switch at
+# every channel voltage, one set of EKV parameters for every mirror device, and no body effect
 kit: sky130
 deck_sha256: none
 grid:
@@ -8,13 +9,15 @@ grid:
   switch_widths: [0.42, 5.0]
   switch_lengths: [0.15, 0.5]
   switch_volts: [0.0, 0.9, 1.8]
+  mirror_widths: [0.42, 8.0]
+  mirror_lengths: [0.35, 1.0]
 corners:
   tt:
     process: tt
     temp: 27
     vdd: 1.8
     cell:
-    - &id001 {vt0: 0.5, n: 1.5, specific_a: 1.0e-07, dibl: 0.0, lambda: 0.1, theta: 0.0}
+    - &id001 {vt0: 0.5, n: 1.5, specific_a: 1.0e-07, dibl: 0.0, lambda: 0.1, theta: 0.0, slope: 0.1}
     - *id001
     - *id001
     - *id001
@@ -25,3 +28,12 @@ corners:
     - [1.0e-05, 1.0e-05, 1.0e-05]
     - [1.0e-05, 1.0e-05, 1.0e-05]
     pfet_siemens_per_um: *id002
+    mirror:
+    - &id003 {vt0: 0.4, n: 1.3, specific_a: 2.0e-08, dibl: 0.0, lambda: 0.2, theta: 0.0, slope: 0.2}
+    - *id003
+    - *id003
+    - *id003
+    mirror_fit_error: 0.0
+    body:
+    - &id004 {gamma: 0.0, phi: 0.8}
+    - *id004

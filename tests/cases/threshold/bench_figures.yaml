@@ -13,12 +13,12 @@ comparator:
   pair_width_um: 3.0
   pair_length_um: 0.5
   mirror_width_um: 4.0
-  mirror_length_um: 0.5
+  mirror_length_um: 1.0
   tail_width_um: 0.84
   latch_input_width_um: 1.0
   latch_input_length_um: 0.4
   latch_width_um: 2.0
 corners:
-  tt: {mean_mv: -0.196, sigma_mv: 0.752}
-  ss_hot: {mean_mv: -0.655, sigma_mv: 0.658}
-  ff_cold: {mean_mv: -0.475, sigma_mv: 0.763}
+  tt: {mean_mv: -0.626, sigma_mv: 0.674}
+  ss_hot: {mean_mv: -1.26, sigma_mv: 0.646}
+  ff_cold: {mean_mv: -1.229, sigma_mv: 0.717}

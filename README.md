@@ -4,7 +4,7 @@ anaprint-sizer sizes, draws and characterises a die-identification tile on SKY13
 
 ## Set-up
 
-On a fresh machine of the project's kind, these two commands do all the set-up. The first runs the default sizing run on the shipped design file, which writes the optimiser's choice into `designs/idtile/sizes.yaml` (about 30 minutes on 8 cores in the first sizing run of this release, which started with no cache), builds every view from those sizes and signs them off. The second runs the unit tests.
+On a fresh machine of the project's kind, these two commands do all the set-up. The first runs the default sizing run on the shipped design file, which writes the optimiser's choice into `designs/idtile/sizes.yaml` (about 50 minutes with 6 workers in the sizing run of the headroom repair, which started with no cache and shared an 8-core machine with other runs), builds every view from those sizes and signs them off. The second runs the unit tests.
 
 ```
 make signoff
@@ -30,15 +30,17 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` counts as signed off. `SI
 |---|---|
 | `make size` | runs the sizing: NSGA-II on the equation models, then ngspice benches on the schematic, and writes `designs/idtile/sizes.yaml`, `designs/idtile/pareto.csv`, `doc/report.md` and `doc/pareto.png` |
 | `make netlist` | writes `cells/CELL.spice` from `designs/idtile/sizes.yaml` |
-| `make bench` | writes the generated decks under `benches/` (settle, sweep, level, levels, reference, offset, threshold, scan, diode and devices) from the same sizes and design file |
+| `make bench` | writes the generated decks under `benches/` (settle, sweep, level, levels, reference, offset, threshold, headroom, vdsat, scan, diode and devices) from the same sizes and design file |
 | `make layout` | writes `build/layout/CELL.tcl` and has Magic build `build/gds/idfront.gds` |
 | `make signoff` | runs `signoff run signoff/idtile.toml` on the freshly built views |
 | `make test` | runs the unit tests |
 | `.venv/bin/anaprint fit` | fits the equation models to the device sweep at every corner and writes `designs/idtile/fit.yaml` (see `doc/models.rst`) |
 | `.venv/bin/anaprint run BENCH --seeds 1-5` | runs a bench deck over the design file's corners and mismatch seeds in batch ngspice, and writes `build/report.csv` (see `doc/runner.rst`) |
+| `.venv/bin/anaprint vdsat` | runs the vdsat deck nominally at every corner and crossing of the design file and writes `designs/idtile/vdsat.yaml`, the VDSAT that the headroom bench's post model subtracts. Run it again after any change of the sizes |
+| `.venv/bin/anaprint headroom --crossings --seeds 2001-2200` | runs the headroom bench over mismatch samples at the corners, and with `--crossings` at the design file's crossings too, and prints each corner's least margin, the samples under the project's 50 mV and the spread of VREF (see `doc/idcore.rst`) |
 | `.venv/bin/anaprint idscan` | reads the ID of idcore's schematic for the design file's 20 seeds at every corner with the scan bench, and prints the misreads, the flips against tt, the flips that ideal comparisons of the same levels give, and the least Hamming distance (see `doc/idcore.rst`) |
 
-The sizes file, which the sizing run writes, holds every design variable. `designs/idtile/idtile.yaml` holds the specification table, the bounds that the sizes are checked against, and the optimiser's seed, counts and margins, and `doc/report.md` says how the sizes were chosen. A missing, misspelt or out-of-range entry stops the build with a message that names it. The files under `cells/` and the decks under `benches/` are generated, so change the sizes and run `make netlist bench` rather than editing them. CI rebuilds them and fails where the committed copies differ.
+The sizes file, which the sizing run writes, holds every design variable. `designs/idtile/idtile.yaml` holds the specification table, the bounds that the sizes are checked against, the corners, the crossings of the specification's ranges where the preamplifier's input window is narrowest, and the optimiser's seed, counts and margins, and `doc/report.md` says how the sizes were chosen. A missing, misspelt or out-of-range entry stops the build with a message that names it. The files under `cells/` and the decks under `benches/` are generated, so change the sizes and run `make netlist bench` rather than editing them. CI rebuilds them and fails where the committed copies differ.
 
 ## Layout of the repository
 
