@@ -808,7 +808,8 @@ def render_headroom(sizes: dict) -> str:
     for name, _, drain, source, role in netlist.SATURATED:
         high, low = (drain, source) if role == "nfet" else (source, drain)
         lines.append(f"let vds_{name}_mv = ({net_voltage(high)} - {net_voltage(low)}) * 1e3")
-    lines += [f"print {name}" for name in ("vref_v", "x_less_xr_mv", *(f"vds_{name}_mv" for name, *_ in netlist.SATURATED))]
+    printed = ("vref_v", "x_less_xr_mv", *(f"vds_{name}_mv" for name, *_ in netlist.SATURATED))
+    lines += [f"print {name}" for name in printed]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

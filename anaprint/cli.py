@@ -285,7 +285,8 @@ def main(argv: list[str] | None = None) -> int:
     verb.set_defaults(run=command_vdsat)
 
     verb = verbs.add_parser("headroom", help="run the headroom bench over mismatch samples and print the least margins")
-    verb.add_argument("--corner", action="append", help="corners or crossings of the design file (default: the corners)")
+    verb.add_argument("--corner", action="append",
+                      help="corners or crossings of the design file (default: the corners)")
     verb.add_argument("--crossings", action="store_true", help="add the design file's crossings to its corners")
     verb.add_argument("--seeds", help="mismatch seeds such as 2001-2200 (default: the design file's)")
     verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")

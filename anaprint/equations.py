@@ -618,7 +618,8 @@ def preamplifier_gain(fit: Fit, corner: str, sizes: dict) -> float:
     tail_v, step = point["tail_v"], 1e-3
     gm = (nfet_current(fit, corner, reference_v + step, reference_v, tail_v, *pair)
           - nfet_current(fit, corner, reference_v - step, reference_v, tail_v, *pair)) / (2 * step)
-    output = point["tail_a"] / 2 * (output_slope(fit, corner, "cell", *pair) + output_slope(fit, corner, "mirror", *mirror))
+    slopes = output_slope(fit, corner, "cell", *pair) + output_slope(fit, corner, "mirror", *mirror)
+    output = point["tail_a"] / 2 * slopes
     return gm / output
 
 

@@ -151,7 +151,8 @@ def render_devices(sizes: dict) -> str:
     low_vsg, high_vsg, mirror_step = MIRROR_GATE_SWEEP
     lines += [
         "",
-        f"dc vmg {MIRROR_SOURCE_V - high_vsg:g} {MIRROR_SOURCE_V - low_vsg:g} {mirror_step:g} vmd {low:g} {high:g} {drain_step:g}",
+        f"dc vmg {MIRROR_SOURCE_V - high_vsg:g} {MIRROR_SOURCE_V - low_vsg:g} {mirror_step:g} "
+        f"vmd {low:g} {high:g} {drain_step:g}",
         "let point = 0",
         "while point < length(v(mg))",
         f"  let value = {MIRROR_SOURCE_V:g} - v(mg)[point]",

@@ -688,7 +688,8 @@ def headroom_study(results, table: dict) -> dict:
         for name in HEADROOM_FIGURES:
             values = result.figures.get(name)
             if not values or len(values) != 1:
-                raise ModelError(f"headroom at {result.corner}, seed {result.seed}: expected one {name}, got {values!r}")
+                raise ModelError(f"headroom at {result.corner}, seed {result.seed}: expected one {name}, "
+                                 f"got {values!r}")
             figures[name] = values[0]
         found = headroom({name: figures[f"vds_{name}_mv"] for name in SATURATED_NAMES},
                          corner_vdsat(table, result.corner))

@@ -325,13 +325,15 @@ def test_preamplifier_gain_against_an_open_loop_simulation(shipped, shipped_size
 
     def simulate(name: str, lines: list[str], control: list[str]) -> str:
         deck = tmp_path / f"{name}.sp"
-        deck.write_text("\n".join([f"* {name}", header, *circuit, *lines, ".control", *control, ".endc", ".end"]) + "\n")
+        text = [f"* {name}", header, *circuit, *lines, ".control", *control, ".endc", ".end"]
+        deck.write_text("\n".join(text) + "\n")
         (tmp_path / ".spiceinit").write_text(ngspice.SPICEINIT)
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
         assert run.returncode == 0, run.stdout[-2000:]
         return run.stdout
 
-    closed = simulate("closed", [f"Vx x 0 {reference_v:.6g}", "Vloop out xr 0"], ["op", "let held = v(xr)", "print held"])
+    closed = simulate("closed", [f"Vx x 0 {reference_v:.6g}", "Vloop out xr 0"],
+                      ["op", "let held = v(xr)", "print held"])
     held = float(re.search(r"^held = (\S+)", closed, re.MULTILINE).group(1))
     opened = simulate("opened", [f"Vx x 0 {reference_v:.6g} ac 1", f"Vxr xr 0 {held:.9g}"],
                       ["ac lin 1 10 10", "let gain = abs(v(out))", "print gain"])
