@@ -444,7 +444,7 @@ The headroom bench, ``benches/headroom.sp``, holds address 0 with STORE_N low an
 
 The table gives the nominal VDSAT at the three corners, and the file holds the four crossings as well.
 
-The study below ran outside CI through the runner, with ``anaprint headroom --crossings --seeds 2001-2200``, 200 mismatch samples at the three corners and at the four crossings of the design file. The comparator before the repair, with the replica VREF and the pfet_01v8 mirror, ran the same bench and VDSAT deck, written by hand for its netlist, with the replicas' nfets added, through the runner on its own cells. Each cell gives the least headroom over the 200 samples, then the samples under 50 mV, then those whose pair has its X side in triode, VDS under VDSAT.
+The study below ran outside CI through the runner, with ``anaprint headroom --crossings --seeds 2001-2200``, 200 mismatch samples at the three corners and at the four crossings of the design file. The comparator before the repair, with the replica VREF and the pfet_01v8 mirror, ran copies of the same bench and VDSAT deck written by hand for its netlist, with the replicas' nfets added, through the runner of its own landing on its own cells: ``anaprint --design DESIGN run DECK --corner NAMES --seeds 2001-2200``, with a copy of the design file whose corners list the four crossings as well. Those copies were made outside the repository and are not kept. Each cell gives the least headroom over the 200 samples, then the samples under 50 mV, then those whose pair has its X side in triode, VDS under VDSAT.
 
 .. list-table::
    :header-rows: 1
