@@ -349,11 +349,11 @@ def bias_gate_v(fit: Fit, corner: str, sizes: dict) -> float:
 
 def divider_resistance(sizes: dict) -> tuple[float, float]:
     bias = sizes["bias"]
-    unit = load_unit_resistance(sizes)
+    unit = divider_unit_resistance(sizes)
     return bias["divider_upper_units"] * unit, bias["divider_lower_units"] * unit
 
 
-def load_unit_resistance(sizes: dict) -> float:
+def divider_unit_resistance(sizes: dict) -> float:
     kit = kits.get(sizes["kit"])
     return kit.load().resistance(sizes["bias"]["divider_unit_length_um"], sizes["load"]["width_um"])
 

@@ -55,15 +55,14 @@ STORAGE_CYCLES = 5
 
 # The comparator's own margins. A step of RESOLVED_MV on LD must reach the latch as
 # LATCH_INPUT_MV or more, three times a latch offset of 20 mV, the residual offset referred to
-# LD must stay under half that step, and the preamplifier input must stay between the supplies
-# at the largest step of the LD range, where no junction on X conducts and the decision of so
-# large a step is clear whether or not the pair is saturated. The threshold model's mean and
+# LD must stay under half that step, and the preamplifier input must keep INPUT_HEADROOM_V from
+# either supply at the largest step of the LD range. The threshold model's mean and
 # THRESHOLD_SIGMAS of its sigma must stay inside the project's threshold row, and what storage
 # leaves of the last step on X, referred to LD, under STORAGE_RESIDUE_MV, with the threshold's
 # margin.
 RESOLVED_MV = idscan.RESOLVED_MV
 LATCH_INPUT_MV = 60
-INPUT_HEADROOM_V = 0.0
+INPUT_HEADROOM_V = 0.1
 THRESHOLD_SIGMAS = 3
 STORAGE_RESIDUE_MV = 1.0
 

@@ -384,7 +384,7 @@ The plan went through a fourth round of review after the landing of the comparat
      - A lower VREF breaks the pfet storage switches: at VREF = 1.03 V the threshold bench at ss and -40 C read -34.5 mV after a fall, and at ss, -40 C and 1.62 V little room was left between the switches' floor and the window's top.
      - high
      - The lower VREF is dropped. A pfet_01v8_lvt mirror raises the window's top, the window model carries the switches' floor, and the crossing study runs the threshold bench with both edges at ss and -40 C at 1.8 V and 1.62 V.
-     - Built. ``equations.window`` gives the storage switch's overdrive at VREF - 3 sigma, which the first stage holds at 1.5 times 0.1 V at every corner and crossing, and ``test_floor_constraint_just_past_its_margin`` holds the constraint just either side. The threshold bench at both crossings reads -1.33 mV at worst over 5 samples, with a memory of 0.62 mV at most (ID core guide, section Headroom).
+     - Built. ``equations.window`` gives the storage switch's overdrive at VREF - 3 sigma, which the first stage holds at 1.5 times 0.1 V at every corner and crossing, and ``test_floor_constraint_just_past_its_margin`` holds the constraint just either side. The threshold bench at both crossings reads -1.34 mV at worst over 5 samples, with a memory of 0.65 mV at most (ID core guide, section Headroom).
    * - 20
      - The headroom row could not run on the extracted idcore, because its bench read VDS and VDSAT through device probes, which signoff renumbers on an extraction.
      - high
@@ -404,7 +404,7 @@ The plan went through a fourth round of review after the landing of the comparat
      - The first stage had no feasible region once the window joined it: the VREF branch had no area variables, the mirror's size was no variable, and the models were fitted at the three 1.8 V corners only.
      - medium
      - Device types are chosen by hand before the sizing run, the VREF branch and the mirror get variables, and the models are fitted at the crossings too.
-     - Built. The sizing report, ``doc/report.md``, counts 452 feasible points found by the search and 15 of them on the front of 16. Runs of findings 18 to 23 below say which models were mended.
+     - Built. The sizing report, ``doc/report.md``, counts 197 feasible points found by the search and 5 of them on the front of 6. Runs of findings 18 to 23 below say which models were mended.
 
 Runs of findings 18 to 23
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -415,12 +415,12 @@ The first stage found no feasible point in its first trials on the new comparato
 
 - The residual offset and the threshold models took the storage switch at the level of LD, while the switch passes VREF. Where a trial's LD lay near VDD or near VSS, the switch model stopped the trial, 264 of 384 random trials in one count. The models now take VREF.
 - The preamplifier's gain took the mirror's output conductance equal to the pair's. For the lvt mirror that read 43 against 27 in an open-loop simulation at 0.5 um, and the EKV fit's own conductance read 32 against 56 at 1.0 um. The fit now reads each device's output slope from the sweep, and the model gives 56.3 against the simulation's 56.4 at 1.0 um (the equation models guide, section Preamplifier input window).
-- The input-range constraint held X 0.1 V inside the supplies at the largest step of the LD range, which the floor, pushing VREF up, and a coupling of 0.64 left no room for. X is judged only for a large step there, whose decision is clear whether the pair is saturated or not, and no junction on X conducts below VDD, so the constraint now holds X between the supplies.
+- The input-range constraint holds X 0.1 V inside the supplies at the largest step of the LD range. With VREF at 1.309 V, which the floor asks for, the start point's X reached 1.705 V at the top of that step in the model, 5 mV too high, so the start point's shunt grew from 2.7 um to 3.0 um, which lowers the coupling from 0.64 to 0.61. The search finds points of its own that hold the constraint, and the limit is unchanged.
 - The divider's bounds first allowed units of up to 40 um, 1 to 8 of them above VREF and 1 to 16 below, where most trials left X too slow to return to VREF in storage or put VREF outside the window. They are now 2 um to 10 um, 1 to 4 units above VREF and 3 to 16 below, which holds every ratio from 0.43 to 0.94. The latch's cross-coupled devices, whose mismatch sets most of the threshold's sigma and where the start point sat on the bound of 2.0 um, may now reach 4.0 um.
 - The first stage ran 960 trials, after about 800 of which the search found its first feasible points. It now runs 1920.
 
-The sizing run ``anaprint size --seed 7`` of this landing then found 453 points that meet every constraint in its first stage, 452 of them by the search, and its front holds 16 points, 15 found by the search. Its second stage ran the headroom bench over 20 samples at every corner beside the other benches, and chose the start point again at 4.95 Mbit/s, since the search's points on the front stay at 2.58 Mbit/s to 2.70 Mbit/s (``doc/report.md``).
+The sizing run ``anaprint size --seed 7`` of this landing then found 198 points that meet every constraint in its first stage, 197 of them by the search, and its front holds 6 points, 5 found by the search. Its second stage ran the headroom bench over 20 samples at every corner beside the other benches, and chose the start point again at 4.95 Mbit/s, since the search's points on the front stay at 2.58 Mbit/s (``doc/report.md``).
 
-In the whole run ``signoff run signoff/idtile.toml`` on 8 cores, 2.7 minutes of wall time, the headroom row reads 262.1 mV at worst over 50 samples at each corner, the threshold row -2.58 mV, the reference row 0.143 mV and the offset_model row 1.77 to 1.92, while settling (87.4 ns) and settle_model (0.755) are unchanged, as idfront did not change. The headroom bench alone, ``signoff sim signoff/idtile.toml headroom --samples 50 -j 2``, took 98 s of wall time and 3.1 minutes of CPU for its 150 samples with their post model.
+In the whole run ``signoff run signoff/idtile.toml`` on 8 cores, 2.7 minutes of wall time, the headroom row reads 262.1 mV at worst over 50 samples at each corner, the threshold row -2.59 mV, the reference row 0.149 mV and the offset_model row 1.77 to 1.91, while settling (87.4 ns) and settle_model (0.755) are unchanged, as idfront did not change. The headroom bench alone, ``signoff sim signoff/idtile.toml headroom --samples 50 -j 2``, took 98 s of wall time and 3.1 minutes of CPU for its 150 samples with their post model.
 
 The ID study and the crossings before and after the repair are in the ID core guide, section Headroom.

@@ -265,7 +265,7 @@ The comparator, idcomp, compares each level of LD with the level before it. The 
 
 The preamplifier is an nfet pair with X on its non-inverting input and XR on its inverting one, a pfet mirror, and a tail nfet whose gate is on VG. A rise of LD therefore raises OUT above OUTR. X sits on the mirror's diode side, whose drain barely moves, and XR on OUT's side, so that the latch's kick into OUT reaches XR and not X, which would pass it on to LD. A StrongARM-type latch resets while LATCH is low and compares OUT with OUTR on the rising edge of LATCH, so the offset that storage left on both drops out. Each latch output drives an inverter alone, and the inverters set a set-reset latch of two NOR2 gates that holds the decision while the latch resets. The inverters are there because the input of a set-reset gate loads the latch by an amount that depends on the decision that it holds, which gave the first comparator a memory of its previous decision. The output register, a transmission-gate latch with a keeper, is open while REG is high and drives DOUT through an inverter.
 
-The sizing run's variables in the comparator are the sampling and shunt capacitors, the preamplifier's pair, mirror and tail width, and the latch's input pair and cross-coupled devices, and in the bias generator the divider's unit length and counts. The sizing run of this landing chose its start point, ``designs/idtile/start_sizes.yaml``, at 4.95 Mbit/s, the highest rate among the points that met every limit of its second stage, while its first stage found 452 points of its own that meet every constraint (``doc/report.md``). The comparator's other devices take the sizes of ``designs/idtile/hand_sizes.yaml``. The preamplifier's device types were chosen by hand before the sizing run: a pfet_01v8_lvt mirror, whose diode sits about 0.5 V higher than a pfet_01v8's, so that the pair keeps saturated with X at VREF at cold and low supply.
+The sizing run's variables in the comparator are the sampling and shunt capacitors, the preamplifier's pair, mirror and tail width, and the latch's input pair and cross-coupled devices, and in the bias generator the divider's unit length and counts. The sizing run of this landing chose its start point, ``designs/idtile/start_sizes.yaml``, at 4.95 Mbit/s, the highest rate among the points that met every limit of its second stage, while its first stage found 197 points of its own that meet every constraint (``doc/report.md``). The comparator's other devices take the sizes of ``designs/idtile/hand_sizes.yaml``. The preamplifier's device types were chosen by hand before the sizing run: a pfet_01v8_lvt mirror, whose diode sits about 0.5 V higher than a pfet_01v8's, so that the pair keeps saturated with X at VREF at cold and low supply.
 
 .. list-table::
    :header-rows: 1
@@ -277,10 +277,10 @@ The sizing run's variables in the comparator are the sampling and shunt capacito
      - cap_mim_m3_1, 4.89 um square, about 50.8 fF
      - a larger capacitor slows storage and enlarges the storage kick into LD
    * - shunt capacitor, X to VSS
-     - cap_mim_m3_1, 2.7 um square, about 16.2 fF
-     - sets the coupling k of X to LD, C_s / (C_s + C_shunt + pair gate), to about 0.64, which divides the latch's offset less than the first comparator's 0.345 did while X stays 0.1 V inside the supplies at the largest step
+     - cap_mim_m3_1, 3.0 um square, about 19.8 fF
+     - sets the coupling k of X to LD, C_s / (C_s + C_shunt + pair gate), to about 0.61, which divides the latch's offset less than the first comparator's 0.345 did while X stays 0.1 V inside the supplies at the largest step with VREF at 1.309 V, where the 2.7 um shunt of the previous landing left 5 mV too little
    * - XR's capacitors, XR to VSS
-     - cap_mim_m3_1, 4.89 um and 2.7 um square
+     - cap_mim_m3_1, 4.89 um and 3.0 um square
      - the same two capacitors as X's, so that XR takes the same charge from its switch as X
    * - OUT and OUTR capacitors, each to VSS
      - cap_mim_m3_1, 4 um square, about 34.4 fF each
@@ -350,27 +350,27 @@ These figures come from the whole run ``signoff run signoff/idtile.toml`` on idc
      - reference_error_mv, worst
      - kickback_mv, worst
    * - tt
-     - 3.916
-     - 2.131
-     - 1.84
-     - 0.134
-     - 0.248
+     - 3.740
+     - 2.039
+     - 1.83
+     - 0.141
+     - 0.229
    * - ss_hot
-     - 4.485
-     - 2.338
-     - 1.92
-     - 0.143
-     - 0.218
+     - 4.282
+     - 2.237
+     - 1.91
+     - 0.149
+     - 0.203
    * - ff_cold
-     - 3.680
-     - 2.076
+     - 3.515
+     - 1.987
      - 1.77
-     - 0.114
-     - 0.413
+     - 0.123
+     - 0.380
 
-The offset_model row is met on the schematic at every corner, and so are the project's reference_error row and its kickback stretch row, each against 1 mV. The hand model of the offset is in the section "Comparator and bias generator" of the equation models guide. The residual offset on X is larger than the first comparator's 1.35 mV at tt, because the smaller shunt leaves less capacitance on X. It no longer reaches the decision, since XR takes the same charge. residual_ratio reads 1.77 to 1.92, against 1.63 to 1.69 in the previous landing, whose VREF came from two replicas with about 32 kOhm behind it, and the reference error 0.143 mV at worst, against 0.033 mV. Both fit the divider's 64 kOhm behind VREF, which sends more of the X switch's channel charge onto X and lets X settle more slowly towards the end of storage. The offset_model row keeps 4% of its limit at ss_hot on the schematic.
+The offset_model row is met on the schematic at every corner, and so are the project's reference_error row and its kickback stretch row, each against 1 mV. The hand model of the offset is in the section "Comparator and bias generator" of the equation models guide. The residual offset on X is larger than the first comparator's 1.35 mV at tt, because the smaller shunt leaves less capacitance on X. It no longer reaches the decision, since XR takes the same charge. residual_ratio reads 1.77 to 1.91, against 1.63 to 1.69 in the previous landing, whose VREF came from two replicas with about 32 kOhm behind it, and the reference error 0.149 mV at worst, against 0.033 mV. Both fit the divider's 64 kOhm behind VREF, which sends more of the X switch's channel charge onto X and lets X settle more slowly towards the end of storage. The offset_model row keeps 4% of its limit at ss_hot on the schematic.
 
-In the same run, the largest storage kick reached 50 mV at tt, 45 mV at ss_hot and 74 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 1.3 ns to 12.0 ns, against 8.12 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can be much faster than the hand model. Over all the runs X stayed between 0.929 V and 1.654 V, and idd_ua, the supply current of the whole idcore, read 22.2 uA to 29.2 uA over the samples, against 29.4 uA to 45.6 uA before the divider replaced the replicas.
+In the same run, the largest storage kick reached 47 mV at tt, 41 mV at ss_hot and 69 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 1.3 ns to 12.3 ns, against 8.12 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can be much faster than the hand model. Over all the runs X stayed between 0.958 V and 1.624 V, and idd_ua, the supply current of the whole idcore, read 22.2 uA to 29.2 uA over the samples, against 29.4 uA to 45.6 uA before the divider replaced the replicas.
 
 In the first comparator the residual offset raised X alone, as a rise of LD would. Referred to LD through the coupling, that comparator's 1.348 mV at tt was a rise of 3.9 mV, so a fall of LD smaller than that latched as a rise. The present comparator gives XR the same charge, and the threshold bench measures what is left, which the next section gives.
 
@@ -392,22 +392,22 @@ The threshold bench feeds the project's threshold_mv row. These figures come fro
      - hand_threshold_mv
      - hand_threshold_sigma_mv
    * - tt
-     - -1.78 mV to -1.24 mV
-     - 0.76 mV
-     - 0.12 mV
-     - 0.48 mV
+     - -2.58 mV to -1.25 mV
+     - 0.80 mV
+     - 0.13 mV
+     - 0.50 mV
    * - ss_hot
-     - -2.58 mV to -0.75 mV
-     - 0.30 mV
+     - -2.59 mV to -1.01 mV
+     - 0.31 mV
      - 0.17 mV
-     - 0.57 mV
+     - 0.60 mV
    * - ff_cold
      - -2.31 mV to -1.00 mV
-     - 0.99 mV
+     - 1.00 mV
      - 0.11 mV
-     - 0.43 mV
+     - 0.44 mV
 
-The row is met on the schematic at every corner, with -2.58 mV at worst against 5 mV, against -1.69 mV before the headroom repair. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20``, the threshold stayed between -2.58 mV and 0.75 mV and the memory at 0.99 mV or less at the three corners. In nominal runs the threshold's mean lies at -0.63 mV to -1.26 mV, against -0.20 mV to -0.66 mV before, which fits the larger share of the switch's charge that X now takes. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
+The row is met on the schematic at every corner, with -2.59 mV at worst against 5 mV, against -1.69 mV before the headroom repair. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20``, the threshold stayed between -2.59 mV and 0.76 mV and the memory at 1.00 mV or less at the three corners. In nominal runs the threshold's mean lies at -0.61 mV to -1.36 mV, against -0.20 mV to -0.66 mV before, which fits the larger share of the switch's charge that X now takes. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
 
 The deck's largest time step is 2 ns. A run of seed 1 at a largest step of 0.1 ns gave thresholds within 0.51 mV of the 2 ns ones at every corner, two steps of the bisection at most. At 2 ns one sample took 13.1 s of wall time in one ngspice process (tt, sample 1, the run.sp that the whole run left), so the row's 15 samples add about 3.3 core-minutes to a sign-off run, under 2 minutes on 2 cores.
 
@@ -487,12 +487,12 @@ The threshold bench ran at ss and -40 C at 1.8 V and 1.62 V, nominally and with 
      - memory_mv after, widest
    * - ss, -40 C, 1.8 V
      - -0.33 mV and 2.37 mV
-     - -0.55 mV and -1.33 mV
-     - 0.35 mV
+     - -0.56 mV and -1.34 mV
+     - 0.62 mV
    * - ss, -40 C, 1.62 V
      - 1.81 mV and 20.68 mV
-     - -0.43 mV and -1.18 mV
-     - 0.62 mV
+     - -0.45 mV and -1.19 mV
+     - 0.65 mV
 
 Both edges stay within 5 mV at both crossings after the repair. Before it, seeds 3 and 5 at 1.62 V read 7.98 mV and 20.68 mV.
 
@@ -523,7 +523,7 @@ The ID study on seeds 1 to 20 of the design file, ``anaprint idscan``, ran on id
      - 22 and 22
      - 19 and 19
 
-Every flip before and after came from the comparator, none from the front, and all lie far inside the specification's 8% (one bit is 1.6%). The plan's study that found the saturation ran on seeds that no design run used, and this page does not repeat it. After the repair the scan took 11.2 minutes of wall time and 33 minutes of CPU for its 60 readouts on 5 workers, beside other runs.
+Every flip before and after came from the comparator, none from the front, and all lie far inside the specification's 8% (one bit is 1.6%). The plan's study that found the saturation ran on seeds that no design run used, and this page does not repeat it. After the repair the scan took 22.2 minutes of wall time and 34 minutes of CPU for its 60 readouts on 2 workers, beside other runs.
 
 Readout cost
 ------------

@@ -276,7 +276,7 @@ These models size and check idcore's comparator and gate-bias generator. They li
 
 The storage model is ``storage`` in the first table. The reference bench prints its time constant, R_load x (C_s + C_LD) at tt, as hand_tau_store_ns beside each fitted tau_store_ns. The fitted recovery mixes the preamplifier's own settling of X with the load's time constant, so it can be much faster than the model. The ID core guide gives both in its section "Offset and reference".
 
-The offset bench's post model, ``python3 -m anaprint.models offset``, takes the bench's x_v as the stored level and prints the hand model beside the simulated residual offset. These figures come from the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes, nominal at each corner on idcore's schematic. The switch now joins X to VREF, so x_v is VREF's level. stored_node_ff, the model's C_X, read 79.5 fF at every corner, against 147.1 fF with the first comparator's larger shunt.
+The offset bench's post model, ``python3 -m anaprint.models offset``, takes the bench's x_v as the stored level and prints the hand model beside the simulated residual offset. These figures come from the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes, nominal at each corner on idcore's schematic. The switch now joins X to VREF, so x_v is VREF's level. stored_node_ff, the model's C_X, read 83.1 fF at every corner, against 79.5 fF with the 2.7 um shunt of the previous landing and 147.1 fF with the first comparator's larger shunt.
 
 .. list-table::
    :header-rows: 1
@@ -292,25 +292,25 @@ The offset bench's post model, ``python3 -m anaprint.models offset``, takes the 
      - 1.309 V
      - 0.525
      - 0.169
-     - 2.131
-     - 3.916
-     - 1.84
+     - 2.039
+     - 3.740
+     - 1.83
    * - ss_hot
      - 1.309 V
-     - 0.600
+     - 0.601
      - 0.186
-     - 2.338
-     - 4.485
-     - 1.92
+     - 2.237
+     - 4.282
+     - 1.91
    * - ff_cold
      - 1.309 V
      - 0.501
      - 0.165
-     - 2.076
-     - 3.680
+     - 1.987
+     - 3.515
      - 1.77
 
-The bench reads 1.77 to 1.92 times the hand model, inside the specification's offset_model row of 0.5 to 2, against 1.63 to 1.69 with the replica VREF of the previous landing and 1.21 to 1.25 with the first comparator, whose switch joined X to OUT. That fits more than half of the channel's charge going to X, and a larger share behind the divider's 64 kOhm than behind the replicas' 32 kOhm, as the probes in Decision threshold below find for X against XR. The specification names the form charge injection over the sampling capacitor. The model divides by the whole node that the switch leaves its charge on, C_X, because the shunt capacitor counts as part of the preamplifier's input capacitance.
+The bench reads 1.77 to 1.91 times the hand model, inside the specification's offset_model row of 0.5 to 2, against 1.63 to 1.69 with the replica VREF of the previous landing and 1.21 to 1.25 with the first comparator, whose switch joined X to OUT. That fits more than half of the channel's charge going to X, and a larger share behind the divider's 64 kOhm than behind the replicas' 32 kOhm, as the probes in Decision threshold below find for X against XR. The specification names the form charge injection over the sampling capacitor. The model divides by the whole node that the switch leaves its charge on, C_X, because the shunt capacitor counts as part of the preamplifier's input capacitance.
 
 Decision threshold
 ~~~~~~~~~~~~~~~~~~
@@ -331,23 +331,23 @@ The table holds the model against the threshold bench on the shipped sizes of th
      - Sigma, model
      - Sigma ratio
    * - tt
-     - -0.626 mV
-     - 0.125 mV
-     - 0.674 mV
-     - 0.480 mV
-     - 1.40
+     - -0.611 mV
+     - 0.130 mV
+     - 0.755 mV
+     - 0.499 mV
+     - 1.51
    * - ss_hot
-     - -1.260 mV
-     - 0.167 mV
-     - 0.646 mV
-     - 0.573 mV
-     - 1.13
+     - -1.355 mV
+     - 0.174 mV
+     - 0.623 mV
+     - 0.597 mV
+     - 1.04
    * - ff_cold
-     - -1.229 mV
-     - 0.106 mV
-     - 0.717 mV
-     - 0.427 mV
-     - 1.68
+     - -1.220 mV
+     - 0.111 mV
+     - 0.728 mV
+     - 0.444 mV
+     - 1.64
 
 The sigma is within a factor of 2 at every corner. The mean is not: the model's comes from the charge that the output's switch leaves on OUTR, while the bench's has the other sign and is larger. Probes of one sample at ff_cold on the sizes before the mirror was widened showed X rising by 3.8 mV when storage ended and XR by only 2.7 mV, so X takes more of its switch's charge than XR. X's switch meets VREF, a resistive source, on its far side, and XR's switch meets OUT, a high-impedance node, and the channel charge divides by the impedance on either side. The model takes the two residues as equal, and the miss is listed in ``signoff/pending`` as ``tests:threshold:model_mean``, with the test that holds the mean kept in as an expected failure. The same probes gave the preamplifier a gain at the latch instant of about 35 at tt against the gain model of that time, which took the mirror's output conductance equal to the pair's and read 43, and a coupling of 0.53 to 0.55 against the model's 0.64.
 

@@ -31,12 +31,13 @@ def fitted():
 
 
 def small_design(loaded: dict) -> dict:
-    # Two corners, three seeds, relaxed margins and the front's and the divider's variables with five of
-    # the comparator's, so that a few dozen trials find feasible points
+    # Two corners, three seeds, relaxed margins and the front's variables with five of the comparator's,
+    # so that a few dozen trials find feasible points
     small = copy.deepcopy(loaded)
     small["corners"] = {name: loaded["corners"][name] for name in ("tt", "ff_cold")}
     small["seeds"] = [1, 2, 3]
-    variables = [name for name in loaded["optimiser"]["variables"] if not name.startswith(("comparator.", "bias.reference"))]
+    variables = [name for name in loaded["optimiser"]["variables"]
+                 if not name.startswith(("comparator.", "bias.reference", "bias.divider"))]
     small["optimiser"].update(trials=192, population=32, points=1, evaluations=0, settle_samples=1,
                               storage_samples=1, threshold_samples=1, headroom_samples=1, signal_mv=50,
                               bench_margin=1.0,
@@ -261,7 +262,7 @@ def test_comparator_constraints_follow_their_figures(loaded, fitted):
 @pytest.mark.parametrize("change, name", [
     ({"shunt_side_um": 20.0}, "resolution"),
     ({"sampling_side_um": 2.0}, "residual_offset"),
-    ({"sampling_side_um": 20.0, "shunt_side_um": 2.0}, "input_range"),
+    ({"shunt_side_um": 2.0}, "input_range"),
     ({"latch_input_width_um": 0.42, "latch_input_length_um": 0.15}, "threshold"),
 ])
 def test_comparator_constraints_fail_past_their_limits(loaded, fitted, change, name):

@@ -7,7 +7,7 @@
 # used the comparator sizes below, and the test refuses other sizes.
 comparator:
   sampling_side_um: 4.89
-  shunt_side_um: 2.7
+  shunt_side_um: 3.0
   output_side_um: 4.0
   switch_width_um: 0.42
   pair_width_um: 3.0
@@ -19,6 +19,6 @@ comparator:
   latch_input_length_um: 0.4
   latch_width_um: 2.0
 corners:
-  tt: {mean_mv: -0.626, sigma_mv: 0.674}
-  ss_hot: {mean_mv: -1.26, sigma_mv: 0.646}
-  ff_cold: {mean_mv: -1.229, sigma_mv: 0.717}
+  tt: {mean_mv: -0.611, sigma_mv: 0.755}
+  ss_hot: {mean_mv: -1.355, sigma_mv: 0.623}
+  ff_cold: {mean_mv: -1.22, sigma_mv: 0.728}
