@@ -139,8 +139,9 @@ def blend_cell(fit: Fit, corner: str, width: float, length: float, device: str =
     grid = fit.grid
     p00, p10, p01, p11, a, b = interpolate(corner_fit(fit, corner)[device], grid[f"{device}_widths"],
                                            grid[f"{device}_lengths"], width, length, device)
+    keys = PARAMETERS + (("slope",) if "slope" in p00 else ())
     blended = {key: (1 - a) * (1 - b) * p00[key] + a * (1 - b) * p10[key] + (1 - a) * b * p01[key] + a * b * p11[key]
-               for key in PARAMETERS}
+               for key in keys}
     blended["specific_a"] *= width / length
     return blended
 
@@ -192,13 +193,8 @@ def saturation_voltage(parameters: dict, gate_v: float, drain_v: float, thermal:
 
 def output_slope(fit: Fit, corner: str, device: str, width: float, length: float) -> float:
     # Take the slope of a width beyond the grid from its nearest point
-    grid = fit.grid
-    widths = grid[f"{device}_widths"]
-    width = min(max(width, widths[0]), widths[-1])
-    s00, s10, s01, s11, a, b = interpolate(corner_fit(fit, corner)[device], widths, grid[f"{device}_lengths"],
-                                           width, length, device)
-    return ((1 - a) * (1 - b) * s00["slope"] + a * (1 - b) * s10["slope"] + (1 - a) * b * s01["slope"]
-            + a * b * s11["slope"])
+    widths = fit.grid[f"{device}_widths"]
+    return blend_cell(fit, corner, min(max(width, widths[0]), widths[-1]), length, device)["slope"]
 
 
 def body_shift(parameters: dict, source_v):

@@ -600,10 +600,10 @@ def load_vdsat(path: Path = VDSAT_FILE, netlist_path: Path = CORE_NETLIST) -> di
     if not path.is_file():
         raise ModelError(f"{path}: no VDSAT table; make it with `anaprint vdsat`")
     try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise ModelError(f"{path}: the VDSAT table is not readable as YAML ({error})") from None
-    if not isinstance(data, dict) or not isinstance(data.get("corners"), dict):
+        data = design.read_yaml(path)
+    except design.DesignError as error:
+        raise ModelError(str(error)) from None
+    if not isinstance(data.get("corners"), dict):
         raise ModelError(f"{path}: the VDSAT table is garbled")
     if data.get("netlist_sha256") != netlist_hash(netlist_path):
         raise ModelError(f"{path}: the VDSAT table was made from another {Path(netlist_path).name}; "

@@ -498,14 +498,8 @@ def headroom_margins(results) -> dict:
     # Take the least margin of each corner's samples over that corner's nominal VDSAT
     table = {result.corner: {name: result.figures[f"vdsat_{name}_mv"][0] for name in models.SATURATED_NAMES}
              for result in results if result.bench == "vdsat"}
-    least = {}
-    for result in results:
-        if result.bench != "headroom":
-            continue
-        found = models.headroom({name: result.figures[f"vds_{name}_mv"][0] for name in models.SATURATED_NAMES},
-                                models.corner_vdsat(table, result.corner, "the second stage's vdsat runs"))
-        least[result.corner] = min(least.get(result.corner, math.inf), found["least_mv"])
-    return least
+    rows = models.headroom_study([result for result in results if result.bench == "headroom"], table)
+    return {corner: row["least_mv"] for corner, row in rows.items()}
 
 
 def threshold_run(run, seeds: list[int]) -> list:
