@@ -4,7 +4,7 @@ from pathlib import Path
 
 from anaprint import equations, fit, models, netlist
 from anaprint import kit as kits
-from anaprint.design import ROOT
+from anaprint.design import ROOT, load_design
 
 BENCH_FOLDER = ROOT / "benches"
 SETTLE_DECK = BENCH_FOLDER / "settle.sp"
@@ -14,7 +14,7 @@ LEVEL_DECK = BENCH_FOLDER / "level.sp"
 # Stand-in for the comparator's input until idcomp is sized
 SAMPLING_CAPACITOR_FF = 150
 
-# Select edges of the sequencer's predecoders
+# One rise time for every select and phase, and the break-before-make gap of the selects
 EDGE_NS = 0.2
 GAP_NS = 1.0
 
@@ -33,18 +33,6 @@ CURRENT_WINDOW_NS = 100
 # Shortest hold of each settle step. A hold as short as a bit at a fast rate would cap
 # every settling figure under the specification's 200 ns limit.
 HOLD_NS = 1000
-
-# Transient steps. The comparator's benches take a finer largest step, as the latch and the
-# storage switch move within a nanosecond.
-STEP_NS = 0.1
-MAXIMUM_STEP_NS = 2
-REFERENCE_MAXIMUM_STEP_NS = 1
-OFFSET_MAXIMUM_STEP_NS = 0.5
-
-# Largest step of a whole readout, chosen once against runs of the same deck at 0.5, 1 and
-# 5 ns, which gave the same 64 bits (doc/design_review.rst). A run at 0.2 ns stopped on a
-# time step too small.
-SCAN_MAXIMUM_STEP_NS = 2
 
 # Wait after storage before the offset bench reads X again, in cycles
 OFFSET_WAIT_CYCLES = 1
@@ -68,6 +56,8 @@ def select_wave(selected: list[bool], bit: float, inverted: bool) -> str:
     def level(on: bool) -> str:
         return "{vdd}" if on != inverted else "0"
 
+    if all(on == selected[0] for on in selected):
+        return level(selected[0])
     points = [(0.0, level(selected[0]))]
     for index in range(1, len(selected)):
         if selected[index] == selected[index - 1]:
@@ -76,27 +66,48 @@ def select_wave(selected: list[bool], bit: float, inverted: bool) -> str:
         # Delay the turn-on so that the old select is off first
         start = index * bit + (EDGE_NS + GAP_NS if selected[index] else 0.0)
         points += [(start, level(selected[index - 1])), (start + EDGE_NS, level(selected[index]))]
-    return "pwl(" + " ".join(f"{time:g}n {value}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.12g}n {value}" for time, value in points) + ")"
 
 
 def select_sources(sizes: dict, addresses: list[int], bit: float) -> list[str]:
-    columns = sizes["array"]["columns"]
+    # Write the selects as PWL sources, whose shared edges keep one time point. Pulses of eight and
+    # sixty-four bits put the edges of a column and a row a few ulps apart, and ngspice then stopped
+    # on a time step too small.
+    columns, rows = sizes["array"]["columns"], sizes["array"]["rows"]
     lines = []
-    for kind, count, position in (("col", columns, lambda address: address % columns),
-                                  ("row", sizes["array"]["rows"], lambda address: address // columns)):
-        for index in range(count):
+    for kind, total, position in (("col", columns, lambda address: address % columns),
+                                  ("row", rows, lambda address: address // columns)):
+        for index in range(total):
             selected = [position(address) == index for address in addresses]
             lines.append(f"V{kind}{index} {kind}{index} 0 {select_wave(selected, bit, False)}")
             lines.append(f"V{kind}{index}_n {kind}{index}_n 0 {select_wave(selected, bit, True)}")
     return lines
 
 
-def control(addresses: list[int], hold: float) -> list[str]:
+def deck_settings(name: str, settings: dict | None = None) -> dict:
+    # Take the deck's time steps and options from the design file unless given
+    return settings if settings is not None else load_design()["simulation"][name]
+
+
+def options(settings: dict) -> list[str]:
+    given = settings.get("options") or {}
+    if not given:
+        return []
+    words = [f"{name}={value:g}" if isinstance(value, (int, float)) else f"{name}={value}"
+             for name, value in given.items()]
+    return ["* Simulator options", ".options " + " ".join(words), ""]
+
+
+def transient(settings: dict, stop_ns: float) -> str:
+    return f"tran {settings['step_ns']:g}n {stop_ns:.12g}n 0 {settings['maximum_step_ns']:g}n"
+
+
+def control(addresses: list[int], hold: float, settings: dict) -> list[str]:
     stop = len(addresses) * hold
     return [
         ".control",
         "set num_threads=1",
-        f"tran {STEP_NS:g}n {stop:g}n 0 {MAXIMUM_STEP_NS:g}n",
+        transient(settings, stop),
         "",
         "* Address chain and levels",
         "compose address values " + " ".join(str(address) for address in addresses),
@@ -179,12 +190,10 @@ def stimulus(sizes: dict, addresses: list[int], bit: float, capacitor_ff: float 
     return [
         *supplies(sizes),
         "",
-        f"* Stand-in for the comparator's input: the full {capacitor_ff:g} fF sampling capacitor,",
-        "* which reference storage ties to LD, as the worst case",
+        "* Sampling capacitor's stand-in",
         f"Cin ld 0 {capacitor_ff:g}f",
         "",
-        f"* One-hot selects, break-before-make: the old select falls in {EDGE_NS:g} ns at the",
-        f"* address step, and the new one rises {GAP_NS:g} ns after the old one is off",
+        "* Selects",
         *select_sources(sizes, addresses, bit),
         "",
         core_instance(sizes),
@@ -196,51 +205,36 @@ def settle_hold_ns(sizes: dict) -> float:
     return max(bit_ns(sizes), HOLD_NS)
 
 
-def render_settle(sizes: dict, capacitor_ff: float = SAMPLING_CAPACITOR_FF) -> str:
+def render_settle(sizes: dict, capacitor_ff: float = SAMPLING_CAPACITOR_FF, settings: dict | None = None) -> str:
+    settings = deck_settings("settle", settings)
     hold = settle_hold_ns(sizes)
     addresses = settle_addresses(sizes)
-    chain = ", ".join(str(address) for address in addresses)
     lines = [
         "* settle: LD settling of idfront over the worst address steps",
         "* Generated by `anaprint bench settle` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        f"* The selects step through the addresses {chain},",
-        f"* each held for {hold:g} ns, the longer of one bit and {HOLD_NS:g} ns. For each step the deck prints the",
-        f"* address reached and t_settle_ns, the time from the address step until LD stays within {BAND_MV:g} mV",
-        "* of its final value, which is LD at the end of the hold. It also prints excursion_mv, the largest",
-        "* distance of LD from that value, level_mv, the change from the level of the hold before, ld_v, and",
-        f"* mux_ron_kohm, the drop across both mux levels over load_a, the load current averaged over the",
-        f"* last {CURRENT_WINDOW_NS:g} ns of the hold. Where LD is still more",
-        f"* than {FIT_HIGH_MV:g} mV from its final value {FIT_AFTER_NS:g} ns after the step, tau_ns is fitted between",
-        f"* the last exits from {FIT_HIGH_MV:g} mV and {FIT_LOW_MV:g} mV. A step that never leaves the band prints an",
-        "* error, which voids the run.",
-        "*",
-        "* signoff supplies the models, the temperature, the seed, vdd and idfront. To run the deck",
-        "* alone, run the run.sp that `signoff sim` leaves in its run folder with `ngspice -b`.",
         "",
+        *options(settings),
     ]
     lines += stimulus(sizes, addresses, hold, capacitor_ff)
-    return "\n".join(lines + control(addresses, hold) + [".end"]) + "\n"
+    return "\n".join(lines + control(addresses, hold, settings) + [".end"]) + "\n"
 
 
-def render_sweep(sizes: dict) -> str:
+def render_sweep(sizes: dict, settings: dict | None = None) -> str:
+    settings = deck_settings("sweep", settings)
     bit = bit_ns(sizes)
     count = netlist.cell_count(sizes)
     addresses = list(range(count))
     lines = [
         "* sweep: one readout sweep of every idfront address at the rated timing",
         "* Generated by `anaprint bench sweep` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        f"* The selects step through the addresses 0 to {count - 1}, each held for one bit of {bit:g} ns,",
-        f"* as in a readout. The deck prints ld_v, the level of LD at the end of each bit, in address",
-        "* order. It serves to time one readout of idfront and has no row of its own.",
         "",
+        *options(settings),
     ]
     lines += stimulus(sizes, addresses, bit)
     lines += [
         ".control",
         "set num_threads=1",
-        f"tran {STEP_NS:g}n {count * bit:g}n 0 {MAXIMUM_STEP_NS:g}n",
+        transient(settings, count * bit),
         "",
         "* Levels at the end of each bit",
         "let step = 0",
@@ -259,9 +253,6 @@ def render_level(sizes: dict) -> str:
     lines = [
         "* level: operating point of idfront at address 0",
         "* Generated by `anaprint bench level` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        "* The selects hold address 0. The deck prints ld_v, the level of LD, and idd_ua, the",
-        "* current from VDD. It is the runner's shortest deck and has no row of its own.",
         "",
     ]
     lines += stimulus(sizes, [0], bit_ns(sizes))
@@ -285,10 +276,6 @@ def render_levels(sizes: dict) -> str:
     lines = [
         "* levels: settled LD of idfront at every address",
         "* Generated by `anaprint bench levels` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        f"* An operating point for each of the {count} addresses in turn, with the selects set by",
-        "* alter, prints ld_v, the settled level of LD, and idd_ua, the current from VDD, in address",
-        "* order. The sizing run takes the ID of a mismatch sample from these levels.",
         "",
         *supplies(sizes),
         "",
@@ -338,33 +325,45 @@ REGISTER_OPEN_CYCLE = 9.5
 PHASE_GAP_NS = 1.0
 
 
+# Levels are read where a phase starts to move, which is a time point of every run, so that a long
+# time step leaves no interpolation in them
+
 def storage_end_ns(cycle: float) -> float:
-    # Read LD a tenth of a nanosecond before STORE_N starts to rise at the end of storage
-    return STORAGE_STOP_CYCLE * cycle - EDGE_NS - 0.1
+    return STORAGE_STOP_CYCLE * cycle - EDGE_NS
 
 
-def phase_wave(bits, bit: float, start: float, stop: float, inverted: bool, shift: float = 0.0,
-               first: list[str] | None = None) -> str:
-    high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
-    points = first or [f"0n {low}"]
-    for index in (range(bits) if isinstance(bits, int) else bits):
+def latch_start_ns(cycle: float) -> float:
+    return LATCH_CYCLE * cycle
+
+
+def phase_wave(start: float, stop: float, bit: float, inverted: bool, bits, shift: float = 0.0,
+               started: bool = False) -> str:
+    # Write a phase as a PWL source. As pulses, the same edges at a largest time step of 10 ns gave
+    # bits that the tight run did not (doc/runner.rst, section on the deck settings).
+    active, idle = ("0", "{vdd}") if inverted else ("{vdd}", "0")
+    points = [(0.0, active if started else idle)]
+
+    # Close the phase that the deck starts in
+    if started:
+        points += [(stop - shift - EDGE_NS, active), (stop - shift, idle)]
+    for index in bits:
         base = index * bit - shift
-        points += [f"{base + start:.6g}n {low}", f"{base + start + EDGE_NS:.6g}n {high}",
-                   f"{base + stop - EDGE_NS:.6g}n {high}", f"{base + stop:.6g}n {low}"]
-    return "pwl(" + " ".join(points) + ")"
+        points += [(base + start, idle), (base + start + EDGE_NS, active), (base + stop - EDGE_NS, active),
+                   (base + stop, idle)]
+    return "pwl(" + " ".join(f"{time:.12g}n {level}" for time, level in points) + ")"
 
 
-def phase_sources(sizes: dict, bits: int, latch: bool = True) -> list[str]:
+def phase_sources(sizes: dict, bits, latch: bool = True, shift: float = 0.0, stored: bool = False) -> list[str]:
     bit = bit_ns(sizes)
     cycle = bit / sizes["cycles_per_bit"]
     storage = (STORAGE_START_CYCLE * cycle + PHASE_GAP_NS, STORAGE_STOP_CYCLE * cycle)
     latching = (LATCH_CYCLE * cycle, STORAGE_START_CYCLE * cycle)
     register = (REGISTER_OPEN_CYCLE * cycle, STORAGE_START_CYCLE * cycle - PHASE_GAP_NS)
-    lines = [f"Vstore_n store_n 0 {phase_wave(bits, bit, *storage, True)}"]
+    lines = [f"Vstore_n store_n 0 {phase_wave(*storage, bit, True, bits, shift, stored)}"]
     if latch:
-        lines += [f"Vlatch latch 0 {phase_wave(bits, bit, *latching, False)}",
-                  f"Vreg reg 0 {phase_wave(bits, bit, *register, False)}",
-                  f"Vreg_n reg_n 0 {phase_wave(bits, bit, *register, True)}"]
+        lines += [f"Vlatch latch 0 {phase_wave(*latching, bit, False, bits, shift)}",
+                  f"Vreg reg 0 {phase_wave(*register, bit, False, bits, shift)}",
+                  f"Vreg_n reg_n 0 {phase_wave(*register, bit, True, bits, shift)}"]
     else:
         lines += ["Vlatch latch 0 0", "Vreg reg 0 0", "Vreg_n reg_n 0 {vdd}"]
     return lines
@@ -387,9 +386,9 @@ def core_stimulus(sizes: dict, addresses: list[int], bit: float, settled: bool) 
         "Vss vss 0 0",
         "",
         "* Phases of the comparator",
-        *phase_sources(sizes, len(addresses)),
+        *phase_sources(sizes, range(len(addresses))),
         "",
-        "* One-hot selects, break-before-make, as in the settle bench",
+        "* Selects",
         *(with_dc(selects) if settled else selects),
         "",
         idcore_instance(sizes),
@@ -426,37 +425,22 @@ def hand_storage_ns(sizes: dict) -> float:
     return equations.load_resistance(sizes) * (sampling + node) * 1e9
 
 
-def render_reference(sizes: dict) -> str:
+def render_reference(sizes: dict, settings: dict | None = None) -> str:
+    settings = deck_settings("reference", settings)
     bit = bit_ns(sizes)
     cycle = bit / sizes["cycles_per_bit"]
     addresses = settle_addresses(sizes)
     bits = len(addresses)
-    chain = ", ".join(str(address) for address in addresses)
     store_end = storage_end_ns(cycle)
     lines = [
         "* reference: reference storage, kickback and bits of idcore at the rated timing",
         "* Generated by `anaprint bench reference` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        f"* The selects step through the addresses {chain}, one bit of {bit:g} ns each,",
-        f"* and the phases follow the plan's timing table: the latch fires at cycle {LATCH_CYCLE}, the register takes",
-        f"* the decision in the second half of that cycle, and storage lasts from cycle {STORAGE_START_CYCLE} to the end",
-        f"* of cycle {STORAGE_STOP_CYCLE - 1}. Bit 0 stores the first level. For every later bit the deck prints",
-        "* the address, step_mv, the settled level less the one before, bit, DOUT after the",
-        "* register has closed, kickback_mv, the largest move of LD in the latch cycle, and",
-        "* reference_error_mv, the distance of LD from its settled level when storage ends. The",
-        "* settled levels come from an operating point at each address after the transient. Where",
-        "* the storage kick exceeds 2 mV the deck also prints tau_store_ns, fitted to the recovery",
-        "* between a half and a tenth of the kick, and kick_mv. At the end it prints idd_ua, the supply",
-        "* current averaged over the whole bits after the first, x_highest_v and x_lowest_v, the range",
-        "* of the preamplifier input X over those bits, and hand_tau_store_ns, the storage hand model",
-        "* R_load x (C_s + C_LD) from the equation models at the typical corner.",
-        "*",
-        "* signoff supplies the models, the temperature, the seed, vdd and idcore.",
         "",
+        *options(settings),
         *core_stimulus(sizes, addresses, bit, settled=True),
         ".control",
         "set num_threads=1",
-        f"tran {STEP_NS:g}n {bits * bit:g}n 0 {REFERENCE_MAXIMUM_STEP_NS:g}n",
+        transient(settings, bits * bit),
         "",
         "* Supply current over whole bits, and the range of the preamplifier input X",
         f"meas tran supply_a avg vdd#branch from={bit:g}n to={bits * bit:g}n",
@@ -469,13 +453,13 @@ def render_reference(sizes: dict) -> str:
     ]
     for index in range(bits):
         base = index * bit
-        lines += [f"meas tran stored{index} find v(ld) at={base + store_end:.6g}n",
-                  f"meas tran latched{index} find v(ld) at={base + LATCH_CYCLE * cycle - 0.1:.6g}n",
-                  f"meas tran kick_high{index} max v(ld) from={base + LATCH_CYCLE * cycle:.6g}n "
-                  f"to={base + STORAGE_START_CYCLE * cycle:.6g}n",
-                  f"meas tran kick_low{index} min v(ld) from={base + LATCH_CYCLE * cycle:.6g}n "
-                  f"to={base + STORAGE_START_CYCLE * cycle:.6g}n",
-                  f"meas tran dout{index} find v(dout) at={base + STORAGE_STOP_CYCLE * cycle:.6g}n"]
+        lines += [f"meas tran stored{index} find v(ld) at={base + store_end:.12g}n",
+                  f"meas tran latched{index} find v(ld) at={base + latch_start_ns(cycle):.12g}n",
+                  f"meas tran kick_high{index} max v(ld) from={base + LATCH_CYCLE * cycle:.12g}n "
+                  f"to={base + STORAGE_START_CYCLE * cycle:.12g}n",
+                  f"meas tran kick_low{index} min v(ld) from={base + LATCH_CYCLE * cycle:.12g}n "
+                  f"to={base + STORAGE_START_CYCLE * cycle:.12g}n",
+                  f"meas tran dout{index} find v(dout) at={base + STORAGE_STOP_CYCLE * cycle:.12g}n"]
     lines += ["", *settled_levels(sizes, addresses), "", "* Figures of every bit after the first"]
     storage_start = STORAGE_START_CYCLE * cycle + PHASE_GAP_NS
     for index in range(1, bits):
@@ -489,7 +473,7 @@ def render_reference(sizes: dict) -> str:
             "print step_mv bit kickback_mv reference_error_mv",
             "",
             "* Fit the recovery from the storage kick between a half and a tenth of it",
-            f"let window = (time ge {base + storage_start:.6g}e-9) * (time le {base + store_end:.6g}e-9)",
+            f"let window = (time ge {base + storage_start:.12g}e-9) * (time le {base + store_end:.12g}e-9)",
             f"let error = window * abs(v(ld) - $settled{index})",
             "let kick = vecmax(error)",
             "if kick gt 2e-3",
@@ -510,11 +494,11 @@ def render_reference(sizes: dict) -> str:
 
 
 def core_supplies() -> list[str]:
-    return ["*", "* signoff supplies the models, the temperature, the seed, vdd and idcore.", "",
-            "* Supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
+    return ["* Supplies", "Vdd vdd 0 {vdd}", "Vss vss 0 0", ""]
 
 
-def render_offset(sizes: dict) -> str:
+def render_offset(sizes: dict, settings: dict | None = None) -> str:
+    settings = deck_settings("offset", settings)
     bit = bit_ns(sizes)
     cycle = bit / sizes["cycles_per_bit"]
     before = storage_end_ns(cycle)
@@ -522,15 +506,11 @@ def render_offset(sizes: dict) -> str:
     lines = [
         "* offset: residual offset of idcore's comparator after storage",
         "* Generated by `anaprint bench offset` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        f"* The selects hold address 0, and one storage phase runs from cycle {STORAGE_START_CYCLE} to the end of cycle",
-        f"* {STORAGE_STOP_CYCLE - 1} of a bit of {bit:g} ns, with the latch at rest. The deck prints x_v, the preamplifier",
-        "* input X just before storage ends, residual_offset_mv, the move of X from then until",
-        f"* {OFFSET_WAIT_CYCLES} cycles after storage has ended, which is the charge that the storage switch leaves",
-        "* on X, and ld_v. The post model adds the hand model and residual_ratio.",
+        "",
+        *options(settings),
         *core_supplies(),
-        "* One storage phase, with the latch and the register at rest",
-        *phase_sources(sizes, 1, latch=False),
+        "* Storage, with the latch at rest",
+        *phase_sources(sizes, range(1), latch=False),
         "",
         "* Selects of address 0",
         *select_sources(sizes, [0], bit),
@@ -539,10 +519,10 @@ def render_offset(sizes: dict) -> str:
         "",
         ".control",
         "set num_threads=1",
-        f"tran {STEP_NS:g}n {after + cycle:g}n 0 {OFFSET_MAXIMUM_STEP_NS:g}n",
-        f"meas tran x_v find v(xdut.xcomp.x) at={before:.6g}n",
-        f"meas tran x_after find v(xdut.xcomp.x) at={after:.6g}n",
-        f"meas tran ld_v find v(ld) at={before:.6g}n",
+        transient(settings, after + cycle),
+        f"meas tran x_v find v(xdut.xcomp.x) at={before:.12g}n",
+        f"meas tran x_after find v(xdut.xcomp.x) at={after:.12g}n",
+        f"meas tran ld_v find v(ld) at={before:.12g}n",
         "let residual_offset_mv = (x_after - x_v) * 1e3",
         "print residual_offset_mv",
         ".endc",
@@ -551,7 +531,8 @@ def render_offset(sizes: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
-def render_scan(sizes: dict, maximum_step_ns: float = SCAN_MAXIMUM_STEP_NS) -> str:
+def render_scan(sizes: dict, settings: dict | None = None) -> str:
+    settings = deck_settings("scan", settings)
     bit = bit_ns(sizes)
     cycle = bit / sizes["cycles_per_bit"]
     count = netlist.cell_count(sizes)
@@ -560,19 +541,12 @@ def render_scan(sizes: dict, maximum_step_ns: float = SCAN_MAXIMUM_STEP_NS) -> s
     lines = [
         "* scan: one 64-bit readout of idcore at the rated timing",
         "* Generated by `anaprint bench scan` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        f"* The selects step through the addresses 0 to {count - 1} and back to 0, one bit of {bit:g} ns each, with",
-        "* the phases of the reference bench. Bit 0 stores the level of address 0, as the extra bit after",
-        f"* reset does, and bits 1 to {count} print bit, DOUT after the register has closed, so that the last",
-        f"* one compares address 0 with address {count - 1}. Beside each bit the deck prints latched_v, LD just",
-        "* before the latch fires, and stored_v, LD when the storage before it ends, both from the same",
-        "* transient, so that the step that each bit judges is known. It serves to time one readout of",
-        "* idcore and to count the bits that disagree with their steps, and has no row of its own.",
         "",
+        *options(settings),
         *core_stimulus(sizes, addresses, bit, settled=False),
         ".control",
         "set num_threads=1",
-        f"tran {STEP_NS:g}n {bits * bit:g}n 0 {maximum_step_ns:g}n",
+        transient(settings, bits * bit),
         "let supply_v = v(vdd)[0]",
         "",
         "* Bits after the register has closed",
@@ -580,18 +554,16 @@ def render_scan(sizes: dict, maximum_step_ns: float = SCAN_MAXIMUM_STEP_NS) -> s
     store_end = storage_end_ns(cycle)
     for index in range(1, bits):
         base = index * bit
-        lines += [f"meas tran stored_v find v(ld) at={base - bit + store_end:.6g}n",
-                  f"meas tran latched_v find v(ld) at={base + LATCH_CYCLE * cycle - 0.1:.6g}n",
-                  f"meas tran dout{index} find v(dout) at={base + STORAGE_STOP_CYCLE * cycle:.6g}n",
+        lines += [f"meas tran stored_v find v(ld) at={base - bit + store_end:.12g}n",
+                  f"meas tran latched_v find v(ld) at={base + latch_start_ns(cycle):.12g}n",
+                  f"meas tran dout{index} find v(dout) at={base + STORAGE_STOP_CYCLE * cycle:.12g}n",
                   f"let bit = dout{index} gt supply_v / 2", "print bit"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-# Steps of the threshold bench. Its largest time step of 2 ns gave thresholds within 0.51 mV of a
-# run at 0.1 ns on the shipped comparator (doc/idcore.rst, section "Decision threshold").
+# Step of LD before each trial of the threshold bench
 PRECEDING_STEP_MV = 300
-THRESHOLD_MAXIMUM_STEP_NS = 2
 
 
 def thevenin(sizes: dict) -> dict:
@@ -608,27 +580,20 @@ def thevenin(sizes: dict) -> dict:
 
 def threshold_waves(sizes: dict, shift: float) -> list[str]:
     bit = bit_ns(sizes)
-    cycle = bit / sizes["cycles_per_bit"]
-    storage = (STORAGE_START_CYCLE * cycle + PHASE_GAP_NS, STORAGE_STOP_CYCLE * cycle)
-    latching = (LATCH_CYCLE * cycle, STORAGE_START_CYCLE * cycle)
-    register = (REGISTER_OPEN_CYCLE * cycle, STORAGE_START_CYCLE * cycle - PHASE_GAP_NS)
-    bits = (1, 2)
 
     # Start in the first bit's storage, closed from the operating point on
-    first_storage = ["0n 0", f"{storage[1] - shift - EDGE_NS:.6g}n 0", f"{storage[1] - shift:.6g}n {{vdd}}"]
-    lines = [f"Vstore_n store_n 0 {phase_wave(bits, bit, *storage, True, shift, first_storage)}",
-             f"Vlatch latch 0 {phase_wave(bits, bit, *latching, False, shift)}",
-             f"Vreg reg 0 {phase_wave(bits, bit, *register, False, shift)}",
-             f"Vreg_n reg_n 0 {phase_wave(bits, bit, *register, True, shift)}"]
+    lines = phase_sources(sizes, (1, 2), shift=shift, stored=True)
 
     # Unit edges of the level at the start of the second and third bits
     for index in (1, 2):
         start = index * bit - shift + EDGE_NS + GAP_NS
-        lines.append(f"Vedge{index} edge{index} 0 pwl(0n 0 {start:.6g}n 0 {start + EDGE_NS:.6g}n 1)")
+        lines.append(f"Vedge{index} edge{index} 0 pwl(0n 0 {start:.12g}n 0 {start + EDGE_NS:.12g}n 1)")
     return lines
 
 
-def render_threshold(sizes: dict, trials: int = models.THRESHOLD_TRIALS, span_mv: float = models.THRESHOLD_SPAN_MV) -> str:
+def render_threshold(sizes: dict, trials: int = models.THRESHOLD_TRIALS, span_mv: float = models.THRESHOLD_SPAN_MV,
+                     settings: dict | None = None) -> str:
+    settings = deck_settings("threshold", settings)
     bit = bit_ns(sizes)
     cycle = bit / sizes["cycles_per_bit"]
     source = thevenin(sizes)
@@ -636,42 +601,25 @@ def render_threshold(sizes: dict, trials: int = models.THRESHOLD_TRIALS, span_mv
     level = source["level_v"]
     shift = STORAGE_START_CYCLE * cycle
     stored_at = bit - shift + storage_end_ns(cycle)
-    latched_at = 2 * bit - shift + LATCH_CYCLE * cycle - 0.1
+    latched_at = 2 * bit - shift + latch_start_ns(cycle)
     read_at = 2 * bit - shift + STORAGE_STOP_CYCLE * cycle
     resolution = 2 * span_mv / 2 ** trials
     columns, rows = sizes["array"]["columns"], sizes["array"]["rows"]
     lines = [
         "* threshold: decision threshold of idcore's comparator referred to LD, with mismatch",
         "* Generated by `anaprint bench threshold` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        "* Every select of idcore is off, and the bench drives LD through the Thevenin equivalent of the",
-        "* selected cell's path at the typical corner, so that LD sees the load in parallel with",
-        f"* Ron_mux + r_o = {path / 1e3:.4g} kOhm, and the path's capacitance of {source['path_f'] * 1e15:.4g} fF from the equation",
-        "* models with the extraction's wiring. The bias generator and the comparator are idcore's own,",
-        "* drawn first, so a seed draws the same comparator here as in every readout of idcore.",
-        "*",
-        f"* A trial runs at the rated timing, with bits of {bit:g} ns. It starts in the storage of a first",
-        f"* bit, {STORAGE_START_CYCLE} cycles into it, where storage keeps the first level. LD then steps by {PRECEDING_STEP_MV:g} mV to",
-        f"* {level:.4g} V, the equation models' level at tt, and the latch decides that step before storage",
-        "* keeps the new level. LD then steps by the trial's amount, and the bit is DOUT after the",
-        "* register has closed. The deck runs the",
-        f"* trials after a rise and then after a fall, each a bisection of {trials} trials over",
-        f"* +-{span_mv:g} mV that ends {resolution:g} mV wide, so that it finds a threshold within +-{span_mv - resolution:g} mV. Every trial prints edge (1 after a rise, -1",
-        "* after a fall), trial_mv, the step asked for, step_mv, LD just before the latch less LD",
-        "* at the end of the storage before, and bit. Each edge prints its threshold, the mean of the",
-        "* measured steps of its last 0 and last 1, as threshold_rise_mv and threshold_fall_mv.",
-        "* threshold_mv is the one further from zero, with its sign, and memory_mv the distance",
-        "* between the two. A search that never saw both bits prints an error, which voids the run.",
+        "",
+        *options(settings),
         *core_supplies(),
         "* Phases of the comparator",
         *threshold_waves(sizes, shift),
         "",
-        "* Levels of LD in the three bits, which the control block sets for each trial",
+        "* Levels of LD in the three bits",
         f"Vfirst first 0 dc {level:.6g}",
         f"Vsecond second 0 dc {level:.6g}",
         f"Vthird third 0 dc {level:.6g}",
         "",
-        "* The selected cell's path: a source that gives each level through the path's resistance",
+        "* Selected cell's path",
         "Bcell cell 0 v = ((v(first) + (v(second) - v(first)) * v(edge1) + (v(third) - v(second)) * v(edge2))"
         f" * {(load + path) / load:.6g} - v(vdd) * {path / load:.6g})",
         f"Rpath cell ld {path:.6g}",
@@ -703,12 +651,12 @@ def render_threshold(sizes: dict, trials: int = models.THRESHOLD_TRIALS, span_mv
         "    alter vfirst dc = $&first",
         "    alter vthird dc = $&third",
         "    set trial = $&trial_mv",
-        f"    tran {STEP_NS:g}n {read_at + 1:.6g}n 0 {THRESHOLD_MAXIMUM_STEP_NS:g}n",
+        f"    {transient(settings, read_at + 1)}",
         "",
         "    * Step and decision",
-        f"    meas tran stored find v(ld) at={stored_at:.6g}n",
-        f"    meas tran latched find v(ld) at={latched_at:.6g}n",
-        f"    meas tran dout_v find v(dout) at={read_at:.6g}n",
+        f"    meas tran stored find v(ld) at={stored_at:.12g}n",
+        f"    meas tran latched find v(ld) at={latched_at:.12g}n",
+        f"    meas tran dout_v find v(dout) at={read_at:.12g}n",
         "    let step_mv = (latched - stored) * 1e3",
         "    let bit = dout_v gt v(vdd)[0] / 2",
         '    echo "edge = $edge"',
@@ -787,20 +735,10 @@ def storage_circuit(sizes: dict) -> list[str]:
 
 
 def render_headroom(sizes: dict) -> str:
-    names = ", ".join(name for name, *_ in netlist.SATURATED)
     lines = [
         "* headroom: saturation margins of idcore's preamplifier in storage, with mismatch",
         "* Generated by `anaprint bench headroom` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        "* The selects hold address 0 and STORE_N is low, so that X sits at VREF and the preamplifier",
-        "* sits in unity feedback on XR, as at the end of every storage phase and near a zero step at the",
-        "* latch. An operating point prints vref_v, x_less_xr_mv, and for each device of the preamplifier",
-        f"* that must be saturated ({names}) its drain-source voltage as",
-        "* vds_DEVICE_mv, from net voltages, so that the deck runs on an extracted idcore too, where",
-        "* devices are renumbered. The VREF branch is a divider of resistors and has no such device. The",
-        "* post model adds each device's VDSAT from a nominal schematic run at the same corner",
-        "* (designs/idtile/vdsat.yaml, made by `anaprint vdsat` with benches/vdsat.sp), and prints",
-        "* headroom_DEVICE_mv, VDS less VDSAT, and headroom_mv, the least of them.",
+        "",
         *storage_circuit(sizes),
         "let vref_v = v(xdut.vref)",
         "let x_less_xr_mv = (v(xdut.xcomp.x) - v(xdut.xcomp.xr)) * 1e3",
@@ -819,12 +757,7 @@ def render_vdsat(sizes: dict) -> str:
     lines = [
         "* vdsat: saturation voltage of every device of idcore's preamplifier that must be saturated",
         "* Generated by `anaprint bench vdsat` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        "* The circuit of the headroom bench, nominal and on the schematic only, since it reads each",
-        "* device's VDSAT through its instance, which an extracted netlist renumbers. An operating point",
-        "* prints vdsat_DEVICE_mv for each device. `anaprint vdsat` runs it at every corner and crossing",
-        "* of the design file and writes designs/idtile/vdsat.yaml, which the headroom bench's post model",
-        "* reads.",
+        "",
         *storage_circuit(sizes),
     ]
     for name, instance, *_, role in netlist.SATURATED:
@@ -842,11 +775,8 @@ def render_diode(sizes: dict) -> str:
     lines = [
         "* diode: current of the bias generator's reference nfet at the design's gate bias",
         "* Generated by `anaprint bench diode` from designs/idtile/sizes.yaml. Do not edit.",
-        "*",
-        f"* The reference nfet of idbias, diode-connected and held at the gate bias of {gate_v:g} V, prints",
-        "* reference_ua, its current. The sizing run sizes the reference resistor from it at the typical",
-        "* corner, so that the bias generator settles at that gate bias.",
         "",
+        "* Gate bias and reference nfet",
         "Vg vg 0 " + f"{gate_v:g}",
         f"XMREF vg vg 0 0 {nfet} {size}",
         "",

@@ -1,13 +1,16 @@
 """The anaprint command"""
 
 import argparse
+import copy
 import os
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from anaprint import benches, design, equations, fit, idscan, layout, models, netlist, ngspice, optimise, report
+from anaprint import (benches, design, equations, fit, idscan, layout, models, netlist, ngspice, optimise, profile,
+                      report, tolerance)
 from anaprint.kit import KitError
 from anaprint.layout import LayoutError
 
@@ -132,6 +135,89 @@ def command_vdsat(arguments) -> None:
     results = ngspice.run(deck, ngspice.kit_setup(loaded), corners, None, arguments.jobs, Path(arguments.build),
                           progress=ProgressBar("vdsat"))
     print(f"anaprint vdsat: wrote {models.write_vdsat(results)}")
+
+
+def tried_settings(loaded: dict, name: str, tried: list[str] | None) -> dict:
+    # Lay each KEY=VALUE over the design file's settings of the deck
+    simulation = copy.deepcopy(loaded["simulation"])
+    settings = simulation[name]
+    for text in tried or []:
+        key, equals, value = text.partition("=")
+        if not equals:
+            raise design.DesignError(f"--try {text!r}: expected KEY=VALUE")
+        try:
+            number = float(value)
+        except ValueError:
+            number = value
+        if key in ("step_ns", "maximum_step_ns"):
+            settings[key] = number
+        else:
+            settings.setdefault("options", {})[key] = number
+    design.check_simulation(simulation, "--try")
+    return settings
+
+
+def child_seconds() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def command_tolerance(arguments) -> None:
+    loaded = design.load_design(arguments.design)
+    sizes = design.load_sizes(arguments.sizes, loaded)
+    name = arguments.bench
+    corners = [corner for text in arguments.corner for corner in text.split(",")] if arguments.corner else None
+    seeds = parse_seeds(arguments.seeds, loaded["seeds"]) or list(loaded["seeds"])
+    chosen = tried_settings(loaded, name, arguments.tried)
+    setup = ngspice.kit_setup(loaded)
+    print(f"anaprint tolerance: {name} with {chosen} against the tight run {loaded['simulation']['tight']}")
+
+    # Both decks over the same corners and seeds, the tight one first
+    results, seconds = {}, {}
+    for label, settings in (("tight", loaded["simulation"]["tight"]), ("chosen", chosen)):
+        build = Path(arguments.build) / name / label
+        deck = build / "decks" / f"{name}.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(benches.RENDERERS[name](sizes, settings=settings))
+        before = child_seconds()
+        found = ngspice.run(deck, setup, corners, seeds, arguments.jobs, build,
+                            progress=ProgressBar(f"tolerance {label}"))
+        seconds[label] = (child_seconds() - before, sum(not result.cached for result in found))
+        for result in found:
+            figures = dict(result.figures)
+            if name == "settle":
+                figures["tau_ratio"] = tolerance.settle_ratios(result, sizes, setup.corners[result.corner])
+            results.setdefault(label, {})[result.corner, result.seed] = figures
+
+    # Figures against the tight run
+    if name == "scan":
+        findings = tolerance.compare_scans(results["tight"], results["chosen"], netlist.cell_count(sizes))
+    else:
+        findings = tolerance.compare_figures(name, results["tight"], results["chosen"], tolerance.row_limits())
+    for line in tolerance.report(findings):
+        print(line)
+    for label, (spent, count) in seconds.items():
+        each = f"{spent / count:.1f} s of CPU a sample" if count else "every sample from the cache"
+        print(f"anaprint tolerance: {label}: {count} samples run, {each}")
+    missed = [finding.figure for finding in findings if not finding.passed]
+    if missed:
+        raise tolerance.ToleranceError(f"{name}: {', '.join(missed)} moved more than allowed from the tight run")
+    print(f"anaprint tolerance: {name}: every figure within its allowance of the tight run")
+
+
+def command_profile(arguments) -> None:
+    loaded = design.load_design(arguments.design)
+    sizes = design.load_sizes(arguments.sizes, loaded)
+    setup = ngspice.kit_setup(loaded)
+    if arguments.corner not in setup.corners:
+        raise ngspice.RunnerError(f"corner {arguments.corner} is not in the design file")
+    corner = setup.corners[arguments.corner]
+    bench = ngspice.read_bench(arguments.deck)
+    folder = Path(arguments.build) / bench.name / f"{corner.name}_seed_{arguments.seed}"
+    print(f"anaprint profile: {arguments.deck} at {corner.name}, seed {arguments.seed}, in {folder}")
+    found = profile.profile(bench, setup.header(corner, arguments.seed), setup.netlist(bench), sizes, folder)
+    for line in profile.table(found):
+        print(line)
 
 
 def command_headroom(arguments) -> None:
@@ -293,6 +379,23 @@ def main(argv: list[str] | None = None) -> int:
     verb.add_argument("--build", default=design.ROOT / "build" / "headroom", type=Path)
     verb.set_defaults(run=command_headroom)
 
+    verb = verbs.add_parser("tolerance", help="run a deck with its settings and with the tight ones, and compare")
+    verb.add_argument("bench", choices=["settle", "reference", "threshold", "scan"])
+    verb.add_argument("--corner", action="append", help="a corner of the design file (default: all)")
+    verb.add_argument("--seeds", help="mismatch seeds such as 1-5 (default: the design file's)")
+    verb.add_argument("--try", dest="tried", action="append",
+                      help="a setting laid over the design file's, such as maximum_step_ns=10 or reltol=3e-3")
+    verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")
+    verb.add_argument("--build", default=design.ROOT / "build" / "tolerance", type=Path)
+    verb.set_defaults(run=command_tolerance)
+
+    verb = verbs.add_parser("profile", help="count the time points, iterations and time of a readout by phase")
+    verb.add_argument("--deck", default=benches.BENCH_FOLDER / "scan.sp", type=Path)
+    verb.add_argument("--corner", default="tt", help="a corner of the design file")
+    verb.add_argument("--seed", default=1, type=int, help="the mismatch seed")
+    verb.add_argument("--build", default=design.ROOT / "build" / "profile", type=Path)
+    verb.set_defaults(run=command_profile)
+
     verb = verbs.add_parser("size", help="run the sizing: NSGA-II on the equation models, then ngspice benches")
     verb.add_argument("--seed", type=int, help="the optimiser's seed (default: the design file's)")
     verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")
@@ -308,7 +411,8 @@ def main(argv: list[str] | None = None) -> int:
     try:
         arguments.run(arguments)
     except (design.DesignError, KitError, LayoutError, ngspice.RunnerError, equations.FitError,
-            optimise.SizingError, idscan.ScanError, models.ModelError) as error:
+            optimise.SizingError, idscan.ScanError, models.ModelError, tolerance.ToleranceError,
+            profile.ProfileError) as error:
         print(f"anaprint {arguments.verb}: {error}", file=sys.stderr)
         return 1
     return 0

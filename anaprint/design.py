@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN_FILE = ROOT / "designs" / "idtile" / "idtile.yaml"
 SIZES_FILE = ROOT / "designs" / "idtile" / "sizes.yaml"
 
-DESIGN_KEYS = {"kit", "specification", "bounds", "corners", "crossings", "seeds", "optimiser"}
+DESIGN_KEYS = {"kit", "specification", "bounds", "corners", "crossings", "seeds", "simulation", "optimiser"}
 SPEC_KEYS = {"name", "figure", "min", "max", "stretch"}
 INTEGER_ENTRIES = {"cycles_per_bit", "array.rows", "array.columns", "bias.divider_upper_units",
                    "bias.divider_lower_units"}
@@ -46,6 +46,12 @@ KIT_MINIMUM = {
 
 
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
+
+# Transient decks, each with its own simulator settings, and the tight run that they were chosen against
+SIMULATED_DECKS = ("settle", "sweep", "reference", "offset", "scan", "threshold", "tight")
+SETTING_KEYS = {"step_ns", "maximum_step_ns", "options"}
+NUMERIC_OPTIONS = {"reltol", "abstol", "vntol", "chgtol", "trtol"}
+METHODS = {"trap", "gear"}
 
 
 class DesignError(ValueError):
@@ -120,7 +126,43 @@ def load_design(path: Path = DESIGN_FILE) -> dict:
         if name in design["corners"]:
             raise DesignError(f"{path}: crossing {name} has the name of a corner")
     check_seeds(design["seeds"], f"{path}: seeds")
+    check_simulation(design["simulation"], path)
     return design
+
+
+def check_simulation(simulation, path) -> None:
+    if not isinstance(simulation, dict):
+        raise DesignError(f"{path}: simulation must be a mapping of decks")
+    for name in SIMULATED_DECKS:
+        if name not in simulation:
+            raise DesignError(f"{path}: simulation: missing entry {name}")
+    for name, settings in simulation.items():
+        where = f"{path}: simulation: {name}"
+        if name not in SIMULATED_DECKS:
+            raise DesignError(f"{path}: simulation: unknown deck {name}")
+        if not isinstance(settings, dict):
+            raise DesignError(f"{where} must be a mapping")
+        unknown = settings.keys() - SETTING_KEYS
+        if unknown:
+            raise DesignError(f"{where}: unknown entry {sorted(unknown)[0]}")
+        for key in ("step_ns", "maximum_step_ns"):
+            if key not in settings:
+                raise DesignError(f"{where}: missing entry {key}")
+            if not is_number(settings[key]) or settings[key] <= 0:
+                raise DesignError(f"{where}: {key} must be a positive number, got {settings[key]!r}")
+        if settings["step_ns"] > settings["maximum_step_ns"]:
+            raise DesignError(f"{where}: step_ns exceeds maximum_step_ns")
+        options = settings.get("options", {})
+        if not isinstance(options, dict):
+            raise DesignError(f"{where}: options must be a mapping")
+        for option, value in options.items():
+            if option == "method":
+                if value not in METHODS:
+                    raise DesignError(f"{where}: method must be one of {sorted(METHODS)}, got {value!r}")
+            elif option not in NUMERIC_OPTIONS:
+                raise DesignError(f"{where}: unknown option {option}")
+            elif not is_number(value) or value <= 0:
+                raise DesignError(f"{where}: option {option} must be a positive number, got {value!r}")
 
 
 def all_corners(design: dict) -> dict:

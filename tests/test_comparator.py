@@ -13,6 +13,7 @@ from scipy.optimize import brentq
 
 from anaprint import benches, design, equations, models, ngspice
 from anaprint import kit as kits
+from waves import wave
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "comparator"
@@ -449,12 +450,6 @@ def test_unknown_kit_fails(sizes, shipped):
 
 # Bench decks
 
-def wave(deck: str, source: str) -> list[tuple[float, str]]:
-    line = next(text for text in deck.splitlines() if text.startswith(source + " "))
-    tokens = re.search(r"pwl\((.*)\)", line).group(1).split()
-    return [(float(tokens[i].rstrip("n")), tokens[i + 1]) for i in range(0, len(tokens), 2)]
-
-
 def assert_points(found: list[tuple[float, str]], expected: list[tuple[float, str]], tolerance: float) -> None:
     assert [level for _, level in found] == [level for _, level in expected]
     assert [time for time, _ in found] == pytest.approx([time for time, _ in expected], abs=tolerance)
@@ -555,6 +550,7 @@ RESOLVED_MV = 10
 
 
 def test_latched_bits_follow_the_settled_steps_at_the_rated_timing(tmp_path):
+    # Simulate rather than read a recorded log, as the bits must follow the comparator that ships
     print("reference bench on idcore's schematic, seed 1 at tt")
     results = ngspice.run(ROOT / "benches" / "reference.sp", ngspice.kit_setup(design.load_design()), ["tt"], [1],
                           build=tmp_path)

@@ -165,3 +165,43 @@ def write_design(tmp_path: Path, change) -> Path:
 def test_bad_corner_or_seed_in_the_design_file_fails(tmp_path, change, message):
     with pytest.raises(design.DesignError, match=message):
         design.load_design(write_design(tmp_path, change))
+
+
+# Simulator settings
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["simulation"].pop("scan"), "simulation: missing entry scan"),
+    (lambda data: data["simulation"].update(levels={"step_ns": 0.1, "maximum_step_ns": 1}), "unknown deck levels"),
+    (lambda data: data["simulation"]["settle"].pop("maximum_step_ns"), "settle: missing entry maximum_step_ns"),
+    (lambda data: data["simulation"]["settle"].update(maximum_step_ns=0), "maximum_step_ns must be a positive"),
+    (lambda data: data["simulation"]["settle"].update(step_ns=20), "step_ns exceeds maximum_step_ns"),
+    (lambda data: data["simulation"]["scan"].update(tolerance=1), "scan: unknown entry tolerance"),
+    (lambda data: data["simulation"]["scan"].update(options={"reltoll": 1e-3}), "unknown option reltoll"),
+    (lambda data: data["simulation"]["scan"].update(options={"reltol": "loose"}), "reltol must be a positive"),
+    (lambda data: data["simulation"]["scan"].update(options={"method": "euler"}), "method must be one of"),
+    (lambda data: data.pop("simulation"), "missing entry simulation"),
+])
+def test_bad_simulator_setting_fails(tmp_path, change, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load_design(write_design(tmp_path, change))
+
+
+@pytest.mark.parametrize("name", ["settle", "sweep", "reference", "offset", "scan", "threshold"])
+def test_each_deck_writes_the_design_files_settings(name):
+    print(f"reading the options and the transient of benches/{name}.sp")
+    settings = design.load_design()["simulation"][name]
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    options = {}
+    for line in text.splitlines():
+        if line.lower().startswith((".option", ".options")):
+            for word in line.split()[1:]:
+                key, _, value = word.partition("=")
+                options[key] = value
+    expected = {key: f"{value:g}" if isinstance(value, float) else str(value)
+                for key, value in settings.get("options", {}).items()}
+    assert options == expected
+    transients = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
+    assert transients
+    for words in transients:
+        assert float(words[1].rstrip("n")) == settings["step_ns"]
+        assert float(words[4].rstrip("n")) == settings["maximum_step_ns"]

@@ -168,6 +168,8 @@ def test_kit_nokit_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def small_runs(loaded, hand, tmp_path_factory):
+    # Size twice on a small budget with ngspice, as the tests hold the whole run's repeatability and
+    # the files it reads, which no recorded case shows. This is the suite's slowest fixture.
     small = small_design(loaded)
     folder = tmp_path_factory.mktemp("sizing")
     runs = {}

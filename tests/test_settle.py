@@ -57,7 +57,7 @@ def test_committed_deck_equals_the_generator(sizes):
 def test_sweep_visits_every_address_once_in_order(sizes):
     deck = benches.render_sweep(sizes)
     assert "while step < 64" in deck
-    assert f"tran 0.1n {64 * benches.bit_ns(sizes):g}n" in deck
+    assert f"tran 0.1n {64 * benches.bit_ns(sizes):.12g}n" in deck
 
 
 def test_chain_holds_the_first_level_step_and_every_group_step(sizes):
@@ -112,7 +112,9 @@ def test_every_step_is_held_for_at_least_a_microsecond(sizes):
 # Hold on the schematic core
 
 def test_slow_load_node_fails_the_settling_limit(tmp_path):
-    # Take the hand sizes, whose 103 kOhm load with 600 fF is the case of the second review
+    # Simulate rather than read a recorded log, so that a change of the deck's settings or of its
+    # measurement meets the slow case. Take the hand sizes, whose 103 kOhm load with 600 fF is the
+    # case of the second review.
     hand = design.load_sizes(design.ROOT / "designs" / "idtile" / "hand_sizes.yaml")
     netlist.write(hand, tmp_path / "cells")
     deck = tmp_path / "settle.sp"
@@ -126,6 +128,7 @@ def test_slow_load_node_fails_the_settling_limit(tmp_path):
 
 
 def test_end_of_hold_equals_the_operating_point(sizes, tmp_path):
+    # Simulate both decks, as the operating point is the second simulation that checks the final value
     assert benches.settle_addresses(sizes)[-1] == 0
     setup = ngspice.kit_setup(design.load_design())
     print("running the settle bench and the level bench at tt")
@@ -147,6 +150,9 @@ def test_end_of_hold_equals_the_operating_point(sizes, tmp_path):
 TAU_NS = 10.0
 
 
+SYNTHETIC_SETTINGS = {"step_ns": 0.1, "maximum_step_ns": 2}
+
+
 def synthetic_deck(sizes, levels: list[float]) -> str:
     addresses = benches.settle_addresses(sizes)
     bit = benches.settle_hold_ns(sizes)
@@ -160,7 +166,12 @@ def synthetic_deck(sizes, levels: list[float]) -> str:
              "Vdd vdd 0 1.8", "Rload vdd ld 100k", "Cld ld 0 100f",
              "Isink ld 0 pwl(" + " ".join(points) + ")",
              "xdut ld stub", ".subckt stub ld", *drains, ".ends stub"]
-    return "\n".join(lines + benches.control(addresses, bit) + [".end"]) + "\n"
+    # Run the synthetic tail at the settings under which its cases were made, as the test holds the
+    # deck's arithmetic. The fit's 13.6 mV case sits 0.25 mV above its limit 5 ns on, so it needs a
+    # time point soon after then. The deck's own settings read this tail's tau_ns within 4% and its
+    # settling 0.6 ns short (doc/runner.rst).
+    settings = SYNTHETIC_SETTINGS
+    return "\n".join(lines + benches.control(addresses, bit, settings) + [".end"]) + "\n"
 
 
 def run_ngspice(folder: Path, deck: str) -> str:

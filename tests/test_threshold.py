@@ -89,7 +89,8 @@ def test_deck_drives_ld_through_the_thevenin_equivalent(sizes, deck):
     for index in range(sizes["array"]["columns"]):
         assert f"Vcol{index} col{index} 0 0\n" in text
         assert f"Vcol{index}_n col{index}_n 0 {{vdd}}\n" in text
-    assert f"tran {benches.STEP_NS:g}n" in text
+    settings = design.load_design()["simulation"]["threshold"]
+    assert f"tran {settings['step_ns']:g}n" in text
 
 
 # Post model
@@ -250,7 +251,7 @@ def test_deck_phases_follow_the_timing_table(sizes, deck):
     assert latch[5] == pytest.approx(2 * bit - shift + 9 * cycle, abs=1e-3)
     assert times("Vedge1")[1] == pytest.approx(bit - shift + benches.EDGE_NS + benches.GAP_NS, abs=1e-3)
     assert times("Vedge2")[1] == pytest.approx(2 * bit - shift + benches.EDGE_NS + benches.GAP_NS, abs=1e-3)
-    assert f"meas tran latched find v(ld) at={2 * bit - shift + 9 * cycle - 0.1:.6g}n" in text
+    assert f"meas tran latched find v(ld) at={2 * bit - shift + 9 * cycle:.12g}n" in text
 
 
 # Model against the bench
