@@ -88,6 +88,20 @@ The front
 
 idfront is the laid-out part of idcore, made of the array, the mux and the load. Its ports are VDD, VSS, LD and the selects of the ports table, and VG, an input that carries the gate bias of all 64 cells. In idfront, VDD is the load's supply and the n-well of the mux's pfets, and VSS carries the cells' sources and is the only substrate tie. Inside idcore, idbias drives VG. The benches of the front drive it from a source at the sizes' gate bias.
 
+Two benches take DC operating points of idfront, and neither has a row of its own. The level bench, ``benches/level.sp``, holds the selects of address 0 on DC sources and is the runner's shortest deck. The levels bench, ``benches/levels.sp``, starts with every select off, sets the selects of each of the 64 addresses in turn with ``alter``, and takes an operating point at each. Both print the two figures below for each operating point, the levels bench in address order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ld_v
+     - the level of LD
+   * - idd_ua
+     - the current from VDD, which flows through the load and the selected cell
+
+The sizing run takes the ID of each mismatch sample from the levels bench. Bit i of the ID is 1 where the level of address i + 1 lies above that of address i, and bit 63 compares address 0 with address 63, as the bits of a readout do. Neither deck prints an error line of its own, so a run fails only on the errors that the ngspice runner guide lists in its section Errors.
+
 Sizes
 ~~~~~
 
@@ -167,9 +181,33 @@ Where the mux's load node lies left of the resistor's, the load node crosses the
 Settling
 ~~~~~~~~
 
-The settle bench, ``benches/settle.sp``, runs on the extracted idfront, since idcore has no layout yet. It drives idfront's selects directly with ideal break-before-make edges, and a VG source holds the sizes' gate bias. It holds each address for 1 us, the longer of one bit and 1 us, because a hold as short as a bit at a fast rate would cap every settling figure under the specification's 200 ns. The address chain 0, 1, 7, 8, 15, 16 and so on up to 63 and back to 0 holds the first-level steps and every row change, including the wrap from 63 to 0. A 150 fF capacitor on LD stands for the comparator's sampling capacitor. It is larger than the load that idcomp puts on LD, a 50.8 fF sampling capacitor in series with the shunt while storage is open, so the bench errs toward slow settling. For each step the bench prints t_settle_ns, the time until LD stays within 1 mV of its level at the end of the hold, and for steps with a large enough tail it fits tau_ns. The hand model, ``anaprint/models.py``, reads the netlist that the run simulated and prints hand_tau_ns = (Ron_mux + R_load) x C_node and tau_ratio, in the specification's form. Beside them it prints the fuller form, fuller_tau_ns = R_load in parallel with (Ron_mux + r_o), times C_node, and fuller_ratio, with r_o (ro_kohm) from the equation models at the cell's operating point (see the equation models guide, ``doc/models.rst``). It stops with a message, and gives no figure, where the measured Ron_mux is not positive or lies outside a factor of 3 of the equation model's, as it can for a nearly-off cell.
+The settle bench, ``benches/settle.sp``, runs on the extracted idfront, since idcore has no layout yet. It drives idfront's selects directly from PWL sources with ideal break-before-make edges. At each address step the old selects fall in 0.2 ns, and the new ones rise in 0.2 ns, 1 ns after the old ones are off. A VG source holds the sizes' gate bias. The bench holds each address for 1 us, the longer of one bit and 1 us, because a hold as short as a bit at a fast rate would cap every settling figure under the specification's 200 ns. The address chain 0, 1, 7, 8, 15, 16 and so on up to 63 and back to 0 holds the first-level steps and every row change, including the wrap from 63 to 0. A 150 fF capacitor on LD stands for the comparator's sampling capacitor. It is larger than the load that idcomp puts on LD, a 50.8 fF sampling capacitor in series with the shunt while storage is open, so the bench errs toward slow settling. Like every transient deck in this guide, it takes its time steps and any simulator options from the design file's section simulation, which the ngspice runner guide describes.
 
-The bench prints Ron_mux as mux_ron_kohm, the drop across both mux levels over load_a, the supply current averaged over the last 100 ns of the hold. It takes the average because the supply current at a single time point rings under trapezoidal integration. Read at a single time point, mismatch sample 2 at tt on the extracted idfront gave 5.9 uA against 9.2 uA for the average, and so an on-resistance of 21.3 kOhm against 6.9 kOhm, which stopped the post model's plausibility check.
+For each step the bench prints the figures below, where the final level is LD at the end of the hold. A step in which LD never leaves the 1 mV band prints an error line, which voids the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - address
+     - the address that the step reaches
+   * - t_settle_ns
+     - the time from the address step until LD stays within 1 mV of its final level
+   * - excursion_mv
+     - the largest distance of LD from its final level over the hold, in either direction
+   * - level_mv
+     - the distance of the final level from that of the hold before
+   * - ld_v
+     - the final level
+   * - mux_ron_kohm
+     - Ron_mux, the drop from LD to the selected cell's drain across both mux levels, over load_a, the supply current averaged over the last 100 ns of the hold
+   * - tau_ns
+     - the time constant of the tail, fitted between the last exits of LD from 8 mV and from 2 mV of its final level, and printed only where LD is still more than 8 mV away 5 ns after the step
+
+The hand model, ``anaprint/models.py``, reads the netlist that the run simulated and prints hand_tau_ns = (Ron_mux + R_load) x C_node and tau_ratio, in the specification's form. Beside them it prints the fuller form, fuller_tau_ns = R_load in parallel with (Ron_mux + r_o), times C_node, and fuller_ratio, with r_o (ro_kohm) from the equation models at the cell's operating point (see the equation models guide, ``doc/models.rst``). It stops with a message, and gives no figure, where the measured Ron_mux is not positive or lies outside a factor of 3 of the equation model's, as it can for a nearly-off cell.
+
+The bench averages load_a because the supply current at a single time point rings under trapezoidal integration. Read at a single time point, mismatch sample 2 at tt on the extracted idfront gave 5.9 uA against 9.2 uA for the average, and so an on-resistance of 21.3 kOhm against 6.9 kOhm, which stopped the post model's plausibility check.
 
 These figures come from the whole run ``signoff run signoff/idtile.toml`` on the extracted idfront of the shipped sizes. The nominal columns are the rows' nominal runs, and the worst settling time is over the 5 mismatch samples of each corner.
 
@@ -211,7 +249,7 @@ These figures come from the whole run ``signoff run signoff/idtile.toml`` on the
 
 The settling row is met at every corner, with 87.4 ns at worst against the specification's 200 ns, and the settle_model row is met, with 0.755 at worst. Over the mismatch samples of the same run, tau_ratio ranged from 0.60 to 0.85. The specification's form leaves out the selected cell's output resistance, but with the mux's on-resistance small against the 64.4 kOhm load, the ratio stays above 0.5. The fuller form follows the simulation to within 7%. On the hand sizes of the first landing, the same bench read 0.40 at ff_cold, with the mux at about 33 kOhm against 103 kOhm.
 
-While no switch is on during the break-before-make gap, LD rises toward VDD. In the whole run on the chosen sizes of the previous landing, that rise was about 34 mV in the nominal runs, larger than the charge-sharing dip. The bench therefore prints excursion_mv, the largest distance from the final level in either direction, and the hand settling time uses the larger of that and the level change.
+While no switch is on during the break-before-make gap, LD rises toward VDD. In the whole run on the chosen sizes of the previous landing, that rise was about 34 mV in the nominal runs, larger than the charge-sharing dip. The bench therefore prints excursion_mv beside level_mv, and the hand settling time uses the larger of the two.
 
 The kit's res_xhigh_po model gives the hand sizes' load the same 103 kOhm at -40 C, 27 C and 125 C in ngspice, although its card names a temperature coefficient, so no run here shows the load's drift with temperature.
 
@@ -237,6 +275,8 @@ VREF sets only the preamplifier's input common mode, since storage samples X fro
    * - divider, 11 units
      - res_xhigh_po, 0.35 um by 4 um each, 3 above VREF and 8 below
      - a ratio of 8/11, which puts VREF at 1.309 V at 1.8 V and 1.178 V at 1.62 V, inside the window and above the switches' floor at every corner and crossing. Units of one size keep the ratio under process and temperature, and 4 um units keep the divider's resistance seen from VREF at 64 kOhm, so that X returns to VREF within storage. With 10 um units, 160 kOhm, the threshold bench's memory read 2.4 mV to 2.5 mV over two samples at ss, -40 C and 1.62 V, against 0.02 mV to 0.07 mV with 4 um units
+
+The sizing run sizes the reference resistor on the diode bench, ``benches/diode.sp``. The bench holds the reference nfet, diode-connected at its own size with its source and body on VSS, at the sizes' gate bias from a source, and takes one operating point. It prints reference_ua, the nfet's current in uA. The sizing run runs it at tt and gives the resistor the length at which that current drops VDD - VG across it. Where the nfet carries no current, the sizing run stops. The deck prints no error line of its own.
 
 An operating point of idbias on its own at the shipped sizes, nominal in ngspice with the runner's settings, gave these levels and a supply current of 12.1 uA to 12.2 uA.
 
@@ -315,30 +355,55 @@ In the comparator's first trial, without capacitors on the latch's inputs, the l
 Offset and reference
 --------------------
 
-Three benches run on idcore's schematic with the phases of the table in Operation. You generate each with ``anaprint bench NAME``.
+Four benches run on idcore's schematic with the phases of the table in Operation. This section describes the offset and reference benches, and the sections Decision threshold and Readout cost describe the threshold and scan benches. You generate each with ``anaprint bench NAME``.
+
+A bench drives each of STORE_N, LATCH, REG and REG_N that it cycles, and each select that it steps, from a PWL source whose edges all take 0.2 ns. The selects keep the break-before-make edges of the settle bench. Edges that fall at the same instant, such as those of REG and REG_N, share their time points. Where a bench reads LD at the latch, it reads it at the instant LATCH starts to rise, at the start of cycle 9 of the bit. Where it reads LD when storage ends, it reads it at the instant STORE_N starts to rise at the end of storage, 0.2 ns before the end of cycle 14. Both instants are corners of the phase sources and so time points of every run, and a long time step leaves no interpolation in them.
+
+The offset bench, ``benches/offset.sp``, holds the selects of address 0 and runs the storage phase of one bit, with LATCH and REG low and REG_N high. It prints the figures below, and its post model, ``python3 -m anaprint.models offset``, adds switch_overdrive_v, injected_fc, stored_node_ff, hand_offset_mv and residual_ratio. The deck prints no error line of its own.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - What it runs
-     - What it prints
-   * - offset
-     - one storage phase at address 0, with the latch at rest
-     - x_v, the level of X just before storage ends, and residual_offset_mv, the move of X from then until one cycle after storage has ended. Its post model, ``python3 -m anaprint.models offset``, adds switch_overdrive_v, injected_fc, stored_node_ff, hand_offset_mv and residual_ratio.
-   * - reference
-     - the settle bench's address chain at the rated timing
-     - for each bit after the first, step_mv, bit, kickback_mv, the largest move of LD in the latch cycle, and reference_error_mv, the distance of LD from its settled level when storage ends, with kick_mv and tau_store_ns where the storage kick exceeds 2 mV. At the end it prints idd_ua, x_highest_v, x_lowest_v and hand_tau_store_ns.
-   * - threshold
-     - every select off and LD driven through the selected cell's Thevenin equivalent, one bisection of the LD step after a 300 mV rise and one after a 300 mV fall
-     - for each trial edge, trial_mv, step_mv and bit, then threshold_rise_mv, threshold_fall_mv, threshold_mv, the one further from zero with its sign, and memory_mv, the band between them. Its post model, ``python3 -m anaprint.models threshold``, adds preamplifier_gain, coupling, output_residue_mv, latch_sigma_mv, hand_threshold_mv and hand_threshold_sigma_mv.
-   * - scan
-     - one 64-bit readout, with a largest time step of 2 ns
-     - bit for each of the 64 bits, with latched_v, LD just before the latch, and stored_v, LD when the storage before it ends. It has no row of its own.
+   * - Figure
+     - Meaning
+   * - x_v
+     - the level of X when storage ends
+   * - ld_v
+     - the level of LD at the same instant
+   * - residual_offset_mv
+     - the move of X from then until one cycle after storage has ended, which the charge of the storage switch sets
+
+The reference bench, ``benches/reference.sp``, steps the selects through the settle bench's address chain at the rated timing, one bit an address, and the first bit stores the level of address 0. After the transient the deck holds the selects of each address in turn and takes an operating point, which gives that address's settled level. It prints the figures of the first seven rows below for each bit after the first, and the rest once at the end. The deck prints no error line of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - address
+     - the address of the bit
+   * - step_mv
+     - the settled level of the address less that of the address before
+   * - bit
+     - DOUT at the end of cycle 14, after the register has closed
+   * - kickback_mv
+     - the largest move of LD over the latch cycle from its level at the latch
+   * - reference_error_mv
+     - the distance of LD when storage ends from the address's settled level
+   * - kick_mv
+     - the largest distance of LD from the settled level during storage, printed only where it exceeds 2 mV
+   * - tau_store_ns
+     - the time constant of the recovery from that kick, fitted between a half and a tenth of it and printed with kick_mv
+   * - idd_ua
+     - the supply current of the whole idcore, averaged over the bits after the first
+   * - x_highest_v, x_lowest_v
+     - the highest and the lowest level of X over the same bits
+   * - hand_tau_store_ns
+     - the equation models' storage time constant at tt
 
 The offset bench feeds the specification's offset_model row, which holds residual_ratio between 0.5 and 2. The reference bench feeds two rows of the project, reference_error at most 1 mV and the stretch row kickback at most 1 mV, each over 5 mismatch samples. The threshold bench feeds the project's threshold_mv row, between -5 mV and 5 mV over 5 mismatch samples, half of the 10 mV that every step must resolve. Until idcore has a layout, signoff holds these rows to its schematic, and ``signoff/pending`` keeps each of them open for that reason.
 
-These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes, with the comparator and the draw order of this landing. The offset bench ran nominally at each corner, and the reference and threshold benches ran with 5 mismatch samples at each corner.
+These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes, with the comparator and the draw order of this landing and the deck settings of the ngspice runner guide's section Deck settings, which read LD at the phase corners. The offset bench ran nominally at each corner, and the reference and threshold benches ran with 5 mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -350,36 +415,58 @@ These figures come from the whole run ``signoff run signoff/idtile.toml`` on idc
      - reference_error_mv, worst
      - kickback_mv, worst
    * - tt
-     - 3.740
+     - 3.742
      - 2.039
-     - 1.83
-     - 0.141
-     - 0.229
+     - 1.84
+     - 0.144
+     - 0.236
    * - ss_hot
-     - 4.282
+     - 4.285
      - 2.237
-     - 1.91
-     - 0.149
-     - 0.203
+     - 1.92
+     - 0.155
+     - 0.208
    * - ff_cold
-     - 3.515
+     - 3.517
      - 1.987
      - 1.77
-     - 0.123
-     - 0.380
+     - 0.133
+     - 0.389
 
 The offset_model row is met on the schematic at every corner, and so are the project's reference_error row and its kickback stretch row, each against 1 mV. The hand model of the offset is in the section "Comparator and bias generator" of the equation models guide. The residual offset on X is larger than the first comparator's 1.35 mV at tt, because the smaller shunt leaves less capacitance on X. It no longer reaches the decision, since XR takes the same charge. residual_ratio reads 1.77 to 1.91, against 1.63 to 1.69 in the previous landing, whose VREF came from two replicas with about 32 kOhm behind it, and the reference error 0.149 mV at worst, against 0.033 mV. Both fit the divider's 64 kOhm behind VREF, which sends more of the X switch's channel charge onto X and lets X settle more slowly towards the end of storage. The offset_model row keeps 4% of its limit at ss_hot on the schematic.
 
-In the same run, the largest storage kick reached 47 mV at tt, 41 mV at ss_hot and 69 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 1.3 ns to 12.3 ns, against 8.12 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can be much faster than the hand model. Over all the runs X stayed between 0.958 V and 1.624 V, and idd_ua, the supply current of the whole idcore, read 22.2 uA to 29.2 uA over the samples, against 29.4 uA to 45.6 uA before the divider replaced the replicas.
+In the same run, the largest storage kick reached 47 mV at tt, 41 mV at ss_hot and 69 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 1.3 ns to 12.3 ns, against 8.12 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can be much faster than the hand model. Over all the runs X stayed between 0.958 V and 1.624 V, and idd_ua read 22.2 uA to 29.2 uA over the samples, against 29.4 uA to 45.6 uA before the divider replaced the replicas.
 
 In the first comparator the residual offset raised X alone, as a rise of LD would. Referred to LD through the coupling, that comparator's 1.348 mV at tt was a rise of 3.9 mV, so a fall of LD smaller than that latched as a rise. The present comparator gives XR the same charge, and the threshold bench measures what is left, which the next section gives.
 
 Decision threshold
 ------------------
 
-The threshold bench, ``benches/threshold.sp``, finds the step of LD at which the comparator's decision changes, with the mismatch of idbias and idcomp. It runs on idcore with every select off. A source and a resistor of the bench stand for the selected cell: the resistor is Ron_mux + r_o of the equation models at tt, so that LD sees the load in parallel with it as in a readout, and a capacitor adds the selected path's capacitance with the extraction's wiring. The source sets LD to the equation models' level at tt. idcore instances idbias and idcomp ahead of idfront, so a mismatch seed draws the same comparator here as in a readout of idcore, and you can take a seed that misreads in a readout to this bench.
+The threshold bench, ``benches/threshold.sp``, finds the step of LD at which the comparator's decision changes, with the mismatch of idbias and idcomp. It runs on idcore with every select off. A source and a resistor of the bench stand for the selected cell as its Thevenin equivalent: the resistor is Ron_mux + r_o of the equation models at tt, so that LD sees the load in parallel with it as in a readout, and a capacitor adds the selected path's capacitance with the extraction's wiring. The source sets LD to the equation models' level at tt. idcore instances idbias and idcomp ahead of idfront, so a mismatch seed draws the same comparator here as in a readout of idcore, and you can take a seed that misreads in a readout to this bench.
 
-Each trial starts in the storage phase of a first bit, which keeps a level 300 mV below the mid-range level. LD then rises by 300 mV, the latch decides that step, and storage keeps the new level. In the next bit LD steps by the trial's amount, and DOUT after the register has closed gives the trial's decision. Eight trials of a bisection over plus or minus 32 mV narrow the threshold to 0.25 mV, and the deck prints the mean of the measured steps of the last trial that read 0 and the last that read 1. It repeats the search with a first level 300 mV above, so that the latch's previous decision is a fall. A threshold outside plus or minus 31.75 mV leaves one decision only, and the deck then prints an error, which voids the run.
+Each trial starts in the storage phase of a first bit, which keeps a level 300 mV below the mid-range level. LD then rises by 300 mV, the latch decides that step, and storage keeps the new level. In the next bit LD steps by the trial's amount, and DOUT after the register has closed gives the trial's decision. The control block sets the source's three levels for each trial with ``alter``, and each step of the source takes 0.2 ns, starting when a readout's new selects would rise. Eight trials of a bisection over plus or minus 32 mV narrow the threshold to 0.25 mV, and the deck prints the mean of the measured steps of the last trial that read 0 and the last that read 1. It repeats the search with a first level 300 mV above, so that the latch's previous decision is a fall. A threshold outside plus or minus 31.75 mV leaves one decision only, and the deck then prints an error, which voids the run.
+
+Every trial prints the first four figures below, each search the threshold of its edge, and the deck at the end the last two. The post model, ``python3 -m anaprint.models threshold``, adds preamplifier_gain, coupling, output_residue_mv, latch_sigma_mv, hand_threshold_mv and hand_threshold_sigma_mv.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - edge
+     - 1 for the trials after a rise, and -1 for those after a fall
+   * - trial_mv
+     - the step that the trial asks for
+   * - step_mv
+     - the measured step, LD at the latch less LD when the storage before ends
+   * - bit
+     - DOUT at the end of cycle 14, after the register has closed
+   * - threshold_rise_mv, threshold_fall_mv
+     - the threshold after a rise and after a fall
+   * - threshold_mv
+     - the one of the two further from zero, with its sign
+   * - memory_mv
+     - the distance between the two
 
 The threshold bench feeds the project's threshold_mv row. These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes, 5 mismatch samples at each corner, with the post model's hand figures beside them.
 
@@ -409,14 +496,34 @@ The threshold bench feeds the project's threshold_mv row. These figures come fro
 
 The row is met on the schematic at every corner, with -2.59 mV at worst against 5 mV, against -1.69 mV before the headroom repair. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20``, the threshold stayed between -2.59 mV and 0.76 mV and the memory at 1.00 mV or less at the three corners. In nominal runs the threshold's mean lies at -0.61 mV to -1.36 mV, against -0.20 mV to -0.66 mV before, which fits the larger share of the switch's charge that X now takes. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
 
-The deck's largest time step is 2 ns. A run of seed 1 at a largest step of 0.1 ns gave thresholds within 0.51 mV of the 2 ns ones at every corner, two steps of the bisection at most. At 2 ns one sample took 13.1 s of wall time in one ngspice process (tt, sample 1, the run.sp that the whole run left), so the row's 15 samples add about 3.3 core-minutes to a sign-off run, under 2 minutes on 2 cores.
+The deck's largest time step is 2 ns, with ``reltol=3e-4``, which its runs against the tight run chose (the ngspice runner guide, section Deck settings). With ngspice's default ``reltol`` the threshold at tt with seed 1 moved 0.51 mV from the tight run's, two steps of the bisection, at 0.5 ns, 1 ns and 2 ns alike. One sample now takes about 21 s of CPU, so the row's 15 samples add about 5.3 core-minutes to a sign-off run.
 
 Headroom
 --------
 
 Every device of the preamplifier that must be saturated stays at least 50 mV above its VDSAT in storage, for every mismatch sample at every corner, by the project's headroom_mv row. These are the pair's two devices, the mirror's output device and the tail. The mirror's diode cannot leave saturation and is not counted, while its VDSAT in the kit's model exceeds its VSG in weak inversion at ff and 125 C. The storage operating point stands for the latch instant near a zero step too, since X then sits within a few millivolts of VREF.
 
-The headroom bench, ``benches/headroom.sp``, holds address 0 with STORE_N low and takes one operating point. It prints vref_v, x_less_xr_mv, the offset that storage leaves between the preamplifier's inputs, and vds_DEVICE_mv for each device from net voltages, so that it runs on the extracted idcore as well, where signoff renumbers the devices. Its post model, ``python3 -m anaprint.models headroom``, subtracts each device's VDSAT from a nominal schematic run at the same corner and prints headroom_DEVICE_mv and headroom_mv, the least of them. The VDSAT table is ``designs/idtile/vdsat.yaml``, which ``anaprint vdsat`` writes from ``benches/vdsat.sp`` at every corner and crossing, with the SHA-256 of the ``cells/idcore.spice`` that it was made on. The post model refuses a table made on another netlist, so run ``anaprint vdsat`` again after you change the sizes.
+The headroom bench, ``benches/headroom.sp``, holds address 0 with STORE_N low, LATCH and REG low and REG_N high, and takes one operating point. It prints the figures below from net voltages, so that it runs on the extracted idcore as well, where signoff renumbers the devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - vref_v
+     - VREF
+   * - x_less_xr_mv
+     - the offset that storage leaves between the preamplifier's inputs, X less XR
+   * - vds_pair_x_mv
+     - VDS of the pair's X side, from the mirror's diode node to the tail node
+   * - vds_pair_xr_mv
+     - VDS of the pair's XR side, from OUT to the tail node
+   * - vds_mirror_out_mv
+     - VSD of the mirror's output device, from VDD to OUT
+   * - vds_tail_mv
+     - VDS of the tail, from the tail node to VSS
+
+Its post model, ``python3 -m anaprint.models headroom``, subtracts each device's VDSAT from a nominal schematic run at the same corner and prints headroom_DEVICE_mv and headroom_mv, the least of them, with DEVICE one of pair_x, pair_xr, mirror_out and tail. The VDSAT table is ``designs/idtile/vdsat.yaml``, which ``anaprint vdsat`` writes from the vdsat bench, ``benches/vdsat.sp``, at every corner and crossing, with the SHA-256 of the ``cells/idcore.spice`` that it was made on. The vdsat bench takes the headroom bench's operating point nominally and on the schematic only, because it reads each device's VDSAT through its instance, which an extracted netlist renumbers, and it prints vdsat_DEVICE_mv for the same four devices. The post model refuses a table made on another netlist, so run ``anaprint vdsat`` again after you change the sizes. Neither deck prints an error line of its own.
 
 .. list-table::
    :header-rows: 1
@@ -528,8 +635,24 @@ Every flip before and after came from the comparator, none from the front, and a
 Readout cost
 ------------
 
-The scan bench, ``benches/scan.sp``, reads 64 bits from idcore's schematic at the rated timing and serves to time one readout. It has no row of its own. At 4.95 Mbit/s the deck simulates 13.1 us. At tt with mismatch seed 1 and the deck's largest time step of 2 ns, ngspice alone on an otherwise idle machine took 24.0 s and 25.7 s of wall time in two runs, inside the budget of 30 s that the sweep below set for a readout.
+The scan bench runs a whole readout of idcore as Operation describes it. It steps the selects through the addresses 0 to 63 and back to 0, one bit an address, with the phase and select sources of the reference bench. For each of the 64 bits after the first it prints the figures below, all from one transient, so that you know the step that each bit judged. The ID study, ``anaprint idscan``, takes that step as latched_v less stored_v. The deck prints no error line of its own.
 
-Runs of the same deck at largest time steps of 0.2 ns, 0.5 ns, 1 ns and 5 ns gave the same 64 bits, and the 0.2 ns run took 99.9 s on a loaded machine. Runs of the reference bench at largest time steps of 0.2 ns, 0.5 ns and 1 ns gave the same worst reference error, 0.007 mV, and kickbacks within 1% of each other, 0.110 mV to 0.111 mV. At 2 ns the kickback read 0.126 mV, and at 5 ns it read 0.164 mV, so the reference bench keeps its largest time step of 1 ns. These timing and time-step runs were made outside the repository, with the runner's ``.spiceinit`` settings (``ngbehavior=hsa``).
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - bit
+     - DOUT at the end of cycle 14, after the register has closed
+   * - latched_v
+     - LD at the latch
+   * - stored_v
+     - LD when the storage of the bit before ends
+
+The scan bench, ``benches/scan.sp``, reads 64 bits from idcore's schematic at the rated timing and serves to time one readout. It has no row of its own. At 4.95 Mbit/s the deck simulates 13.1 us. With its settings chosen against the tight run (the ngspice runner guide, section Deck settings), one readout at tt with seed 1 took 24.5 s, 20.7 s and 21.6 s of CPU, against 34.4 s, 33.1 s and 32.3 s for the deck before, the two run in turn on one core of an otherwise idle machine. That is 0.67 of the former cost, and under the 25 s that the budget allows a readout of the extracted idcore. The runner guide's section on the profile of a readout shows where the time goes.
+
+The first comparator's readout took 24.0 s and 25.7 s of wall time at the 2 ns step, and runs at 0.2 ns, 0.5 ns, 1 ns and 5 ns gave the same 64 bits. On that comparator the reference bench kept 1 ns after runs from 0.2 ns to 5 ns, whose kickback read 0.110 mV to 0.111 mV up to 1 ns, 0.126 mV at 2 ns and 0.164 mV at 5 ns. Those runs were made outside the repository. The settings of both decks now come from the runs that the runner guide records.
 
 The sweep bench, ``benches/sweep.sp``, steps idfront through all 64 addresses at the rated timing and prints LD at the end of each bit. It has no row of its own. Its times were measured on the hand sizes of the first landing at 2.5 Mbit/s, 25.6 us of simulated time, and were not measured again on later sizes. To repeat the timing, run ``signoff sim signoff/idtile.toml sweep --corner tt -j 1`` and then time ``ngspice -b run.sp`` in ``build/signoff/idtile.sim.sweep/spec/sweep/tt/``. On the extracted idfront at tt, nominal, one ngspice process took 24.9 s and 30.5 s of wall time in two runs on an otherwise idle machine, against the plan's first estimate of 20 s. The deck's largest time step is 2 ns, which the settle bench's accuracy check against a 0.05 ns run supports. As the comparator was to add devices, the budget of a readout was reset to 30 s from this measurement.
+
+The sweep deck drives the gate bias, the 150 fF capacitor on LD and the select edges as the settle bench does, holds each address for one bit, and prints ld_v, the level of LD 1 ns before the end of each bit. It prints no error line of its own.

@@ -51,7 +51,31 @@ The comparator's and the bias generator's models have a section of their own, Co
 Making the fit
 --------------
 
-The device deck ``benches/devices.sp`` is generated from the design file's bounds. Its first DC sweep takes 16 nfet_01v8 cell devices, a 4 by 4 grid from 0.42 um to 1.0 um wide and 0.15 um to 0.5 um long, over gate voltages of 0.3 V to 1.3 V at drain voltages of 0.1 V to 1.7 V. Its second sweep takes 12 nfet and 12 pfet switches, fully on, 0.42 um to 5 um wide and 0.15 um to 0.5 um long, with 5 mV across them at channel voltages of 0 V to 1.75 V. Its third sweep takes 9 pfet_01v8_lvt devices, the preamplifier mirror's grid of 0.42 um to 8 um wide and 0.35 um to 1.0 um long, over source-gate voltages of 0.1 V to 1.1 V at source-drain voltages of 0.1 V to 1.7 V. Its fourth takes one nfet of 1.0 um at each cell length, with its drain at 1.6 V and its body on ground, over gate-source voltages of 0.5 V to 1.1 V with its source from 0 V to 0.8 V. To make the fit again, run:
+The device deck ``benches/devices.sp`` is generated from the design file's bounds. Its first DC sweep takes 16 nfet_01v8 cell devices, a 4 by 4 grid from 0.42 um to 1.0 um wide and 0.15 um to 0.5 um long, over gate voltages of 0.3 V to 1.3 V at drain voltages of 0.1 V to 1.7 V. Its second sweep takes 12 nfet and 12 pfet switches, fully on, 0.42 um to 5 um wide and 0.15 um to 0.5 um long, with 5 mV across them at channel voltages of 0 V to 1.75 V. Its third sweep takes 9 pfet_01v8_lvt devices, the preamplifier mirror's grid of 0.42 um to 8 um wide and 0.35 um to 1.0 um long, over source-gate voltages of 0.1 V to 1.1 V at source-drain voltages of 0.1 V to 1.7 V. Its fourth takes one nfet of 1.0 um at each cell length, with its drain at 1.6 V and its body on ground, over gate-source voltages of 0.5 V to 1.1 V with its source from 0 V to 0.8 V. The cell devices have their source and body on ground, and the mirror devices on a fixed 1.8 V. Each device sits behind a sense source of its own, and for each point of a sweep the deck prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - cell_vg, cell_vd
+     - the gate and drain voltage of the first sweep
+   * - cell_0 to cell_15
+     - the drain current of each cell device, in A, numbered along the lengths of each width in turn
+   * - switch_v
+     - the channel voltage of the second sweep
+   * - switch_n0 to switch_n11, switch_p0 to switch_p11
+     - the current through each nfet and pfet switch, in A, numbered the same way
+   * - mirror_vsg, mirror_vsd
+     - the source-gate and source-drain voltage of the third sweep
+   * - mirror_0 to mirror_8
+     - the drain current of each mirror device, in A, numbered the same way
+   * - body_vgs, body_vs
+     - the gate-source voltage and the source voltage of the fourth sweep
+   * - body_0 to body_3
+     - the drain current of each body-effect device, in A, from the shortest to the longest
+
+The deck prints no error line of its own, so a run of it fails only on the errors that the ngspice runner guide lists in its section Errors. To make the fit again, run:
 
 .. code-block:: console
 
@@ -293,24 +317,24 @@ The offset bench's post model, ``python3 -m anaprint.models offset``, takes the 
      - 0.525
      - 0.169
      - 2.039
-     - 3.740
-     - 1.83
+     - 3.742
+     - 1.84
    * - ss_hot
      - 1.309 V
      - 0.601
      - 0.186
      - 2.237
-     - 4.282
-     - 1.91
+     - 4.285
+     - 1.92
    * - ff_cold
      - 1.309 V
      - 0.501
      - 0.165
      - 1.987
-     - 3.515
+     - 3.517
      - 1.77
 
-The bench reads 1.77 to 1.91 times the hand model, inside the specification's offset_model row of 0.5 to 2, against 1.63 to 1.69 with the replica VREF of the previous landing and 1.21 to 1.25 with the first comparator, whose switch joined X to OUT. That fits more than half of the channel's charge going to X, and a larger share behind the divider's 64 kOhm than behind the replicas' 32 kOhm, as the probes in Decision threshold below find for X against XR. The specification names the form charge injection over the sampling capacitor. The model divides by the whole node that the switch leaves its charge on, C_X, because the shunt capacitor counts as part of the preamplifier's input capacitance.
+The bench reads 1.77 to 1.92 times the hand model, inside the specification's offset_model row of 0.5 to 2, against 1.63 to 1.69 with the replica VREF of the previous landing and 1.21 to 1.25 with the first comparator, whose switch joined X to OUT. That fits more than half of the channel's charge going to X, and a larger share behind the divider's 64 kOhm than behind the replicas' 32 kOhm, as the probes in Decision threshold below find for X against XR. The specification names the form charge injection over the sampling capacitor. The model divides by the whole node that the switch leaves its charge on, C_X, because the shunt capacitor counts as part of the preamplifier's input capacitance.
 
 Decision threshold
 ~~~~~~~~~~~~~~~~~~

@@ -133,6 +133,118 @@ A run stops at the first of these, with a message that names the deck and its lo
    * - ``the runner supplies models and cells``
      - the deck holds its own ``.include`` or ``.lib`` line
 
+Deck settings
+-------------
+
+Each transient deck takes its first time step, its largest time step and any simulator options from the section ``simulation`` of ``designs/idtile/idtile.yaml``. The deck generators write them as they stand there, the options on one ``.options`` line after the deck's title and the steps on its ``tran`` line, and a test holds every committed deck to the design file. ``signoff`` keeps a deck's ``.options`` line, so its runs and the runner's take the same settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Largest time step
+     - Options
+   * - scan
+     - 10 ns
+     - ``abstol=1e-10 vntol=1e-5``
+   * - settle
+     - 5 ns
+     - ``abstol=1e-10 vntol=1e-5``
+   * - reference
+     - 2 ns
+     - ``abstol=1e-10 vntol=1e-5``
+   * - threshold
+     - 2 ns
+     - ``reltol=3e-4 abstol=1e-10 vntol=1e-5``
+   * - offset
+     - 0.5 ns
+     - ngspice's defaults
+   * - sweep
+     - 2 ns
+     - ngspice's defaults
+
+Every deck starts with a step of 0.1 ns. The decks that run many times in a sign-off run, scan, settle, reference and threshold, had their settings chosen once against the tight run of the same deck, a largest step of 0.5 ns with ``reltol=1e-4``, which the design file keeps as ``tight``. You repeat such a choice with ``anaprint tolerance``, which renders the deck with its settings and with the tight ones, runs both over the corners and the seeds you give, and compares them.
+
+.. code-block:: console
+
+   $ .venv/bin/anaprint tolerance scan --seeds 1-5
+   $ .venv/bin/anaprint tolerance reference --seeds 1-5 --try maximum_step_ns=5 --try abstol=1e-10
+
+``--try KEY=VALUE`` lays a setting over the design file's, so that you can try one before you write it into the design file. The command fails where a figure moves more than it allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - The tight run's figure that must be kept
+   * - scan
+     - the same 64 bits and the same misreads (steps larger than 10 mV whose bit has the wrong sign) in every readout. The command also prints the largest move of a level, ``stored_v`` or ``latched_v``, beside 0.1 mV without judging it. The ID scan bench's own choice of its step asks for levels within 0.1 mV as well, and the chosen settings move them by up to 0.60 mV
+   * - settle, reference, threshold
+     - every printed figure that a row of ``signoff/idtile.limits.toml`` or ``signoff/idtile.toml`` names within a tenth of that row's margin, which is the distance of the tight run's value from the nearer limit. The settle bench's ``tau_ratio`` comes from its post model
+
+Where one run prints a conditional figure that the other leaves out, the command counts it without judging it. The settle bench fits a tail only where LD is still more than 8 mV from its level 5 ns after the step, and at tt with seed 3 one step sits on that edge, so the tight run fits one ``tau_ratio`` more than the others.
+
+The table below records the choice, with every run that it took, over seeds 1 to 5 at tt, ss_hot and ff_cold. The CPU time of a sample is the command's own count, taken while other runs shared the machine, so it only orders the settings. The costs in the section on the budget come from runs side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and settings
+     - Against the tight run
+     - CPU a sample
+   * - scan, tight
+     - the reference
+     - 80.4 s
+   * - scan, 10 ns, ``abstol=1e-10 vntol=1e-5`` (chosen)
+     - the same bits and misreads in all 15 readouts. Levels within 0.60 mV
+     - 24.2 s
+   * - scan, 5 ns, ``abstol=1e-10 vntol=1e-5``
+     - 1 bit differs, the misreads are the same. Levels within 0.25 mV
+     - 25.9 s
+   * - scan, 10 ns, ``reltol=3e-4 abstol=1e-10 vntol=1e-5``
+     - the same bits and misreads. Levels within 0.21 mV
+     - 28.5 s
+   * - settle, 2 ns, ngspice's defaults (before)
+     - ``t_settle_ns`` within 2.3 ns of 19.1 ns allowed, ``tau_ratio`` within 0.0051 of 0.0078
+     - not counted
+   * - settle, 5 ns, ``abstol=1e-10 vntol=1e-5`` (chosen)
+     - ``t_settle_ns`` within 1.8 ns of 14.5 ns allowed, ``tau_ratio`` within 0.0051 of 0.0078
+     - not counted
+   * - settle, 10 ns, ``abstol=1e-10 vntol=1e-5``
+     - ``t_settle_ns`` within 4.5 ns of 14.5 ns allowed, ``tau_ratio`` within 0.0051 of 0.0078
+     - not counted
+   * - reference, 1 ns, ngspice's defaults (before)
+     - ``kickback_mv`` within 0.009 mV of 0.090 mV, ``reference_error_mv`` within 0.006 mV of 0.099 mV
+     - 18.6 s
+   * - reference, 2 ns, ``abstol=1e-10 vntol=1e-5`` (chosen)
+     - ``kickback_mv`` within 0.073 mV of 0.077 mV, ``reference_error_mv`` within 0.017 mV of 0.088 mV
+     - 11.9 s
+   * - reference, 5 ns, ``abstol=1e-10 vntol=1e-5``
+     - ``kickback_mv`` moved 0.47 mV, against 0.073 mV allowed
+     - 10.6 s
+   * - threshold, 2 ns, ngspice's defaults (before)
+     - ``threshold_mv`` moved 0.508 mV at tt with seed 1, against 0.293 mV allowed
+     - 20.0 s
+   * - threshold, 0.5 ns, 1 ns or 10 ns, ``abstol=1e-10 vntol=1e-5``
+     - ``threshold_mv`` moved 0.512 mV, 0.511 mV and 1.008 mV
+     - 34.8 s, 23.5 s, 14.2 s
+   * - threshold, 2 ns, ``reltol=1e-4``
+     - ``threshold_mv`` moved 0.258 mV at ss_hot with seed 1, against 0.241 mV allowed
+     - 22.4 s
+   * - threshold, 2 ns, ``reltol=3e-4``
+     - ``threshold_mv`` within 0.252 mV of 0.293 mV
+     - 19.0 s
+   * - threshold, 2 ns, ``reltol=3e-4 abstol=1e-10 vntol=1e-5`` (chosen)
+     - ``threshold_mv`` within 0.252 mV of 0.293 mV
+     - 18.6 s
+
+The settle bench takes 5 ns although 10 ns held the tight run's figures too. The settle tests drive the deck's own measurement with a synthetic tail, a pure 10 ns time constant, and at 10 ns that tail read ``tau_ns`` up to 14% off and ``t_settle_ns`` 3.1 ns short, where at 5 ns it read ``tau_ns`` within 4% and ``t_settle_ns`` 0.6 ns short. The tests themselves run that tail at 2 ns, under which their cases were made.
+
+The commands were ``anaprint tolerance DECK --seeds 1-5`` with the deck's settings in the design file, or with ``--try`` for each setting tried. The threshold bench is the one deck that the choice made finer. Its search ends 0.25 mV wide, so one trial decided the other way moves ``threshold_mv`` by up to 0.25 mV, which is most of the allowance, and only a tighter ``reltol`` kept every move inside it. A reference run at 2 ns read one bit at tt with seed 3 otherwise than the tight run. That bit has no row.
+
+The phases and the selects stay PWL sources, written with times of twelve significant digits, so that edges which fall together, such as those of REG and REG_N or of a column and a row at an address step, share their time points. PULSE sources were tried for the phases and the selects. The pulses of a column (eight bits) and of a row (sixty-four bits) put edges that fall together a few ulps apart, and ngspice stopped on a time step too small at 6.47 us in the tight run. With PULSE phases and PWL selects, the scan deck at 10 ns and ngspice's defaults read 7 bits of 6 readouts (seeds 1 and 2) otherwise than the tight run, where the PWL deck read none, and at 20 ns with ``reltol=3e-3 trtol=30 chgtol=1e-13 abstol=1e-10 vntol=1e-5`` it read 65 bits of 15 readouts otherwise, steps of 293 mV among them. That run had PULSE phases as well, so the two causes are not told apart, but the looser tolerances that a run of 10 bits had passed do not hold over whole readouts.
+
+
 Cost of a run
 -------------
 
@@ -175,3 +287,187 @@ The fresh-process cost is the mean of running 20 standalone level decks (seeds 2
 Each line is ``anaprint run level --corner tt --seeds 1-200 -j N --build build/bench/jN`` with a fresh build folder, so that nothing came from the cache. Right after the 8-worker run, ``signoff sim signoff/idtile.toml level --schematic --corner tt --samples 200`` took 13.7 s for the same 200 samples, and a second 8-worker run of the runner took 4.5 s. The runner's wall time is therefore 0.33 to 0.36 of ``signoff sim``'s for these 200 samples. The ``ld_v`` and ``idd_ua`` of all 200 of ``signoff sim``'s fresh-process samples equal the runner's re-parsed ones digit for digit.
 
 The tests in ``tests/test_runner.py`` hold the same agreement for seeds 1 to 3, between the runner's samples and their standalone decks run alone.
+
+Profile of a readout
+--------------------
+
+``anaprint profile`` counts where one readout of the scan deck spends its time points, its Newton iterations and its time, phase by phase of a bit. It runs the deck twice in one folder under ``build/profile``. The first run is undisturbed, and its time vector gives the time points of each phase. The second halts at every phase boundary of eight bits, one in each row of the array, and ngspice's own counts (``rusage traniter tranpoints trantime``) at each halt give the iterations and the analysis time of each phase. A halt adds a few time points, which the column Halted shows against the undisturbed count. The iterations are those of the halted run.
+
+.. code-block:: console
+
+   $ .venv/bin/anaprint profile --corner tt --seed 1
+
+The tables give a bit's mean at tt with seed 1, first for the scan deck before the deck settings above (2 ns, ngspice's defaults, ``anaprint profile --deck`` on the deck of that commit) and then for the deck with its chosen settings. The time column is the phase's share of the halted bits' analysis time. Both runs shared the machine with other runs.
+
+.. list-table:: Before, 12365 time points and 41288 iterations over 65 bits
+   :header-rows: 1
+
+   * - Phase
+     - Span in the bit
+     - Time points
+     - Halted
+     - Iterations
+     - Iterations a point
+     - Time
+   * - address step
+     - 0 to 1.4 ns
+     - 14.4
+     - 24.6
+     - 90.5
+     - 3.68
+     - 11.1%
+   * - settling
+     - 1.4 ns to cycle 9
+     - 63.4
+     - 73.1
+     - 187.5
+     - 2.56
+     - 25.3%
+   * - latch and register
+     - cycle 9
+     - 44.2
+     - 54.2
+     - 206.4
+     - 3.80
+     - 29.7%
+   * - storage edge and kick
+     - cycle 10
+     - 24.5
+     - 33.5
+     - 115.5
+     - 3.45
+     - 14.2%
+   * - storage
+     - cycle 11 to 0.2 ns before the end of cycle 14
+     - 25.6
+     - 31.0
+     - 71.9
+     - 2.32
+     - 9.4%
+   * - storage end and gap
+     - the rest of the bit
+     - 16.9
+     - 26.5
+     - 69.1
+     - 2.61
+     - 10.3%
+
+.. list-table:: With the chosen settings, 8085 time points and 27874 iterations over 65 bits
+   :header-rows: 1
+
+   * - Phase
+     - Span in the bit
+     - Time points
+     - Halted
+     - Iterations
+     - Iterations a point
+     - Time
+   * - address step
+     - 0 to 1.4 ns
+     - 14.4
+     - 22.5
+     - 84.6
+     - 3.76
+     - 17.3%
+   * - settling
+     - 1.4 ns to cycle 9
+     - 21.7
+     - 29.9
+     - 77.6
+     - 2.60
+     - 15.9%
+   * - latch and register
+     - cycle 9
+     - 44.2
+     - 52.1
+     - 195.8
+     - 3.76
+     - 34.1%
+   * - storage edge and kick
+     - cycle 10
+     - 22.4
+     - 28.2
+     - 96.5
+     - 3.42
+     - 17.1%
+   * - storage
+     - cycle 11 to 0.2 ns before the end of cycle 14
+     - 5.8
+     - 12.0
+     - 25.1
+     - 2.09
+     - 4.4%
+   * - storage end and gap
+     - the rest of the bit
+     - 14.2
+     - 22.0
+     - 57.9
+     - 2.63
+     - 11.2%
+
+The longer step takes two thirds of the points out of the flat parts, settling and storage, and leaves the edges as they were. A readout now spends about 95 of its 124 points a bit and four fifths of its time at the address step, the latch and the storage edges, where the edges' breakpoints and the latch's regeneration set the step. The latch cycle alone takes a third of the time at close to four iterations a point. What is left to gain lies at the edges and in the latch, not in a longer step.
+
+Budget of a sign-off run
+------------------------
+
+The table counts CI on two cores in the order in which ``.ci/run`` and ``signoff run`` take the work, from the cost of each run measured here, as if the two cores were always busy. The costs are CPU seconds at tt with seed 1 on idcore's or idfront's schematic, the mean of two or three rounds in which each deck ran in turn with the deck before on one core. Other runs filled five more cores of the eight, except for the scan and settle decks, which ran on an otherwise idle machine (the ID core guide gives the scan deck's rounds). You repeat a timing with the standalone deck that ``anaprint run DECK --corner tt --seeds 1`` leaves in its run folder, timed with ``/usr/bin/time ngspice -b run.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Runs in sign-off
+     - CPU a run before
+     - CPU a run now
+   * - settle
+     - 15
+     - 11.6 s
+     - 5.1 s
+   * - offset
+     - 15
+     - 1.8 s
+     - 2.0 s
+   * - reference
+     - 15
+     - 16.8 s
+     - 11.4 s
+   * - threshold
+     - 15
+     - 19.9 s
+     - 21.3 s
+   * - headroom, with its post model
+     - 150
+     - 1.8 s
+     - 1.8 s
+   * - scan, one readout
+     - 60 for the ID scan, 60 for cap_shorted
+     - 33.3 s
+     - 22.3 s
+
+The threshold bench became dearer, as its tolerance had to tighten. The last CI run before these settings took 10.0 minutes for the specification's benches against 8.5 minutes counted this way, because signoff runs the settle bench on the extracted idfront and adds its own work, so the count below raises the benches' share by that ratio, 1.17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, in CI's order
+     - Minutes on two cores
+   * - set-up, netlists and the unit tests (``make test``, whose tests took 219 s under ``taskset -c 0,1``)
+     - 4.0
+   * - benches and layouts, lock, DRC, LVS and extraction of idfront
+     - 0.6
+   * - the specification's benches as they stand (settle, offset, reference, threshold, headroom)
+     - 8.5
+   * - the ID scan, 60 readouts of the extracted idcore at the plan's 25 s
+     - 12.5
+   * - cap_shorted, its own 60 readouts at 25 s
+     - 12.5
+   * - the other faults (mux_quarter_width, load_open, guard_ring_missing)
+     - 0.5
+   * - builds, extraction and LVS of idcomp, idbias, idcore and idtile, which the plan counts at about 15 core-minutes
+     - 7.5
+   * - three readouts of the extracted tile at 90 s
+     - 2.3
+   * - total
+     - 48.4
+
+The two sets of 60 readouts are half the count, and the 25 s a readout is the plan's target for the extracted idcore, which is not built yet. Its schematic takes 22.3 s. The extraction adds nodes and capacitances, so the extracted readout will cost more than the schematic's, and the count stays under 50 minutes only while it costs no more than 25 s, about 12% over the schematic's.
