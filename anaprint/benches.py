@@ -797,8 +797,12 @@ RENDERERS = {"settle": render_settle, "sweep": render_sweep, "level": render_lev
              "threshold": render_threshold, "headroom": render_headroom, "vdsat": render_vdsat}
 
 
-def write(name: str, sizes: dict, path: Path | None = None) -> Path:
+def write(name: str, sizes: dict, path: Path | None = None, simulation: dict | None = None) -> Path:
+    # Give a transient deck the settings of the caller's design file where it has them
     path = Path(path) if path else BENCH_FOLDER / f"{name}.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(RENDERERS[name](sizes))
+    if simulation is not None and name in simulation:
+        path.write_text(RENDERERS[name](sizes, settings=simulation[name]))
+    else:
+        path.write_text(RENDERERS[name](sizes))
     return path

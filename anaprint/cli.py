@@ -28,10 +28,11 @@ def command_layout(arguments) -> None:
 
 
 def command_bench(arguments) -> None:
-    sizes = design.load_sizes(arguments.sizes, design.load_design(arguments.design))
+    loaded = design.load_design(arguments.design)
+    sizes = design.load_sizes(arguments.sizes, loaded)
     names = benches.RENDERERS if arguments.name == "all" else [arguments.name]
     for name in names:
-        print(f"anaprint bench: wrote {benches.write(name, sizes)}")
+        print(f"anaprint bench: wrote {benches.write(name, sizes, simulation=loaded['simulation'])}")
 
 
 def parse_seeds(text: str | None, design_seeds: list[int]) -> list[int] | None:
@@ -106,7 +107,7 @@ def command_idscan(arguments) -> None:
     setup = ngspice.kit_setup(loaded, arguments.cells)
     corners = list(loaded["corners"])
     seeds = parse_seeds(arguments.seeds, loaded["seeds"]) or list(loaded["seeds"])
-    deck = benches.write("scan", sizes, Path(arguments.build) / "decks" / "scan.sp")
+    deck = benches.write("scan", sizes, Path(arguments.build) / "decks" / "scan.sp", loaded["simulation"])
     print(f"anaprint idscan: {len(seeds)} seeds at {', '.join(corners)}, cells from {arguments.cells}")
     results = ngspice.run(deck, setup, corners, seeds, arguments.jobs, Path(arguments.build),
                           progress=ProgressBar("idscan", "readouts"))

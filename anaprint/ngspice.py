@@ -250,6 +250,30 @@ def read_log(text: str, deck: Path, log: Path, seeds: list[int], figures: tuple[
     return found
 
 
+def sample_log(text: str, seed: int | None) -> str:
+    # Cut one sample's lines out of a worker's log
+    mark = NOMINAL if seed is None else seed
+    lines, inside = [], False
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in (SAMPLE_MARK, END_MARK):
+            try:
+                found = float(match.group(2))
+            except ValueError:
+                raise RunnerError(f"garbled sample mark in a worker log: {line.strip()}") from None
+            if found != mark:
+
+                # Drop lines that another sample's mark cuts off from their own end
+                inside = False
+                continue
+            if match.group(1) == END_MARK and inside:
+                return "\n".join(lines) + "\n"
+            inside = match.group(1) == SAMPLE_MARK
+        elif inside:
+            lines.append(line)
+    raise RunnerError(f"the worker log holds no whole {label(mark)}")
+
+
 def label(seed: int) -> str:
     return "nominal" if seed == NOMINAL else f"seed {seed}"
 

@@ -412,7 +412,7 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
     sizes = size_reference(loaded, sizes, folder / "reference", jobs, cache)
     cells = folder / "cells"
     netlist.write(sizes, cells)
-    decks = {name: benches.write(name, sizes, folder / "benches" / f"{name}.sp")
+    decks = {name: benches.write(name, sizes, folder / "benches" / f"{name}.sp", loaded["simulation"])
              for name in ("settle", "levels", "reference", "threshold", "vdsat", "headroom")}
     setup = ngspice.kit_setup(loaded, cells)
     seeds = list(loaded["seeds"])

@@ -2,7 +2,7 @@
 
 import re
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from anaprint import benches, ngspice
@@ -52,8 +52,7 @@ def boundaries(spans: list[Phase]) -> list[float]:
 def control(transient: str, bit: float, spans: list[Phase]) -> list[str]:
     # Halt at every phase boundary of the sampled bits, and print the counts so far
     times = [index * bit + mark + STOP_AFTER_NS for index in SAMPLED_BITS for mark in boundaries(spans)]
-    lines = ["set num_threads=1", f"stop when time > {times[0] * 1e-9:.12e}", transient,
-             "rusage traniter tranpoints trantime"]
+    lines = [f"stop when time > {times[0] * 1e-9:.12e}", transient, "rusage traniter tranpoints trantime"]
     for time in times[1:]:
         lines += ["delete all", f"stop when time > {time * 1e-9:.12e}", "resume",
                   "rusage traniter tranpoints trantime"]
@@ -115,8 +114,10 @@ def share(counts: list[tuple[float, float, float]], spans: list[Phase]) -> list[
     return [tuple(value / len(SAMPLED_BITS) for value in total) for total in sums]
 
 
-def run(ngspice_path: str, folder: Path, deck: str) -> str:
-    (folder / "profile.sp").write_text(deck)
+def run(ngspice_path: str, folder: Path, bench: ngspice.Bench, header: str, cells: str, control: list[str]) -> str:
+    # Run the bench's circuit under another control block, as the runner's standalone deck
+    deck = ngspice.standalone_deck(replace(bench, control=tuple(control)), header)
+    ngspice.write_folder(folder, "profile.sp", deck, cells)
     done = subprocess.run([ngspice_path, "-b", "profile.sp"], cwd=folder, capture_output=True, text=True,
                           errors="replace")
     (folder / "profile.log").write_text(done.stdout + done.stderr)
@@ -132,20 +133,17 @@ def profile(bench: ngspice.Bench, header: str, cells: str, sizes: dict, folder: 
     if transient is None:
         raise ProfileError(f"{bench.path}: no transient")
     binary = ngspice.check_ngspice()
-    ngspice.write_folder(folder, "run.sp", ngspice.standalone_deck(bench, header), cells)
-    opening = [bench.title, header.rstrip("\n"), ".include cells.spice", *bench.circuit]
 
     # Undisturbed run, whose time vector gives the points of each phase
-    whole = run(binary, folder, "\n".join([*opening, ".control", "set num_threads=1", transient,
-                                             "rusage traniter tranpoints trantime", "wrdata profile_time.txt v(ld)",
-                                             ".endc", ".end"]) + "\n")
+    whole = run(binary, folder, bench, header, cells,
+                [transient, "rusage traniter tranpoints trantime", "wrdata profile_time.txt v(ld)"])
     totals = read_counts(whole, 1)[0]
-    points = points_by_phase(read_times(folder / "profile_time.txt"), bit, spans)
-    bits = round(read_times(folder / "profile_time.txt")[-1] / bit)
+    times = read_times(folder / "profile_time.txt")
+    points = points_by_phase(times, bit, spans)
+    bits = round(times[-1] / bit)
 
     # Stopped run, whose counts at the phase boundaries give the iterations and time of each phase
-    stopped = run(binary, folder, "\n".join([*opening, ".control", *control(transient, bit, spans), ".endc",
-                                               ".end"]) + "\n")
+    stopped = run(binary, folder, bench, header, cells, control(transient, bit, spans))
     counts = read_counts(stopped, len(SAMPLED_BITS) * (len(spans) + 1))
     shares = share(counts, spans)
     seconds = sum(value[2] for value in shares)

@@ -1,6 +1,5 @@
 """Deck settings against a tight run"""
 
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,10 +15,6 @@ SHARE = 0.1
 # Move of a scan level that the ID scan's own choice of the step allows, printed beside the largest
 # move and not judged here, as this choice holds the bits and the misreads
 LEVEL_MV = 0.1
-
-SAMPLE = re.compile(rf"^{ngspice.SAMPLE_MARK} = (\S+)$")
-END = re.compile(rf"^{ngspice.END_MARK} = (\S+)$")
-
 
 class ToleranceError(ValueError):
     pass
@@ -74,11 +69,11 @@ def values(figures: dict, name: str, where: str) -> list[float]:
     return figures[name]
 
 
-def compare_figures(bench: str, tight: dict, chosen: dict, limits: dict, equal: tuple = ()) -> list[Finding]:
+def compare_figures(bench: str, tight: dict, chosen: dict, limits: dict) -> list[Finding]:
     findings = {}
     unpaired = {}
     keys = paired(tight, chosen, bench)
-    names = [name for name in tight[keys[0]] if f"{bench}.{name}" in limits or name in equal]
+    names = [name for name in tight[keys[0]] if f"{bench}.{name}" in limits]
     if not names:
         raise ToleranceError(f"{bench}: no printed figure has a row")
     for key in keys:
@@ -94,10 +89,7 @@ def compare_figures(bench: str, tight: dict, chosen: dict, limits: dict, equal: 
                     if old is not None or new is not None:
                         unpaired[name] = unpaired.get(name, 0) + 1
                     continue
-                if name in equal:
-                    allowed = 0.0
-                else:
-                    allowed = SHARE * margin(old, *limits[f"{bench}.{name}"])
+                allowed = SHARE * margin(old, *limits[f"{bench}.{name}"])
                 worst = abs(new - old)
                 spot = f"{key[0]}, seed {key[1]}, value {index + 1}"
                 found = findings.get(name)
@@ -131,26 +123,11 @@ def compare_scans(tight: dict, chosen: dict, count: int) -> list[Finding]:
             Finding("level_mv, not judged", level[0], LEVEL_MV, level[1], True)]
 
 
-def sample_log(text: str, seed: int | None) -> str:
-    # Cut one sample's lines out of a worker's log
-    mark = "0" if seed is None else str(seed)
-    lines, inside = [], False
-    for line in text.splitlines():
-        start, end = SAMPLE.match(line), END.match(line)
-        if start and float(start.group(1)) == float(mark):
-            inside = True
-        elif end and inside:
-            return "\n".join(lines) + "\n"
-        elif inside:
-            lines.append(line)
-    raise ToleranceError(f"the worker log holds no whole sample {mark}")
-
-
 def settle_ratios(result, sizes: dict, corner) -> list[float | None]:
     # Run the settle bench's post model on the sample's own log, beside its standalone deck, and
     # give each step its ratio, or None where the step left no tail to fit
     folder = Path(result.deck).parent
-    (folder / "run.log").write_text(sample_log(Path(result.log).read_text(), result.seed))
+    (folder / "run.log").write_text(ngspice.sample_log(Path(result.log).read_text(), result.seed))
     ratios = []
     for line in models.settle_figures(folder, sizes, corner.process, corner.vdd):
         if line.startswith("node_ff ="):

@@ -311,3 +311,37 @@ def test_run_command_writes_the_report(tmp_path, capsys):
     print(output.out)
     assert "2 samples" in output.out and "2/2 samples" in output.err
     assert len((tmp_path / "report.csv").read_text().splitlines()) == 3
+
+
+# One sample out of a worker's log
+
+WORKER_LOG = """Circuit: scan
+runner_sample = 1
+bit = 1
+runner_end = 1
+runner_sample = 2
+bit = 0
+tau_ns = 3
+runner_end = 2
+"""
+
+
+def test_one_sample_is_cut_out_of_a_worker_log():
+    assert ngspice.sample_log(WORKER_LOG, 2) == "bit = 0\ntau_ns = 3\n"
+    assert ngspice.sample_log(WORKER_LOG, 1) == "bit = 1\n"
+    assert ngspice.sample_log("runner_sample = 0\nld_v = 1.2\nrunner_end = 0\n", None) == "ld_v = 1.2\n"
+
+
+@pytest.mark.parametrize("text, seed", [
+    (WORKER_LOG, 3),
+    (WORKER_LOG.replace("runner_end = 2\n", ""), 2),
+    (WORKER_LOG.replace("runner_end = 1\n", ""), 1),
+])
+def test_a_sample_missing_from_the_log_fails(text, seed):
+    with pytest.raises(ngspice.RunnerError, match=f"no whole seed {seed}"):
+        ngspice.sample_log(text, seed)
+
+
+def test_a_garbled_mark_in_the_log_fails():
+    with pytest.raises(ngspice.RunnerError, match="garbled sample mark"):
+        ngspice.sample_log(WORKER_LOG.replace("runner_end = 1", "runner_end = one"), 1)

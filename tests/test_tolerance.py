@@ -2,7 +2,7 @@
 
 import pytest
 
-from anaprint import tolerance
+from anaprint import idscan, tolerance
 
 LIMITS = {"reference.reference_error_mv": (None, 1), "threshold.threshold_mv": (-5, 5)}
 
@@ -73,16 +73,6 @@ def test_the_worst_is_taken_against_each_value_s_own_margin():
     (finding,) = tolerance.compare_figures("threshold", tight, chosen, LIMITS)
     assert finding.where.endswith("value 2")
     assert not finding.passed
-
-
-def test_a_bit_that_differs_fails_where_bits_must_be_equal():
-    tight = samples(**{"1": [0.1, 0.1]})
-    chosen = samples(**{"1": [0.1, 0.1]})
-    chosen["tt", "1"]["bit"] = [1.0, 0.0]
-    found = {finding.figure: finding for finding in
-             tolerance.compare_figures("reference", tight, chosen, LIMITS, equal=("bit",))}
-    assert not found["bit"].passed
-    assert found["reference_error_mv"].passed
 
 
 def test_a_figure_that_one_run_leaves_out_is_counted_and_not_judged():
@@ -165,30 +155,5 @@ def test_the_larger_level_move_is_reported_in_either_order(order):
 def test_a_readout_of_63_bits_fails():
     short = scans()
     short["tt", 1] = {name: values[:63] for name, values in short["tt", 1].items()}
-    with pytest.raises(Exception, match="63 values of bit"):
+    with pytest.raises(idscan.ScanError, match="63 values of bit"):
         tolerance.compare_scans(scans(), short, 64)
-
-
-# Worker logs
-
-LOG = """Circuit: scan
-runner_sample = 1
-bit = 1
-runner_end = 1
-runner_sample = 2
-bit = 0
-tau_ns = 3
-runner_end = 2
-"""
-
-
-def test_one_sample_is_cut_out_of_a_worker_log():
-    assert tolerance.sample_log(LOG, 2) == "bit = 0\ntau_ns = 3\n"
-    assert tolerance.sample_log(LOG, 1) == "bit = 1\n"
-
-
-def test_a_sample_missing_from_the_log_fails():
-    with pytest.raises(tolerance.ToleranceError, match="no whole sample 3"):
-        tolerance.sample_log(LOG, 3)
-    with pytest.raises(tolerance.ToleranceError, match="no whole sample 2"):
-        tolerance.sample_log(LOG.replace("runner_end = 2\n", ""), 2)
