@@ -8,7 +8,7 @@ INSTALLED := $(VENV)/installed
 # fall back to the machine's python3 on a fresh clone, before setup has made the environment.
 PY := $(VENV)/bin/python
 
-.PHONY: all setup size netlist bench vdsat layout signoff test clean
+.PHONY: all setup size netlist bench vdsat layout signoff idscan-second test clean
 
 # Run the steps of one call in order, since the sizing run rewrites what the views are built from
 .NOTPARALLEL:
@@ -44,6 +44,16 @@ vdsat: netlist
 # Sizing and sign-off of the shipped design
 signoff: size bench vdsat layout
 	signoff run signoff/idtile.toml
+
+# Second simulation of the ID scan: the scan deck alone through signoff sim at tt, against the
+# IDs that the last sign-off run's ID scan recorded there. signoff sim takes no single sample,
+# so this runs seeds 1 and 2.
+idscan-second: $(INSTALLED)
+	signoff sim signoff/idtile.toml scan --corner tt --samples 2
+	for seed in 1 2; do \
+	    $(PY) -m anaprint.idscan --second build/signoff/idtile.sim.scan/spec/scan/tt_sample_$$seed/run.log \
+	        --record build/signoff/idtile/spec/idscan/tt/ids.csv --seed $$seed || exit 1; \
+	done
 
 # Unit tests
 test: netlist

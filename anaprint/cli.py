@@ -13,6 +13,7 @@ from anaprint import (benches, design, equations, fit, idscan, layout, models, n
                       report, tolerance)
 from anaprint.kit import KitError
 from anaprint.layout import LayoutError
+from anaprint.ngspice import ProgressBar
 
 
 def command_netlist(arguments) -> None:
@@ -48,26 +49,6 @@ def parse_seeds(text: str | None, design_seeds: list[int]) -> list[int] | None:
         except ValueError:
             raise ngspice.RunnerError(f"seed list {text!r}: {part.strip()!r} is not a whole number or a range") from None
     return seeds
-
-
-class ProgressBar:
-    def __init__(self, label: str, unit: str = "samples", stream=None):
-        self.label = label
-        self.unit = unit
-        self.stream = stream or sys.stderr
-        self.terminal = self.stream.isatty()
-        self.shown = -1
-
-    def __call__(self, done: int, total: int) -> None:
-        filled = done * 30 // total
-        text = f"anaprint {self.label}: [{'#' * filled}{'.' * (30 - filled)}] {done}/{total} {self.unit}"
-
-        # Write a line for each tenth when the output is not a terminal
-        if self.terminal:
-            print("\r" + text, end="\n" if done == total else "", file=self.stream, flush=True)
-        elif done * 10 // total > self.shown:
-            self.shown = done * 10 // total
-            print(text, file=self.stream, flush=True)
 
 
 def command_run(arguments) -> None:
@@ -114,13 +95,14 @@ def command_idscan(arguments) -> None:
     found = idscan.readouts(results, corners, seeds, netlist.cell_count(sizes))
     rows = idscan.study(found, corners, seeds)
     print(f"{'corner':<8} {'misreads':>8} {'flips':>6} {'worst':>6} {'ideal':>6} {'front':>6} {'least HD':>9} "
-          f"{'ideal HD':>9}  misreading seeds")
+          f"{'mean HD':>8} {'ideal HD':>9} {'X low':>7} {'X high':>7}  misreading seeds")
     for corner, row in rows.items():
         flips = [f"{row[name]:>6}" if name in row else f"{'':>6}"
                  for name in ("flips", "worst_flips", "ideal_flips", "front_flips")]
         seeds_text = " ".join(str(seed) for seed in row["misreading_seeds"]) or "none"
         print(f"{corner:<8} {row['misreads']:>8} {' '.join(flips)} {row['least_distance']:>9} "
-              f"{row['least_ideal_distance']:>9}  {seeds_text}")
+              f"{row['mean_distance']:>8.1f} {row['least_ideal_distance']:>9} {row['x_lowest_v']:>7.3f} "
+              f"{row['x_highest_v']:>7.3f}  {seeds_text}")
     for (corner, seed), scan in sorted(found.items()):
         for index in idscan.misreads(scan):
             print(f"anaprint idscan: misread at {corner}, seed {seed}, bit {index + 1}: "

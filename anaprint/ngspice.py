@@ -9,6 +9,7 @@ import re
 import shutil
 import signal
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import ExitStack, contextmanager
@@ -417,6 +418,28 @@ def signoff_setup(environment: dict) -> Setup:
         return "\n".join(lines) + "\n"
 
     return Setup(header=header, netlist=lambda bench: netlist_path.read_text(), corners={corner.name: corner})
+
+
+# Progress
+
+class ProgressBar:
+    def __init__(self, label: str, unit: str = "samples", stream=None):
+        self.label = label
+        self.unit = unit
+        self.stream = stream or sys.stderr
+        self.terminal = self.stream.isatty()
+        self.shown = -1
+
+    def __call__(self, done: int, total: int) -> None:
+        filled = done * 30 // total
+        text = f"anaprint {self.label}: [{'#' * filled}{'.' * (30 - filled)}] {done}/{total} {self.unit}"
+
+        # Write a line for each tenth when the output is not a terminal
+        if self.terminal:
+            print("\r" + text, end="\n" if done == total else "", file=self.stream, flush=True)
+        elif done * 10 // total > self.shown:
+            self.shown = done * 10 // total
+            print(text, file=self.stream, flush=True)
 
 
 # Runs

@@ -442,7 +442,8 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
     worst = (max((result.figures["threshold_mv"][0] for result in threshold), key=abs) if threshold
              else models.THRESHOLD_SPAN_MV)
     wrong = sum(len(idscan.misreads(idscan.Readout(result.corner, result.seed, tuple(result.figures["bit"]),
-                                                   tuple(result.figures["step_mv"]))))
+                                                   tuple(result.figures["step_mv"]), result.figures["x_lowest_v"][0],
+                                                   result.figures["x_highest_v"][0])))
                 for result in reference)
 
     # Least margin of the preamplifier's devices over the nominal VDSAT of their own corner

@@ -120,7 +120,7 @@ def compare_scans(tight: dict, chosen: dict, count: int) -> list[Finding]:
                     level = (abs(new - old) * 1e3, f"{key[0]}, seed {key[1]}, {name} of bit {index + 1}")
     return [Finding("bits that differ", bits, 0, f"{len(keys)} readouts", bits == 0),
             Finding("readouts whose misreads differ", misreads, 0, f"{len(keys)} readouts", misreads == 0),
-            Finding("level_mv, not judged", level[0], LEVEL_MV, level[1], True)]
+            Finding("level_mv", level[0], LEVEL_MV, level[1], level[0] <= LEVEL_MV)]
 
 
 def settle_ratios(result, sizes: dict, corner) -> list[float | None]:

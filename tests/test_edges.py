@@ -1,6 +1,7 @@
 """Phase and select edges of the decks"""
 
 import re
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
@@ -63,48 +64,60 @@ def test_every_edge_takes_the_one_rise_time(name, case_sizes):
     assert rises == {benches.EDGE_NS}
 
 
-def test_edges_that_coincide_share_their_time_points(case_sizes):
-    deck = benches.render_scan(case_sizes)
-    values = dict(re.findall(r"^(V\w+) \w+ 0 (?:dc 0 )?pwl\((.*)\)$", deck, re.MULTILINE))
-    assert values["Vreg"].split()[::2] == values["Vreg_n"].split()[::2]
-    for kind, count in (("col", 8), ("row", 8)):
-        for index in range(count):
-            name = f"V{kind}{index}"
-            assert values[name].split()[::2] == values[name + "_n"].split()[::2], name
+def pulses(deck: str) -> dict:
+    return {name: words.split() for name, words in re.findall(r"^(V\w+) \w+ 0 pulse\((.*)\)$", deck, re.MULTILINE)}
 
-    # Take the turn-on of a row as the turn-on of column 0 at the same address step
-    times = set(values["Vcol0"].split()[::2])
+
+def with_pulse(deck: str, name: str, words: list[str]) -> str:
+    changed = re.sub(rf"^({name} \w+ 0 pulse\().*\)$", lambda match: f"{match.group(1)}{' '.join(words)})", deck,
+                     count=1, flags=re.MULTILINE)
+    assert changed != deck
+    return changed
+
+
+def test_edges_that_coincide_are_equal_in_the_decks_decimals(case_sizes):
+    waves = pulses(benches.render_scan(case_sizes))
+    print(f"scan: {len(waves)} pulse sources")
+
+    # Give a complement the times of its select, and REG_N those of REG
+    for name in ["Vreg"] + [f"V{kind}{index}" for kind in ("col", "row") for index in range(8)]:
+        partner = "Vreg_n" if name == "Vreg" else f"{name}_n"
+        assert waves[name][2:] == waves[partner][2:], name
+        assert waves[name][:2] == waves[partner][1::-1], name
+
+    # Sum the printed times exactly, as the step of row k meets column 0's turn-on at address 8k
+    def exact(word: str) -> Decimal:
+        return Decimal(word.removesuffix("n"))
+
+    delay, rise, fall, width, period = (exact(word) for word in waves["Vcol0"][2:])
     for index in range(1, 8):
-        assert set(values[f"Vrow{index}"].split()[::2][1:3]) <= times, index
+        column_on = delay + rise + width + (index - 1) * period
+        assert exact(waves[f"Vrow{index}"][2]) == column_on, index
+        assert fall == rise
 
 
 def test_an_edge_moved_by_two_picoseconds_is_caught(recorded, case_sizes):
     deck = benches.render_scan(case_sizes)
-    moved = re.sub(r"^(Vlatch latch 0 pwl\(0n 0 )(\S+)n", lambda match: f"{match.group(1)}"
-                   f"{float(match.group(2)) + 0.002:.12g}n", deck, count=1, flags=re.MULTILINE)
-    assert moved != deck
-    assert any(miss.startswith("Vlatch") for miss in compare(recorded["scan"], moved))
+    words = pulses(deck)["Vlatch"]
+    words[2] = f"{float(words[2][:-1]) + 0.002:.12g}n"
+    assert any(miss.startswith("Vlatch") for miss in compare(recorded["scan"], with_pulse(deck, "Vlatch", words)))
 
 
 def test_a_swapped_sense_is_caught(recorded, case_sizes):
     deck = benches.render_scan(case_sizes)
-    line = next(text for text in deck.splitlines() if text.startswith("Vreg_n "))
-    head, words = line.split("pwl(")
-    words = words.rstrip(")").split()
-    words[1::2] = [{"0": "{vdd}", "{vdd}": "0"}[level] for level in words[1::2]]
-    deck = deck.replace(line, f"{head}pwl({' '.join(words)})")
-    assert any(miss.startswith("Vreg_n") for miss in compare(recorded["scan"], deck))
+    words = pulses(deck)["Vreg_n"]
+    words[:2] = words[1::-1]
+    assert any(miss.startswith("Vreg_n") for miss in compare(recorded["scan"], with_pulse(deck, "Vreg_n", words)))
 
 
 def test_a_select_that_turns_on_at_once_is_caught(recorded, case_sizes):
-    # Drop the break-before-make gap of column 1
+    # Drop the break-before-make gap of column 1, keeping its turn-off
     deck = benches.render_scan(case_sizes)
-    bit = benches.bit_ns(case_sizes)
-    gap = f"{bit + benches.EDGE_NS + benches.GAP_NS:.12g}n 0 {bit + 2 * benches.EDGE_NS + benches.GAP_NS:.12g}n"
-    early = f"{bit:.12g}n 0 {bit + benches.EDGE_NS:.12g}n"
-    changed = deck.replace(f"Vcol1 col1 0 pwl(0n 0 {gap}", f"Vcol1 col1 0 pwl(0n 0 {early}")
-    assert changed != deck
-    assert any(miss.startswith("Vcol1") for miss in compare(recorded["scan"], changed))
+    words = pulses(deck)["Vcol1"]
+    early = benches.EDGE_NS + benches.GAP_NS
+    words[2] = f"{float(words[2][:-1]) - early:.12g}n"
+    words[5] = f"{float(words[5][:-1]) + early:.12g}n"
+    assert any(miss.startswith("Vcol1") for miss in compare(recorded["scan"], with_pulse(deck, "Vcol1", words)))
 
 
 @pytest.mark.parametrize("garbled", ["pulse(0 {vdd} 1n 0.2n)", "pwl(0n 0 1n)", "pulse(0 {vdd} 1 0.2n 0.2n 1n 10n)",

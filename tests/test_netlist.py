@@ -1,6 +1,9 @@
 """Cell netlist writer"""
 
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -179,3 +182,24 @@ def test_unknown_kit_fails():
     sizes["kit"] = "nokit"
     with pytest.raises(KitError, match="nokit"):
         netlist.render(sizes)
+
+
+def test_cap_shorted_patch_joins_the_sampling_capacitors_plates(texts, tmp_path):
+    # Apply the fault to a copy of the package and its design files, as signoff does to a copy of the project
+    for folder in ("anaprint", "designs"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / "cap_shorted.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
+    script = "from anaprint import design, netlist; print(netlist.render(design.load_sizes())['idcomp'], end='')"
+    faulted = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, check=True, capture_output=True,
+                             text=True).stdout
+    print("faulted idcomp rendered from the patched copy")
+
+    # The capacitor stays, and one resistor of 1 ohm joins its two nets
+    added = [line for line in faulted.splitlines() if line not in texts["idcomp"].splitlines()]
+    removed = [line for line in texts["idcomp"].splitlines() if line not in faulted.splitlines()]
+    assert removed == []
+    assert [line.split() for line in added] == [["RSHORTED", "X", "LD", "1"]]
+    capacitor = next(line.split() for line in faulted.splitlines() if line.startswith("XCS "))
+    assert capacitor[1:3] == ["X", "LD"]

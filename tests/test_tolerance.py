@@ -111,7 +111,8 @@ def test_a_bench_without_a_row_fails():
 # Readouts
 
 def readout(bits, stored, latched):
-    return {"bit": [float(bit) for bit in bits], "stored_v": list(stored), "latched_v": list(latched)}
+    return {"bit": [float(bit) for bit in bits], "stored_v": list(stored), "latched_v": list(latched),
+            "x_lowest_v": [1.1], "x_highest_v": [1.5]}
 
 
 def scans(shift_mv=0.0, flip=None, latched_step_mv=50.0):
@@ -129,12 +130,13 @@ def test_equal_readouts_pass():
     assert all(finding.passed for finding in found)
 
 
-@pytest.mark.parametrize("shift", [0.099, 0.101])
-def test_the_largest_level_move_is_printed_and_not_judged(shift):
+@pytest.mark.parametrize("shift, passed", [(0.099, True), (0.101, False), (-0.101, False)])
+def test_a_level_moved_past_a_tenth_of_a_millivolt_fails(shift, passed):
     found = {finding.figure: finding for finding in tolerance.compare_scans(scans(), scans(shift), 64)}
-    assert found["level_mv, not judged"].worst == pytest.approx(shift, abs=1e-9)
-    assert found["level_mv, not judged"].allowed == pytest.approx(0.1)
-    assert found["level_mv, not judged"].passed
+    print(f"level moved {shift:+g} mV")
+    assert found["level_mv"].worst == pytest.approx(abs(shift), abs=1e-9)
+    assert found["level_mv"].allowed == pytest.approx(0.1)
+    assert found["level_mv"].passed == passed
 
 
 def test_a_flipped_bit_fails_and_counts_as_a_new_misread():
@@ -149,7 +151,7 @@ def test_the_larger_level_move_is_reported_in_either_order(order):
     small, large = scans(0.02), scans(0.07)
     first, second = (small, large) if order == "tight first" else (large, small)
     found = {finding.figure: finding for finding in tolerance.compare_scans(first, second, 64)}
-    assert found["level_mv, not judged"].worst == pytest.approx(0.05, abs=1e-9)
+    assert found["level_mv"].worst == pytest.approx(0.05, abs=1e-9)
 
 
 def test_a_readout_of_63_bits_fails():
