@@ -54,7 +54,7 @@ First review of the plan
      - With the sampling capacitor shorted, each bit only compares LD with the preamplifier's trip point, and a trip point outside the spread of LD levels hides the fault.
      - medium
      - The preamplifier's reference comes from two replica branches of a cell and the load in idbias, near the median LD level. The shorted copy was simulated once at schematic level before layout.
-     - The run is under The shorted sampling capacitor below. The fault itself is entered with the ID benches (``unbuilt:faults``)
+     - The run is under The shorted sampling capacitor below. The fault is entered as cap_shorted and judged by the ID scan over seeds 1 to 20, which does not catch it, so it is listed under ``idtile:faults``
    * - 9
      - At 2 Mbit/s, 56 uA gives 50.4 pJ a bit, over the 50 pJ stretch.
      - medium
@@ -222,7 +222,9 @@ The budget was counted at the chosen rate from that readout. ``.ci/run`` on a cl
 The shorted sampling capacitor
 ------------------------------
 
-A copy of idcore's schematic with the sampling capacitor replaced by a short from LD to the preamplifier input ran the scan bench for mismatch seed 1 at the three corners, at the shipped sizes. Its tt ID held 22 ones in 64 bits, so about a third of that seed's levels lay above the preamplifier's trip point. Against its own tt ID, the shorted copy flipped 2 bits (3.1%) at ss_hot and 1 bit (1.6%) at ff_cold, under the specification's 8%, while the intact copy flipped none. For this seed the cap_shorted fault would therefore pass the bit_flips row. Its tt ID differed from the intact copy's tt ID in 21 bits. The fault is entered with the ID benches, which judge it over all 20 seeds (``unbuilt:faults``).
+A copy of idcore's schematic with the sampling capacitor replaced by a short from LD to the preamplifier input ran the scan bench for mismatch seed 1 at the three corners, at the shipped sizes. Its tt ID held 22 ones in 64 bits, so about a third of that seed's levels lay above the preamplifier's trip point. Against its own tt ID, the shorted copy flipped 2 bits (3.1%) at ss_hot and 1 bit (1.6%) at ff_cold, under the specification's 8%, while the intact copy flipped none. For this seed the cap_shorted fault would therefore pass the bit_flips row. Its tt ID differed from the intact copy's tt ID in 21 bits.
+
+The cap_shorted fault of ``signoff/idtile.toml`` now joins the two plates with a 1 ohm resistor in the netlist generator of the fault's copy, and the ID scan judges it over seeds 1 to 20 of the design file. In the run ``signoff run signoff/idtile.toml --only faults`` of the ID scan's landing, the copy flipped 5 bits at ss_hot and 10 at ff_cold, at worst 2 bits of one seed (3.1%), with no misread and a least distance of 21 bits. The ideal comparisons of its own levels flipped 5 and 9 bits. The intact design in the same landing flipped 1 bit at each corner. The bit_flips row therefore does not catch the fault. With the plates joined, storage pulls LD itself toward VREF through the storage switch, LD ends storage between 1.07 V and 1.44 V in the three of its readouts whose levels were read, and each bit compares the cell's level with that blend. This still gives an ID from the cells' mismatch that holds over the corners. The design is not changed to make the fault fail, and the fault stays under ``idtile:faults`` with this run as its reason.
 
 Findings of the comparator's landing
 ------------------------------------

@@ -632,10 +632,92 @@ The ID study on seeds 1 to 20 of the design file, ``anaprint idscan``, ran on id
 
 Every flip before and after came from the comparator, none from the front, and all lie far inside the specification's 8% (one bit is 1.6%). The plan's study that found the saturation ran on seeds that no design run used, and this page does not repeat it. After the repair the scan took 22.2 minutes of wall time and 34 minutes of CPU for its 60 readouts on 2 workers, beside other runs.
 
+ID scan
+-------
+
+The ID scan reads the ID from idcore for 20 mismatch samples at every corner, one whole readout a sample, and measures what the tile exists for: IDs far apart from die to die, and the same ID at every corner. It gives the specification's rows bit_flips and min_hamming and the project's row misreads their figures. It is the bench ``idscan`` of ``signoff/idtile.toml``, a command that ``signoff`` runs once at each corner on the idcore netlist that it hands over.
+
+.. code-block:: console
+
+   $ python3 -m anaprint.idscan --review-seed 0
+
+At each corner the bench runs the scan deck (section Readout cost) with the runner for seeds 1 to 20 of the design file, and at ss_hot and ff_cold it reads the tt IDs of the same seeds as well. The three corners share those tt readouts through one cache in the bench's folder, so a ``signoff`` run simulates 60 readouts. A readout that fails or is missing fails the bench, and no seed is dropped. The bench prints these figures, and ``signoff`` judges every value printed under a row's name.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Printed
+     - Meaning
+   * - hd_bits
+     - at every corner, once for each of the 190 pairs of IDs
+     - the Hamming distance of the pair, in bits
+   * - misreads
+     - at every corner, once a seed
+     - the steps of LD larger than 10 mV whose bit has the wrong sign. A step is latched_v less stored_v of the same transient
+   * - flips_pct
+     - at ss_hot and ff_cold, once a seed
+     - the bits of the seed's ID that differ from its tt ID, in percent of 64
+   * - ideal_flips_pct
+     - at ss_hot and ff_cold, once a seed
+     - the same for ideal comparisons of the same levels, which give a 1 wherever the step is positive
+   * - x_lowest_v, x_highest_v
+     - at every corner, once a seed
+     - the range of the preamplifier input X from the end of the first bit to the end of the readout. No row holds it
+
+A flip that the ideal comparisons give as well comes from the front, whose step changed sign between the corners. A flip that they do not give comes from the comparator. The bench also prints each ID, bit 1 first, with its misreads and flips, and writes every ID that it read to ``ids.csv`` in its folder of the corner, ``build/signoff/idtile/spec/idscan/CORNER/``.
+
+The table below comes from the sign-off run of CI, ``signoff run signoff/idtile.toml``, on a clean clone of this landing, on idcore's schematic with seeds 1 to 20. A run on this machine's eight cores before the sources became pulses gave the same figures. Until idcore is laid out, ``signoff`` holds the three rows to its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - least Hamming distance, latched and ideal
+     - 19 and 19
+     - 19 and 19
+     - 19 and 19
+   * - mean Hamming distance
+     - 31.9
+     - 31.9
+     - 31.9
+   * - misreads
+     - 0
+     - 0
+     - 0
+   * - flips over the 20 seeds, and the worst seed's
+     -
+     - 1, 1 bit (1.6%)
+     - 1, 1 bit (1.6%)
+   * - of those, also given by the ideal comparisons
+     -
+     - 0
+     - 1
+   * - ideal flips over the 20 seeds
+     -
+     - 0
+     - 2
+   * - range of X
+     - 0.937 V to 1.631 V
+     - 0.924 V to 1.577 V
+     - 0.916 V to 1.703 V
+
+Every bit that flips in either reading sits on a step within 1.2 mV of zero, far under the 10 mV that every step must resolve. At ss_hot, bit 42 of seed 12 (a step of -1.19 mV at tt and -1.04 mV at ss_hot) latched a 1, so that flip is the comparator's, inside the band of the threshold bench's figures. At ff_cold, bit 56 of seed 3 changed its step from -1.01 mV to +0.53 mV, and the latched bit followed it. Bit 2 of seed 20 changed its step from -0.74 mV to +0.59 mV, and the comparator kept its tt decision. A random 64-bit ID has a mean distance of 32 from another, which the scan's 31.9 matches.
+
+``signoff`` gives a command bench whose rows take no samples no seed of its own, even under ``signoff run --seed N``. To draw 20 other seeds for a review, you run the whole sign-off with ``-D review_seed=N`` instead, which reads seeds N x 10000 + 1 to N x 10000 + 20, the numbers that ``signoff``'s own samples take under ``--seed N``. ``.venv/bin/anaprint idscan --seeds 1-20`` reads the same study outside ``signoff`` on ``cells/``, and prints it as one table with the flips put down to the front or the comparator.
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+The bench runs its readouts through the runner, whose worker decks draw every seed with ``setseed`` in one ngspice process. ``make idscan-second`` checks that draw against ``signoff``'s own. It runs the scan deck alone through ``signoff sim signoff/idtile.toml scan --corner tt --samples 2``, one fresh ngspice process a seed with ``.option seed=S``, and compares the bits that it prints with the tt IDs of seeds 1 and 2 in the last ``signoff`` run's ``ids.csv``. It fails on one differing bit, a log with an error line or with other than 64 bits, or a missing record. CI runs it after the sign-off.
+
 Readout cost
 ------------
 
-The scan bench runs a whole readout of idcore as Operation describes it. It steps the selects through the addresses 0 to 63 and back to 0, one bit an address, with the phase and select sources of the reference bench. For each of the 64 bits after the first it prints the figures below, all from one transient, so that you know the step that each bit judged. The ID study, ``anaprint idscan``, takes that step as latched_v less stored_v. The deck prints no error line of its own.
+The scan bench runs a whole readout of idcore as Operation describes it. It steps the selects through the addresses 0 to 63 and back to 0, one bit an address, with the edges of the reference bench's phases and selects, written as one pulse a source. For each of the 64 bits after the first it prints the figures below, all from one transient, so that you know the step that each bit judged. The ID scan takes that step as latched_v less stored_v. The deck prints no error line of its own.
 
 .. list-table::
    :header-rows: 1
@@ -648,8 +730,10 @@ The scan bench runs a whole readout of idcore as Operation describes it. It step
      - LD at the latch
    * - stored_v
      - LD when the storage of the bit before ends
+   * - x_lowest_v, x_highest_v
+     - the range of X from the end of the first bit to the end of the readout, once a readout
 
-The scan bench, ``benches/scan.sp``, reads 64 bits from idcore's schematic at the rated timing and serves to time one readout. It has no row of its own. At 4.95 Mbit/s the deck simulates 13.1 us. With its settings chosen against the tight run (the ngspice runner guide, section Deck settings), one readout at tt with seed 1 took 24.5 s, 20.7 s and 21.6 s of CPU, against 34.4 s, 33.1 s and 32.3 s for the deck before, the two run in turn on one core of an otherwise idle machine. That is 0.67 of the former cost, and under the 25 s that the budget allows a readout of the extracted idcore. The runner guide's section on the profile of a readout shows where the time goes.
+The scan bench, ``benches/scan.sp``, reads 64 bits from idcore's schematic at the rated timing. It has no row of its own, and the ID scan runs it for every seed. At 4.95 Mbit/s the deck simulates 13.1 us. Its settings were chosen twice against the tight run (the ngspice runner guide, section Deck settings). The first choice kept the bits and the misreads, and one readout at tt with seed 1 took 24.5 s, 20.7 s and 21.6 s of CPU, against 34.4 s, 33.1 s and 32.3 s for the deck before, the two run in turn on one core of an otherwise idle machine. The second choice, for the ID scan, holds the levels within 0.1 mV of the tight run as well, and costs 30.3 s a readout against 22.7 s for the first, in rounds side by side on one core while other runs used the other cores. The pulse form of the sources, which came after, costs the same within the spread of those rounds. That is over the 25 s that the plan allows a readout of the extracted idcore, and the runner guide's section on the budget counts what that does to CI. The runner guide's section on the profile of a readout shows where the time goes, measured on the first choice.
 
 The first comparator's readout took 24.0 s and 25.7 s of wall time at the 2 ns step, and runs at 0.2 ns, 0.5 ns, 1 ns and 5 ns gave the same 64 bits. On that comparator the reference bench kept 1 ns after runs from 0.2 ns to 5 ns, whose kickback read 0.110 mV to 0.111 mV up to 1 ns, 0.126 mV at 2 ns and 0.164 mV at 5 ns. Those runs were made outside the repository. The settings of both decks now come from the runs that the runner guide records.
 

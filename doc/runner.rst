@@ -96,7 +96,9 @@ The runner keeps the figures of every sample under ``build/cache``, keyed by the
 Under signoff
 -------------
 
-Where a ``signoff`` bench runs the command, such as the idscan bench of the ID benches, ``$SIGNOFF_HEADER`` is set, and the runner takes its model lines from that file and its cells from ``$SIGNOFF_NETLIST`` in place of the kit and ``cells/``. It runs the one corner that ``signoff`` names, drops the header's own seed line, and sets the mismatch switch and the seed of each sample itself.
+Where a ``signoff`` bench runs ``anaprint run``, ``$SIGNOFF_HEADER`` is set, and the runner takes its model lines from that file and its cells from ``$SIGNOFF_NETLIST`` in place of the kit and ``cells/``. It runs the one corner that ``signoff`` names, drops the header's own seed line, and sets the mismatch switch and the seed of each sample itself.
+
+The ID scan bench, ``python3 -m anaprint.idscan``, needs the typical corner's readouts at every corner, while ``signoff`` hands it the header of one corner only. It therefore holds that header's model files, temperature and supply to the kit's header of the same corner, fails where they differ, and runs both corners with the kit's header and ``signoff``'s cells. The typical readouts then have the same cache keys at every corner. The bench keeps its cache beside its corner folders, in ``build/signoff/idtile/spec/idscan/cache``, so that one ``signoff`` run simulates them once and the next run, which empties that folder, starts afresh.
 
 Errors
 ------
@@ -145,8 +147,8 @@ Each transient deck takes its first time step, its largest time step and any sim
      - Largest time step
      - Options
    * - scan
-     - 10 ns
-     - ``abstol=1e-10 vntol=1e-5``
+     - 5 ns
+     - ``reltol=2e-4 abstol=1e-10 vntol=1e-5``
    * - settle
      - 5 ns
      - ``abstol=1e-10 vntol=1e-5``
@@ -178,7 +180,7 @@ Every deck starts with a step of 0.1 ns. The decks that run many times in a sign
    * - Deck
      - The tight run's figure that must be kept
    * - scan
-     - the same 64 bits and the same misreads (steps larger than 10 mV whose bit has the wrong sign) in every readout. The command also prints the largest move of a level, ``stored_v`` or ``latched_v``, beside 0.1 mV without judging it. The ID scan bench's own choice of its step asks for levels within 0.1 mV as well, and the chosen settings move them by up to 0.60 mV
+     - the same 64 bits and the same misreads (steps larger than 10 mV whose bit has the wrong sign) in every readout, and every level, ``stored_v`` or ``latched_v``, within 0.1 mV
    * - settle, reference, threshold
      - every printed figure that a row of ``signoff/idtile.limits.toml`` or ``signoff/idtile.toml`` names within a tenth of that row's margin, which is the distance of the tight run's value from the nearer limit. The settle bench's ``tau_ratio`` comes from its post model
 
@@ -195,7 +197,7 @@ The table below records the choice, with every run that it took, over seeds 1 to
    * - scan, tight
      - the reference
      - 80.4 s
-   * - scan, 10 ns, ``abstol=1e-10 vntol=1e-5`` (chosen)
+   * - scan, 10 ns, ``abstol=1e-10 vntol=1e-5`` (before)
      - the same bits and misreads in all 15 readouts. Levels within 0.60 mV
      - 24.2 s
    * - scan, 5 ns, ``abstol=1e-10 vntol=1e-5``
@@ -204,6 +206,21 @@ The table below records the choice, with every run that it took, over seeds 1 to
    * - scan, 10 ns, ``reltol=3e-4 abstol=1e-10 vntol=1e-5``
      - the same bits and misreads. Levels within 0.21 mV
      - 28.5 s
+   * - scan, 10 ns, ``reltol=2e-4 abstol=1e-10 vntol=1e-5``
+     - the same bits and misreads. Levels within 0.100 mV
+     - 36.1 s
+   * - scan, 10 ns, ``reltol=1e-4 abstol=1e-10 vntol=1e-5``
+     - the same bits and misreads. Levels within 0.066 mV
+     - 51.4 s
+   * - scan, 5 ns, ``reltol=2e-4 abstol=1e-10 vntol=1e-5`` (chosen)
+     - the same bits and misreads. Levels within 0.073 mV
+     - 26.7 s
+   * - scan, 5 ns, ``reltol=1e-4 abstol=1e-10 vntol=1e-5``
+     - the same bits and misreads. Levels within 0.037 mV
+     - 41.6 s
+   * - scan, 2 ns, ``abstol=1e-10 vntol=1e-5``
+     - 1 bit differs, the misreads are the same. Levels within 0.077 mV
+     - 37.6 s
    * - settle, 2 ns, ngspice's defaults (before)
      - ``t_settle_ns`` within 2.3 ns of 19.1 ns allowed, ``tau_ratio`` within 0.0051 of 0.0078
      - not counted
@@ -238,11 +255,63 @@ The table below records the choice, with every run that it took, over seeds 1 to
      - ``threshold_mv`` within 0.252 mV of 0.293 mV
      - 18.6 s
 
+The scan deck's choice was made twice. The first kept the bits and the misreads and let the levels move by 0.60 mV. The ID scan asks for levels within 0.1 mV as well, and the second choice holds them there. Its rows from 10 ns with ``reltol=2e-4`` on ran against a tight run of the deck that also prints the range of X, 90.8 s of CPU a sample. The CPU a sample of those rows shifts with the load of the machine, so the choice among the settings that passed took the costs side by side below, at tt with seed 1, each deck in turn on one core while other runs used the other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scan deck settings
+     - CPU of one readout, in rounds
+     - Mean
+   * - 10 ns, ``abstol=1e-10 vntol=1e-5`` (before)
+     - 23.4 s, 20.2 s, 21.6 s, 24.6 s, 23.7 s
+     - 22.7 s
+   * - 10 ns, ``reltol=2e-4 abstol=1e-10 vntol=1e-5``
+     - 27.5 s, 30.6 s
+     - 29.1 s
+   * - 5 ns, ``reltol=2e-4 abstol=1e-10 vntol=1e-5`` (chosen)
+     - 32.4 s, 30.9 s, 27.7 s
+     - 30.3 s
+   * - 10 ns, ``reltol=1e-4 abstol=1e-10 vntol=1e-5``
+     - 33.0 s, 33.5 s, 33.9 s, 33.0 s
+     - 33.3 s
+   * - 5 ns, ``reltol=1e-4 abstol=1e-10 vntol=1e-5``
+     - 37.8 s, 32.9 s, 32.3 s
+     - 34.3 s
+
+The setting at 10 ns with ``reltol=2e-4`` is the cheapest, but it moves a level by 0.100 mV, the whole allowance to four digits. The chosen setting keeps a quarter of the allowance and costs 1.34 times the readout before.
+
 The settle bench takes 5 ns although 10 ns held the tight run's figures too. The settle tests drive the deck's own measurement with a synthetic tail, a pure 10 ns time constant, and at 10 ns that tail read ``tau_ns`` up to 14% off and ``t_settle_ns`` 3.1 ns short, where at 5 ns it read ``tau_ns`` within 4% and ``t_settle_ns`` 0.6 ns short. The tests themselves run that tail at 2 ns, under which their cases were made.
 
 The commands were ``anaprint tolerance DECK --seeds 1-5`` with the deck's settings in the design file, or with ``--try`` for each setting tried. The threshold bench is the one deck that the choice made finer. Its search ends 0.25 mV wide, so one trial decided the other way moves ``threshold_mv`` by up to 0.25 mV, which is most of the allowance, and only a tighter ``reltol`` kept every move inside it. A reference run at 2 ns read one bit at tt with seed 3 otherwise than the tight run. That bit has no row.
 
-The phases and the selects stay PWL sources, written with times of twelve significant digits, so that edges which fall together, such as those of REG and REG_N or of a column and a row at an address step, share their time points. PULSE sources were tried for the phases and the selects. The pulses of a column (eight bits) and of a row (sixty-four bits) put edges that fall together a few ulps apart, and ngspice stopped on a time step too small at 6.47 us in the tight run. With PULSE phases and PWL selects, the scan deck at 10 ns and ngspice's defaults read 7 bits of 6 readouts (seeds 1 and 2) otherwise than the tight run, where the PWL deck read none, and at 20 ns with ``reltol=3e-3 trtol=30 chgtol=1e-13 abstol=1e-10 vntol=1e-5`` it read 65 bits of 15 readouts otherwise, steps of 293 mV among them. That run had PULSE phases as well, so the two causes are not told apart, but the looser tolerances that a run of 10 bits had passed do not hold over whole readouts.
+The decks write their phases and selects as PWL sources, with times of twelve significant digits, so that edges which fall together, such as those of REG and REG_N or of a column and a row at an address step, share their time points. The scan deck writes them as PULSE sources instead, one line a source, so that the deck reads in one screen. The other decks follow when they are next changed.
+
+A first try of PULSE sources failed. Printed to twelve digits, the pulses of a column (eight bits) and of a row (sixty-four bits) put edges that fall together up to 10 as apart, and ngspice stopped on a time step too small at 6.47 us in the tight run. With PULSE phases and PWL selects, the scan deck at 10 ns and ngspice's defaults read 7 bits of 6 readouts (seeds 1 and 2) otherwise than the tight run, where the PWL deck read none, and at 20 ns with ``reltol=3e-3 trtol=30 chgtol=1e-13 abstol=1e-10 vntol=1e-5`` it read 65 bits of 15 readouts otherwise, steps of 293 mV among them. That run had PULSE phases as well, so the two causes are not told apart, but the looser tolerances that a run of 10 bits had passed do not hold over whole readouts.
+
+The scan deck's pulses now put every time on a 1 fs grid, so that a delay plus widths and periods equals the delay of the edge that falls with it in the deck's decimals, and a test holds them equal. The edges of all 65 bits lie within 0.002 ps of the PWL deck's. The runs below compared the PULSE deck with its own tight run over seeds 1 to 5 at the three corners, before the deck printed the range of X. The two tight runs, PULSE and PWL, read the same bits and misreads in all 15 readouts, with levels within 0.006 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PULSE scan deck, settings
+     - Against its tight run
+     - CPU a sample
+   * - 10 ns, ``abstol=1e-10 vntol=1e-5``
+     - 18 bits of 7 readouts differ, and their misreads too. Levels within 0.6 mV
+     - 19.8 s
+   * - 10 ns, ``reltol=1e-4 abstol=1e-10 vntol=1e-5``
+     - the same bits and misreads. Levels within 0.066 mV
+     - 34.2 s
+   * - 5 ns, ``reltol=2e-4 abstol=1e-10 vntol=1e-5`` (chosen)
+     - the same bits and misreads. Levels within 0.073 mV
+     - 31.1 s
+   * - 2 ns, ``abstol=1e-10 vntol=1e-5``
+     - the same bits and misreads. Levels within 0.088 mV
+     - 31.2 s
+
+At the chosen settings the PULSE deck reads the same as the PWL deck, and side by side at tt with seed 1 on one core it took 31.5 s and 32.1 s of CPU against 28.8 s and 32.1 s for the PWL deck. At 10 ns with ngspice's default ``reltol`` it does not. In a rerun of ff_cold with seed 2, the PULSE deck stepped over 14 of the 1036 ends of a rise, where the PWL deck has a time point on every corner, and each of the 5 bits that it read wrongly had the end of its latch rise skipped. A PULSE deck can therefore lose edges where a PWL deck keeps them, and any change of its settings needs ``anaprint tolerance`` again. The shipped scan deck, with its pulses and the range of X, passed ``anaprint tolerance scan --seeds 1-5`` once more at the chosen settings, with the same bits and misreads in all 15 readouts and levels within 0.073 mV, against a tight run of its own.
+
 
 
 Cost of a run
@@ -410,7 +479,27 @@ The longer step takes two thirds of the points out of the flat parts, settling a
 Budget of a sign-off run
 ------------------------
 
-The table counts CI on two cores in the order in which ``.ci/run`` and ``signoff run`` take the work, from the cost of each run measured here, as if the two cores were always busy. The costs are CPU seconds at tt with seed 1 on idcore's or idfront's schematic, the mean of two or three rounds in which each deck ran in turn with the deck before on one core. Other runs filled five more cores of the eight, except for the scan and settle decks, which ran on an otherwise idle machine (the ID core guide gives the scan deck's rounds). You repeat a timing with the standalone deck that ``anaprint run DECK --corner tt --seeds 1`` leaves in its run folder, timed with ``/usr/bin/time ngspice -b run.sp``.
+``.ci/run`` prints its wall time. On a clean clone of the ID scan's landing, run under ``taskset -c 0,1`` so that it had two cores, it took 2879 s, or 48.0 minutes. The unit tests' seconds and each check's come from that run's log, and the set-up, the builds and the second simulation share the remaining 63 s by their own log lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step, in CI's order
+     - Minutes on two cores
+   * - set-up, netlists and the unit tests (``make test``, whose tests took 309 s)
+     - 5.4
+   * - benches and layouts, lock, DRC, LVS and extraction of idfront
+     - 0.6
+   * - the specification's benches (settle, offset, reference, threshold, headroom and the ID scan's 60 readouts)
+     - 26.0
+   * - the faults (cap_shorted's own 60 readouts, mux_quarter_width and load_open)
+     - 15.4
+   * - ``make idscan-second``, two readouts through ``signoff sim``
+     - 0.6
+   * - total
+     - 48.0
+
+The ID scan's three corner commands spent about 16 minutes of the specification's 26, and cap_shorted about as much of the faults' 15.4. ``signoff`` runs the fault's copy although bit_flips is open while idcore has no layout, so those minutes buy no catch until then. The costs a run of the other decks are those measured below, at tt with seed 1 on idcore's or idfront's schematic, the mean of two or three rounds in which each deck ran in turn with the deck before on one core. You repeat a timing with the standalone deck that ``anaprint run DECK --corner tt --seeds 1`` leaves in its run folder, timed with ``/usr/bin/time ngspice -b run.sp``.
 
 .. list-table::
    :header-rows: 1
@@ -440,34 +529,8 @@ The table counts CI on two cores in the order in which ``.ci/run`` and ``signoff
      - 1.8 s
      - 1.8 s
    * - scan, one readout
-     - 60 for the ID scan, 60 for cap_shorted
+     - 60 for the ID scan, 60 for cap_shorted, 2 for the second simulation
      - 33.3 s
-     - 22.3 s
+     - 30.3 s
 
-The threshold bench became dearer, as its tolerance had to tighten. The last CI run before these settings took 10.0 minutes for the specification's benches against 8.5 minutes counted this way, because signoff runs the settle bench on the extracted idfront and adds its own work, so the count below raises the benches' share by that ratio, 1.17.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step, in CI's order
-     - Minutes on two cores
-   * - set-up, netlists and the unit tests (``make test``, whose tests took 219 s under ``taskset -c 0,1``)
-     - 4.0
-   * - benches and layouts, lock, DRC, LVS and extraction of idfront
-     - 0.6
-   * - the specification's benches as they stand (settle, offset, reference, threshold, headroom)
-     - 8.5
-   * - the ID scan, 60 readouts of the extracted idcore at the plan's 25 s
-     - 12.5
-   * - cap_shorted, its own 60 readouts at 25 s
-     - 12.5
-   * - the other faults (mux_quarter_width, load_open, guard_ring_missing)
-     - 0.5
-   * - builds, extraction and LVS of idcomp, idbias, idcore and idtile, which the plan counts at about 15 core-minutes
-     - 7.5
-   * - three readouts of the extracted tile at 90 s
-     - 2.3
-   * - total
-     - 48.4
-
-The two sets of 60 readouts are half the count, and the 25 s a readout is the plan's target for the extracted idcore, which is not built yet. Its schematic takes 22.3 s. The extraction adds nodes and capacitances, so the extracted readout will cost more than the schematic's, and the count stays under 50 minutes only while it costs no more than 25 s, about 12% over the schematic's.
+The scan deck's cost is that of its second choice (section Deck settings), 1.34 times the 22.7 s of its first. The parts still to come add, by the plan's counts, the builds, extraction and LVS of idcomp, idbias, idcore and idtile (about 7.5 minutes on two cores), three readouts of the extracted tile at 90 s (2.3 minutes) and the guard-ring fault's GDS build. That brings CI to about 58 minutes with readouts at the schematic's cost. An extracted readout that costs 1.12 times the schematic's adds about 3.7 minutes more, so the count passes 60 minutes once idcore is extracted unless a lever comes first. The levers left, in the plan's order, are the readout's cost (the latch cycle is a third of it, and a longer step no longer helps) and then the rate.

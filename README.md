@@ -40,7 +40,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` counts as signed off. `SI
 | `.venv/bin/anaprint headroom --crossings --seeds 2001-2200` | runs the headroom bench over mismatch samples at the corners, and with `--crossings` at the design file's crossings too, and prints each corner's least margin, the samples under the project's 50 mV and the spread of VREF (see `doc/idcore.rst`) |
 | `.venv/bin/anaprint tolerance scan --seeds 1-5` | runs a deck that runs many times (scan, settle, reference or threshold) with its settings from the design file and with the tight ones, over the corners and seeds, and fails where a figure moves more than the runner guide allows; `--try KEY=VALUE` tries another setting (see `doc/runner.rst`) |
 | `.venv/bin/anaprint profile` | counts the time points, the Newton iterations and the analysis time of one readout of the scan deck at tt, phase by phase of a bit (see `doc/runner.rst`) |
-| `.venv/bin/anaprint idscan` | reads the ID of idcore's schematic for the design file's 20 seeds at every corner with the scan bench, and prints the misreads, the flips against tt, the flips that ideal comparisons of the same levels give, and the least Hamming distance (see `doc/idcore.rst`) |
+| `.venv/bin/anaprint idscan` | reads the ID of idcore's schematic for the design file's 20 seeds at every corner with the scan bench, and prints the misreads, the flips against tt, the flips that ideal comparisons of the same levels give, the least and mean Hamming distance and the range of the preamplifier input (see `doc/idcore.rst`) |
+| `make idscan-second` | runs the scan deck alone through `signoff sim` for seeds 1 and 2 at tt, and checks that it gives the same IDs, bit for bit, as the ID scan of the last `signoff run`. CI runs it after the sign-off |
 
 The sizes file, which the sizing run writes, holds every design variable. `designs/idtile/idtile.yaml` holds the specification table, the bounds that the sizes are checked against, the corners, the crossings of the specification's ranges where the preamplifier's input window is narrowest, the time steps and simulator options of every transient deck, and the optimiser's seed, counts and margins, and `doc/report.md` says how the sizes were chosen. A missing, misspelt or out-of-range entry stops the build with a message that names it. The files under `cells/` and the decks under `benches/` are generated, so change the sizes and run `make netlist bench` rather than editing them. CI rebuilds them and fails where the committed copies differ.
 
