@@ -8,7 +8,7 @@ INSTALLED := $(VENV)/installed
 # fall back to the machine's python3 on a fresh clone, before setup has made the environment.
 PY := $(VENV)/bin/python
 
-.PHONY: all setup size netlist bench vdsat layout signoff idscan-second test clean
+.PHONY: all setup size netlist bench vdsat layout guardring signoff idscan-second test clean
 
 # Run the steps of one call in order, since the sizing run rewrites what the views are built from
 .NOTPARALLEL:
@@ -36,6 +36,10 @@ bench: $(INSTALLED)
 
 layout: netlist
 	$(PY) -m anaprint.cli layout
+
+# Guard-ring check of the comparator's built GDS
+guardring: $(INSTALLED)
+	$(PY) -m anaprint.guardring build/gds/idcomp.gds --cell idcomp
 
 # VDSAT of the preamplifier at every corner and crossing, which the headroom bench reads
 vdsat: netlist

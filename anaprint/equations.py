@@ -761,42 +761,50 @@ def area(sizes: dict) -> dict:
     return {"width_um": width, "height_um": height, "area_um2": width * height}
 
 
-# Estimate of the comparator's and the bias generator's area until their layout generators
-# exist: each device and capacitor with the room that its contacts and spacing take, and the
-# whole doubled for wiring and the guard ring
-DEVICE_EXTRA_UM = (1.0, 1.5)
-CAPACITOR_EXTRA_UM = 1.2
-RESISTOR_EXTRA_UM = (2.0, 1.5)
-WIRING_FACTOR = 2.0
-LOGIC_DEVICES = 24
+# Extents of the drawn idcomp, in um, measured on Magic builds of its layout generator at the
+# shipped sizes and at four variants (doc/models.rst). The capacitors stand in one row, which sets
+# the width, and each of the four device rows is as tall as its widest device.
+COMPARATOR_WIDTH_EXTRA_UM = 22.32
+COMPARATOR_HEIGHT_EXTRA_UM = 32.04
 
 
-def comparator_devices(sizes: dict, kit: kits.Kit) -> list[tuple[float, float]]:
-    comparator, bias = sizes["comparator"], sizes["bias"]
-    cell = (sizes["array"]["cell_width_um"], sizes["array"]["cell_length_um"])
-    least = (kit.device("nfet").min_width_um, kit.device("nfet").min_length_um)
-    short = least[1]
-    return ([(comparator["pair_width_um"], comparator["pair_length_um"])] * 2
-            + [(comparator["mirror_width_um"], comparator["mirror_length_um"])] * 2
-            + [(comparator["tail_width_um"], cell[1])] + [(comparator["switch_width_um"], short)] * 3
-            + [(comparator["latch_input_width_um"], comparator["latch_input_length_um"])] * 3
-            + [(comparator["latch_width_um"], short)] * 4
-            + [least] * LOGIC_DEVICES
-            + [(bias["reference_width_um"], cell[1])])
+def comparator_rows(sizes: dict, kit: kits.Kit) -> list[float]:
+    """The widest device of each of idcomp's four device rows, from the capacitors up."""
+    comparator = sizes["comparator"]
+    least = kit.device("nfet").min_width_um
+    return [max(comparator["pair_width_um"], comparator["tail_width_um"]),
+            max(comparator["mirror_width_um"], comparator["switch_width_um"]),
+            max(comparator["latch_input_width_um"], comparator["latch_width_um"], least),
+            max(comparator["latch_width_um"], kit.device("pfet").min_width_um)]
+
+
+def comparator_extent(sizes: dict) -> dict:
+    kit = kits.get(sizes["kit"])
+    comparator = sizes["comparator"]
+    sides = [comparator["sampling_side_um"], comparator["shunt_side_um"]] * 2 + [comparator["output_side_um"]] * 2
+    width = sum(sides) + COMPARATOR_WIDTH_EXTRA_UM
+    height = max(sides) + sum(comparator_rows(sizes, kit)) + COMPARATOR_HEIGHT_EXTRA_UM
+    return {"width_um": width, "height_um": height, "area_um2": width * height}
+
+
+# Extents of the drawn idbias, in um, measured the same way. The divider's units stand side by
+# side, and the straight reference resistor sets the height.
+BIAS_WIDTH_EXTRA_UM = 3.78
+BIAS_UNIT_PITCH_UM = 0.83
+BIAS_HEIGHT_EXTRA_UM = 6.395
+
+
+def bias_extent(sizes: dict) -> dict:
+    bias = sizes["bias"]
+    units = bias["divider_upper_units"] + bias["divider_lower_units"]
+    width = BIAS_WIDTH_EXTRA_UM + units * BIAS_UNIT_PITCH_UM
+    height = max(bias["reference_length_um"], bias["divider_unit_length_um"]) + BIAS_HEIGHT_EXTRA_UM
+    return {"width_um": width, "height_um": height, "area_um2": width * height}
 
 
 def comparator_area(sizes: dict) -> float:
-    kit = kits.get(sizes["kit"])
-    comparator, bias = sizes["comparator"], sizes["bias"]
-    devices = sum((width + DEVICE_EXTRA_UM[0]) * (length + DEVICE_EXTRA_UM[1])
-                  for width, length in comparator_devices(sizes, kit))
-    sides = [comparator["sampling_side_um"], comparator["shunt_side_um"]] * 2 + [comparator["output_side_um"]] * 2
-    capacitors = sum((side + CAPACITOR_EXTRA_UM) ** 2 for side in sides)
-    units = bias["divider_upper_units"] + bias["divider_lower_units"]
-    lengths = [bias["reference_length_um"]] + [bias["divider_unit_length_um"]] * units
-    resistors = sum((length + RESISTOR_EXTRA_UM[0]) * (sizes["load"]["width_um"] + RESISTOR_EXTRA_UM[1])
-                    for length in lengths)
-    return WIRING_FACTOR * (devices + capacitors + resistors)
+    """The drawn area of the comparator and the bias generator together."""
+    return comparator_extent(sizes)["area_um2"] + bias_extent(sizes)["area_um2"]
 
 
 def core_supply_current(fit: Fit, corner: str, sizes: dict, cell_a: float) -> float:

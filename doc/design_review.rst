@@ -118,7 +118,7 @@ These came from the settle bench on the schematic and the extracted idcore, in t
 Second review round
 -------------------
 
-The plan went through a second round of review after the first landing, on the corrected settling model, the equation models, the runner, the idfront and idbias cells, a faster rate with a recounted budget, and the optimiser. The round's five findings are entered here as the plan gives them, with what covers each. The runner, the equation models, the settle bench's fixes, the optimiser and the comparator's schematic with its benches are built, so findings 10 to 13 are covered. The test of finding 14 belongs to the comparator's layout, a later part.
+The plan went through a second round of review after the first landing, on the corrected settling model, the equation models, the runner, the idfront and idbias cells, a faster rate with a recounted budget, and the optimiser. The round's five findings are entered here as the plan gives them, with what covers each. The runner, the equation models, the settle bench's fixes, the optimiser, the comparator's schematic with its benches, its layout and the guard-ring check are built, so findings 10 to 14 are covered.
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +153,7 @@ The plan went through a second round of review after the first landing, on the c
      - The comparator has a p-tap ring on VSS and an n-tap ring in n-well on VDD. A check for a closed tap ring that encloses the devices still passes when the p-tap ring is gone.
      - medium
      - The guard-ring check finds each ring by its own implant, well and net, and fails when either is open or missing.
-     - Later part, the comparator's layout and the guard-ring check with its two test copies (``unbuilt:guardring``, ``unbuilt:idcomp``).
+     - Built. ``make guardring`` finds each ring by its own tap, implant and well and by its net, and CI runs it on the built idcomp. Its tests make copies of the generator's GDS without each ring, with a gap in each, with each ring on the other supply and with a device outside the rings, and each fails. The guard_ring_missing fault, which leaves both rings out of the generator, fails it with "guard ring missing" (ID core guide, section "Guard-ring check").
 
 The reviewer also noted that the kit's other res_xhigh_po model, outside the combined library, reads 80.5 kOhm at 27 C against the combined library's 103 kOhm. The corner-crossing study scales every res_xhigh_po of the tile to 0.78 for that reason, as well as to 0.88 and 1.11, and is not run yet (``unbuilt:crossings``).
 
@@ -225,6 +225,8 @@ The shorted sampling capacitor
 A copy of idcore's schematic with the sampling capacitor replaced by a short from LD to the preamplifier input ran the scan bench for mismatch seed 1 at the three corners, at the shipped sizes. Its tt ID held 22 ones in 64 bits, so about a third of that seed's levels lay above the preamplifier's trip point. Against its own tt ID, the shorted copy flipped 2 bits (3.1%) at ss_hot and 1 bit (1.6%) at ff_cold, under the specification's 8%, while the intact copy flipped none. For this seed the cap_shorted fault would therefore pass the bit_flips row. Its tt ID differed from the intact copy's tt ID in 21 bits.
 
 The cap_shorted fault of ``signoff/idtile.toml`` now joins the two plates with a 1 ohm resistor in the netlist generator of the fault's copy, and the ID scan judges it over seeds 1 to 20 of the design file. In the run ``signoff run signoff/idtile.toml --only faults`` of the ID scan's landing, the copy flipped 5 bits at ss_hot and 10 at ff_cold, at worst 2 bits of one seed (3.1%), with no misread and a least distance of 21 bits. The ideal comparisons of its own levels flipped 5 and 9 bits. The intact design in the same landing flipped 1 bit at each corner. The bit_flips row therefore does not catch the fault. With the plates joined, storage pulls LD itself toward VREF through the storage switch, LD ends storage between 1.07 V and 1.44 V in the three of its readouts whose levels were read, and each bit compares the cell's level with that blend. This still gives an ID from the cells' mismatch that holds over the corners. The design is not changed to make the fault fail, and the fault stays under ``idtile:faults`` with this run as its reason.
+
+With the comparator laid out, the fault's patch also joins the plates in the layout generator, with a metal 4 strap from the sampling capacitor's top plate to its bottom plate's contact, and the fault's build now remakes the layout. A Magic extraction of the patched copy's idcomp showed the capacitor with both terminals on LD. The ID scan still runs on idcore's schematic, so the layout part takes effect once idcore's extraction is simulated.
 
 Findings of the comparator's landing
 ------------------------------------
@@ -401,7 +403,7 @@ The plan went through a fourth round of review after the landing of the comparat
      - The layout rule put X, XR, OUT and OUTR on metal 1 or 2 under no digital wire, but a MIM's top plate contacts only metal 4, and one metal 5 line across X's plate moves X by about 12 mV on an edge.
      - medium
      - The four nets reach their plates on metal 4 with the same routing on both sides, and no digital wire runs on metal 3 to 5 over any MIM of idcomp.
-     - Not built. The rule belongs to idcomp's layout (``unbuilt:idcomp``), and the threshold bench on the extracted idcomp and idcore comes with it.
+     - Built in idcomp's layout. X, XR, OUT and OUTR reach their top plates on metal 4, X and XR are routed as mirror images (``test_comparator_inputs_are_routed_as_mirror_images``), and no metal 3 or metal 5 of the top cell, nor any metal 4 but the capacitors' own pins, lies over a MIM (``test_no_wire_crosses_a_capacitor``). The threshold bench on a stand-in of idcore with the extracted idcomp read +4.9 mV nominal at tt against -1.3 mV on the schematic (ID core guide, section "Extracted comparator in the threshold and offset benches"). The row is met or listed on idcore's extraction in the next part.
    * - 23
      - The first stage had no feasible region once the window joined it: the VREF branch had no area variables, the mirror's size was no variable, and the models were fitted at the three 1.8 V corners only.
      - medium

@@ -3,7 +3,7 @@ The ID core
 
 The ID core, idcore, is the analog core of the die-identification tile. It joins three parts. The front, idfront, holds 64 nfet_01v8 cells with a shared gate bias, a two-level transmission-gate mux that connects one cell's drain at a time to the load node LD, and a res_xhigh_po load from VDD to LD. Because every cell's threshold differs, LD settles at a new random level for every address. The gate-bias generator, idbias, gives the cells' gate bias VG and the comparator's reference VREF. The comparator, idcomp, stores the level of each address, decides at the next address whether LD rose, and gives that decision on DOUT.
 
-In this release idcore exists as a schematic only, ``cells/idcore.spice``. Its layout and the comparator's guard ring come in part 4. idfront keeps its own layout, ``build/gds/idfront.gds``.
+In this release idcore exists as a schematic, ``cells/idcore.spice``, and its own layout comes next. idfront, the bias generator idbias and the comparator idcomp have their layouts under ``build/gds/``, and the comparator has its two guard rings.
 
 Ports
 -----
@@ -298,6 +298,13 @@ An operating point of idbias on its own at the shipped sizes, nominal in ngspice
 
 Because the kit's res_xhigh_po model carries no drift with temperature in ngspice (see Settling), these levels show none of the resistors' drift either, and VREF would keep its ratio under any drift that all the units share. The equation model of the bias generator's supply current gives 11.1 uA at tt.
 
+Layout of the bias generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make layout`` draws idbias with ``anaprint/layout/bias.py`` and writes ``build/gds/idbias.gds``. The reference resistor stands at the left as one straight res_xhigh_po inside its own p-tap guard ring, drawn as the front's load is, and the diode-connected reference nfet sits at its foot on the VG line. The divider's 11 units stand side by side in one guard ring, so that their gradients cancel. The shorter chain is spread evenly over the row and mirrored about its middle, so that both chains share one centroid, and today's order from the left is L U L L L U L L L U L, where U is a unit above VREF and L one below it. Metal links join the units in series, with VREF at the tap between the two chains. VDD runs on a metal 2 rail across the top and VSS on a p-tap rail along the bottom, which ties both guard rings and the nfet's source, so VSS is the only substrate tie. The four ports are labelled inside the cell, VDD on metal 2 and VSS, VG and VREF on metal 1.
+
+idbias is clean in the kit's DRC, matches its schematic in LVS with its 13 devices and 4 ports, and extracts, in ``signoff run signoff/idtile.toml --only drc,lvs,pex``, which drew 356.5 um2 (12.91 um by 27.615 um). The straight reference resistor sets the height, so about 10 um by 14 um under the divider stays empty, and the divider's row has no dummy units at its ends.
+
 Comparator
 ----------
 
@@ -351,6 +358,127 @@ The sizing run's variables in the comparator are the sampling and shunt capacito
      - the kit's smallest devices, as they carry logic levels only
 
 In the comparator's first trial, without capacitors on the latch's inputs, the latch's kick into the high-impedance OUT gave an offset of about 300 mV at OUT, and a transient of 18 bits at tt latched two steps, of -13 mV and -23 mV, wrongly. With them, every step of that transient was right. The design review records how the comparator of this landing was found, in its section "Runs of findings 15 and 16".
+
+Layout of the comparator
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make layout`` draws idcomp from the sizes with ``anaprint/layout/comp.py`` and writes ``build/gds/idcomp.gds``. Every transistor and capacitor comes from Magic's sky130 device generators. The generator reads the devices, their sizes and their nets from the netlist writer's own lines, so the layout and ``cells/idcomp.spice`` cannot drift apart, and it stops with a message that names a device that no row places.
+
+The comparator stands in five rows, which the table lists from the bottom. The capacitors sit farthest from the logic, and the two halves of the preamplifier are mirror images about one vertical axis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices, left to right
+   * - capacitors
+     - OUTR's, X's shunt, C_s, then XR's copy of C_s, XR's shunt and OUT's, each XR-side capacitor drawn flipped
+   * - preamplifier
+     - the pair's X device, the tail, the pair's XR device, flipped
+   * - mirror and storage
+     - the mirror's diode, the VREF-to-X switch, the OUT-to-XR switch, flipped, the mirror's output device, flipped, and the OUT-to-OUTR switch
+   * - latch and register, nfets
+     - the latch's cross-coupled and input devices, the buffer inverters, the NOR2 gates, the register, keeper and output inverter
+   * - latch and register, pfets
+     - the same gates' pfets and the latch's reset pfets
+
+Each transistor row has its gate contacts below its devices and a tap rail above them, a p-tap on VSS over nfets and an n-tap in the row's n-well on VDD over pfets. Every gate, and every source or drain that is not on the row's supply, leaves on its own metal 2 stub up to a metal 3 track in the channel above the row, and the supply's sources and drains join the rail on metal 1. The capacitors' plates leave upward on metal 4 into the first channel, so X, XR, OUT and OUTR reach their top plates on metal 4, with the same routing on both halves. A net that has pins in more than one channel, and each supply, runs on a metal 4 trunk between its tracks. X and XR take their trunks and tracks first, at mirrored places, and the generator prints both in its log so that a test can hold them to each other. A VSS track runs next to theirs over their whole span as a shield, the mirror-and-storage row leaves 0.6 um more on its axis so that X's and XR's tracks can share one line, the STORE_N track reaches as far on both sides of the axis, and the three storage switches take their STORE_N pins out beside their drains, away from X, XR and OUTR. Each of these came from the stand-in runs below. No track or trunk runs over a capacitor, so no digital wire lies on metal 3 to 5 over a MIM. The supplies' trunks drop onto the guard rings.
+
+A closed p-tap ring on VSS and, outside it, a closed n-tap ring in an n-well ring on VDD surround every device. Each ring is contacted through li and mcon to a metal 1 ring, and the VSS and VDD labels sit on those metal 1 rings. The other ports are labelled on their metal 3 tracks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - idcomp area
+     - 2209.6 um2 (46.10 um by 47.93 um)
+   * - devices
+     - 39 transistors and 6 MIM capacitors
+   * - p-tap ring, inner edge
+     - -21.47 um to 21.47 um by -1.0 um to 43.77 um, 1922.4 um2
+   * - n-tap ring, inner edge
+     - -22.46 um to 22.46 um by -1.99 um to 44.76 um, 2100.0 um2
+
+idcomp is clean in the kit's DRC (KLayout and Magic), matches its schematic in LVS with pins and device sizes, and extracts, in ``signoff run signoff/idtile.toml --only drc,lvs,pex``, which printed the area. The ring figures are those that the guard-ring check printed on that GDS, and they equal the generator's own placement numbers, which Magic's log ``build/layout/idcomp.log`` prints (``test_second_look_against_the_generator``). The equation models guide gives the area model and its variants.
+
+Extracted comparator in the threshold and offset benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before idcore is laid out whole, the offset and threshold benches ran at tt on a stand-in of idcore that keeps the schematics of idfront and idbias and holds the extraction of idcomp, ``signoff extract signoff/idtile.toml idcomp``, in place of its schematic, beside the same benches on idcore's schematic. The runs were ``signoff sim signoff/idtile.toml offset --corner tt`` and ``signoff sim signoff/idtile.toml threshold --corner tt`` with ``--samples 0`` for the nominal rows and ``--samples 5``, in copies of the project outside the repository. signoff builds idcore's netlist from the copy of idcomp inside ``cells/idcore.spice``, so the stand-in replaced that copy too, and its netlists held the extracted comparator with its 190 wiring capacitors while idfront and idbias stayed the same as the schematic's. These runs are outside CI, and only tt ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - idcore's schematic
+     - Stand-in with the extracted idcomp
+   * - residual_offset_mv
+     - 3.742
+     - 5.358
+   * - residual_ratio
+     - 1.84
+     - 2.63
+   * - threshold_mv, nominal, after a rise and after a fall
+     - -0.998 and -1.257
+     - 4.804 and 4.922
+   * - threshold_mv, samples 1 to 5
+     - -2.321 to -0.749
+     - 3.509 to 7.294
+   * - memory_mv, samples 1 to 5
+     - 0.008 to 0.286
+     - 0.102 to 0.418
+
+On the extraction the threshold moves by about +6 mV at LD and the residual offset on X rises by 1.6 mV, so the stand-in misses the threshold_mv row on 3 of its 5 samples and the offset_model row. The threshold is this sensitive because 1 mV at LD is about 0.6 mV between X and XR, which a difference of 0.03 fF in a coupling from a 1.8 V edge makes on 82 fF. Taking groups of the extracted coupling capacitors out of the stand-in's netlist split the nominal move. Those to OUT and OUTR make about 5 mV of it, of which OUT to XR, 1.46 fF against 0.61 fF from VREF to X, makes 2 mV, and STORE_N, which reaches OUT with 1.57 fF and OUTR with 1.14 fF, most of the rest. With no wiring capacitor on X, XR, OUT or OUTR the threshold read -1.75 mV, near the schematic's.
+
+The layout got to these figures in steps, each measured with the same nominal runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - threshold_mv, nominal
+     - residual_offset_mv
+   * - rows centred as wholes, with trunks where the other nets left room
+     - -25.4
+     - 32.9
+   * - the symmetric devices of each row centred on one axis, and X's and XR's trunks and tracks taken first at mirrored places
+     - 6.7
+     - 13.3
+   * - the storage switches' STORE_N pins beside their drains, the STORE_N track as long on both sides and a VSS track beside X's and XR's
+     - 6.9
+     - 5.7
+   * - 0.6 um more on the mirror-and-storage row's axis, so that X's and XR's tracks share one line
+     - 4.9
+     - 5.4
+
+In the first layout, X's trunk had been pushed 5.5 um into XR's half, and X took 1.37 fF from STORE_N against XR's 0.52 fF. The next issue, which lays out idcore whole, meets the threshold and offset rows on its extraction or lists them with their causes. The couplings from OUT to XR and from STORE_N to OUT and OUTR are what is left to balance.
+
+Guard-ring check
+~~~~~~~~~~~~~~~~
+
+``make guardring`` runs ``python -m anaprint.guardring build/gds/idcomp.gds --cell idcomp``, the project's check of the comparator's two rings, in KLayout Python. CI runs it after ``make layout`` and fails when it fails. ``--cell`` takes a cell name, which the check finds anywhere in the GDS's hierarchy, or a path of cell names such as ``idtile/idcore/idcomp``.
+
+The check flattens the cell and counts its devices, each gate finger (poly over diffusion), each MIM capacitor and each poly resistor. It then finds each ring by its own layers, because a check for any closed tap ring still passes when the p-tap ring is gone and the n-tap ring remains (design review, finding 14).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Layers
+     - Net
+   * - p-tap ring
+     - tap and p+ implant, outside n-well
+     - VSS, and not VDD
+   * - n-tap ring
+     - tap and n+ implant, inside n-well
+     - VDD, and not VSS
+
+A ring is the merged tap shape of its kind whose hole holds the most devices, and more than half of them, so that a tap rail or a well tap inside the rings is not taken for it. Each ring must be closed, hold every device, carry licon with li, mcon and metal 1 on its net, and sit on its own net. The check takes the nets from KLayout's netlist extraction through the taps, the contacts and the metal stack, with the labels that Magic writes.
+
+The check prints, for each ring, its layers, whether it is closed, its inner box, the area it encloses, the devices inside it, its net and its contacts. Its last line is ``guardring: pass`` or one ``guardring: FAIL`` line that names the failure. An absent or open ring fails with ``guard ring missing``. The exit status is 0 on a pass, 1 when the layout fails and 2 when the check cannot run, for a missing, empty or unreadable GDS, a missing cell or a layer that the GDS does not have.
+
+The guard_ring_missing fault of ``signoff/idtile.toml`` leaves both rings out of the generator, and the check catches it. The check's tests make their cases from the generator's own GDS, never from a committed one: each ring left out, a gap cut through each ring, each ring relabelled to the other supply, a metal link from one ring's net to the other's, a ring without contacts, a gate drawn outside the rings, an empty, a garbled and a missing file, and the clean cell, in its own GDS and placed in a larger top.
 
 Offset and reference
 --------------------
@@ -468,7 +596,7 @@ Every trial prints the first four figures below, each search the threshold of it
    * - memory_mv
      - the distance between the two
 
-The threshold bench feeds the project's threshold_mv row. These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes, 5 mismatch samples at each corner, with the post model's hand figures beside them.
+The threshold bench feeds the project's threshold_mv row. These figures come from ``signoff sim signoff/idtile.toml threshold --samples 5`` on idcore's schematic at the shipped sizes, 5 mismatch samples at each corner, with the post model's hand figures beside them. The whole run ``signoff run signoff/idtile.toml`` of CI reads the same worst and least thresholds, -2.588 mV and -0.7485 mV. The table's earlier edition gave other ranges, which no run of this landing reproduced.
 
 .. list-table::
    :header-rows: 1
@@ -479,18 +607,18 @@ The threshold bench feeds the project's threshold_mv row. These figures come fro
      - hand_threshold_mv
      - hand_threshold_sigma_mv
    * - tt
-     - -2.58 mV to -1.25 mV
-     - 0.80 mV
+     - -2.32 mV to -0.75 mV
+     - 0.29 mV
      - 0.13 mV
      - 0.50 mV
    * - ss_hot
-     - -2.59 mV to -1.01 mV
+     - -2.59 mV to -0.76 mV
      - 0.31 mV
      - 0.17 mV
      - 0.60 mV
    * - ff_cold
-     - -2.31 mV to -1.00 mV
-     - 1.00 mV
+     - -2.05 mV to -0.76 mV
+     - 0.25 mV
      - 0.11 mV
      - 0.44 mV
 

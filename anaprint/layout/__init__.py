@@ -6,10 +6,10 @@ import subprocess
 from pathlib import Path
 
 from anaprint.design import check_sizes
-from anaprint.layout import array, front, load, mux, rules
+from anaprint.layout import array, bias, comp, front, load, mux, rules
 from anaprint.layout.rules import LayoutError
 
-CELLS = {"idarray": array, "idmux": mux, "idload": load, "idfront": front}
+CELLS = {"idarray": array, "idmux": mux, "idload": load, "idfront": front, "idbias": bias, "idcomp": comp}
 TOP = "idfront"
 MINUTES = 10
 

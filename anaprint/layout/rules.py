@@ -9,7 +9,6 @@ RULES = {
     "licon_li_end": 0.08,
     "mcon_m1_end": 0.06,
     "tap_licon_end": 0.12,
-    "tap_licon_side": 0.06,
     "via1_size": 0.26,
     "via1_metal_end": 0.05,
     "via2_size": 0.28,
@@ -157,8 +156,8 @@ proc idtile::via2 {x y} {
     idtile::rect via2 [- $x $half] [- $y $half] [+ $x $half] [+ $y $half]
 }
 
-proc idtile::tap_rail {kind left right y} {
-    # Lay a tap strip under a metal 1 rail centred on y
+proc idtile::tap_strip {kind left bottom right top} {
+    # Lay a contacted tap strip with metal 1 over it, along its longer side
     if {$kind eq "p"} {
         set diffusion psd
         set contact psc
@@ -167,16 +166,32 @@ proc idtile::tap_rail {kind left right y} {
         set contact nsc
     }
     set half [/ [idtile::rule contact_size] 2.0]
-    set side [idtile::rule tap_licon_side]
-    set contact_left [+ $left [idtile::rule tap_licon_end]]
-    set contact_right [- $right [idtile::rule tap_licon_end]]
+    set end [idtile::rule tap_licon_end]
     set li_end [idtile::rule licon_li_end]
     set m1_end [idtile::rule mcon_m1_end]
-    idtile::rect $diffusion $left [- $y $half $side] $right [+ $y $half $side]
-    idtile::rect $contact $contact_left [- $y $half] $contact_right [+ $y $half]
-    idtile::rect li [- $contact_left $li_end] [- $y $half] [+ $contact_right $li_end] [+ $y $half]
-    idtile::rect mcon [+ $contact_left $m1_end] [- $y $half] [- $contact_right $m1_end] [+ $y $half]
-    idtile::hwire m1 $left $right $y [idtile::rule rail_width]
+    idtile::rect $diffusion $left $bottom $right $top
+    if {[- $right $left] >= [- $top $bottom]} {
+        set y [idtile::middle $bottom $top]
+        set from [+ $left $end]
+        set to [- $right $end]
+        idtile::rect $contact $from [- $y $half] $to [+ $y $half]
+        idtile::rect li [- $from $li_end] [- $y $half] [+ $to $li_end] [+ $y $half]
+        idtile::rect mcon [+ $from $m1_end] [- $y $half] [- $to $m1_end] [+ $y $half]
+    } else {
+        set x [idtile::middle $left $right]
+        set from [+ $bottom $end]
+        set to [- $top $end]
+        idtile::rect $contact [- $x $half] $from [+ $x $half] $to
+        idtile::rect li [- $x $half] [- $from $li_end] [+ $x $half] [+ $to $li_end]
+        idtile::rect mcon [- $x $half] [+ $from $m1_end] [+ $x $half] [- $to $m1_end]
+    }
+    idtile::rect m1 $left $bottom $right $top
+}
+
+proc idtile::tap_rail {kind left right y} {
+    # Lay a tap strip under a metal 1 rail centred on y
+    set half [/ [idtile::rule rail_width] 2.0]
+    idtile::tap_strip $kind $left [- $y $half] $right [+ $y $half]
 }
 
 proc idtile::place {cell x y} {

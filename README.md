@@ -19,7 +19,7 @@ Both create a Python environment in `.venv` on first use and install the package
 | ngspice | every bench and every sizing run |
 | Magic | layout from the generated Tcl scripts, GDS output and extraction |
 | Netgen | LVS, through `signoff` |
-| KLayout | DRC, through `signoff` |
+| KLayout | DRC, through `signoff`. The guard-ring check uses the `klayout` Python package, which `make setup` installs into `.venv` |
 | the sky130A kit under `$PDK_ROOT` | models, device generators and rules |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` counts as signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list `signoff/pending`, which CI prints.
@@ -31,7 +31,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` counts as signed off. `SI
 | `make size` | runs the sizing: NSGA-II on the equation models, then ngspice benches on the schematic, and writes `designs/idtile/sizes.yaml`, `designs/idtile/pareto.csv`, `doc/report.md` and `doc/pareto.png` |
 | `make netlist` | writes `cells/CELL.spice` from `designs/idtile/sizes.yaml` |
 | `make bench` | writes the generated decks under `benches/` (settle, sweep, level, levels, reference, offset, threshold, headroom, vdsat, scan, diode and devices) from the same sizes and design file |
-| `make layout` | writes `build/layout/CELL.tcl` and has Magic build `build/gds/idfront.gds` |
+| `make layout` | writes `build/layout/CELL.tcl` and has Magic build the GDS of idfront, idbias, idcomp and the front's subcells under `build/gds/` |
+| `make guardring` | runs the guard-ring check on `build/gds/idcomp.gds`, which confirms the comparator's p-tap ring on VSS and n-tap ring in n-well on VDD, each closed, contacted up to metal 1 and round every device, and ends with `guardring: pass` or a line that names the failure (see `doc/idcore.rst`) |
 | `make signoff` | runs `signoff run signoff/idtile.toml` on the freshly built views |
 | `make test` | runs the unit tests |
 | `.venv/bin/anaprint fit` | fits the equation models to the device sweep at every corner and writes `designs/idtile/fit.yaml` (see `doc/models.rst`) |
