@@ -9,7 +9,7 @@ import pytest
 
 from anaprint import guardring, layout
 from anaprint.design import load_sizes
-from copies import patched_copy
+from copies import build_comparator, patched_copy
 
 CELL = "idcomp"
 MISSING = "guard ring missing"
@@ -389,12 +389,7 @@ def test_second_look_against_the_generator(idcomp):
 
 def test_guard_ring_missing_fault_is_caught(tmp_path):
     patched_copy(tmp_path, "guard_ring_missing.patch")
-    script = ("from pathlib import Path; from anaprint import layout; from anaprint.design import load_sizes; "
-              "layout.write_scripts(load_sizes(), Path('build/layout')); "
-              "layout.run_magic(Path('build/layout/idcomp.tcl'), Path('build/layout/idcomp.log'))")
-    subprocess.run([sys.executable, "-c", script], cwd=tmp_path, check=True, timeout=600)
-    gds = tmp_path / "build" / "gds" / "idcomp.gds"
-    assert gds.is_file()
+    gds = build_comparator(tmp_path)
     done = subprocess.run([sys.executable, "-m", "anaprint.guardring", str(gds), "--cell", CELL], cwd=tmp_path,
                           capture_output=True, text=True, timeout=300, check=False)
     print(done.stdout, end="")

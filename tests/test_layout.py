@@ -2,8 +2,6 @@
 
 import copy
 import re
-import subprocess
-import sys
 
 import klayout.db as db
 import pytest
@@ -12,7 +10,7 @@ from anaprint import equations, layout
 from anaprint.layout import array, bias, comp
 from anaprint.layout.rules import LayoutError
 from anaprint.design import DesignError, check_sizes, load_sizes
-from copies import patched_copy
+from copies import build_comparator, patched_copy
 
 READ_BACK = """\
 gds read ../gds/CELL.gds
@@ -291,12 +289,17 @@ def test_comparator_inputs_are_routed_as_mirror_images(comparator_gds):
         assert tracks["XR", channel] == (index, pytest.approx(-high, abs=0.001), pytest.approx(-low, abs=0.001))
 
 
-def test_comparator_area_follows_its_model(sizes, comparator_gds):
+def drawn_against_model(gds, model):
+    """The drawn extents of a cell's GDS, and its area model's, as printed."""
     drawn = db.Layout()
-    drawn.read(str(comparator_gds))
+    drawn.read(str(gds))
     box = drawn.top_cell().dbbox()
-    model = equations.comparator_extent(sizes)
     print(f"drawn {box.width():.2f} x {box.height():.2f} um, model {model['width_um']:.2f} x {model['height_um']:.2f} um")
+    return box, model
+
+
+def test_comparator_area_follows_its_model(sizes, comparator_gds):
+    box, model = drawn_against_model(comparator_gds, equations.comparator_extent(sizes))
     assert box.width() == pytest.approx(model["width_um"], abs=0.01)
     assert box.height() == pytest.approx(model["height_um"], rel=0.05)
 
@@ -327,21 +330,14 @@ def test_bias_area_follows_its_model(sizes, tmp_path):
     print("drawing idbias in Magic")
     (folder / "idbias.tcl").write_text(bias.script(sizes))
     layout.run_magic(folder / "idbias.tcl", folder / "idbias.log")
-    drawn = db.Layout()
-    drawn.read(str(tmp_path / "gds" / "idbias.gds"))
-    box = drawn.top_cell().dbbox()
-    model = equations.bias_extent(sizes)
-    print(f"drawn {box.width():.2f} x {box.height():.2f} um, model {model['width_um']:.2f} x {model['height_um']:.2f} um")
+    box, model = drawn_against_model(tmp_path / "gds" / "idbias.gds", equations.bias_extent(sizes))
     assert box.width() == pytest.approx(model["width_um"], abs=0.01)
     assert box.height() == pytest.approx(model["height_um"], abs=0.01)
 
 
 def test_cap_shorted_patch_joins_the_plates_in_the_layout(tmp_path):
     patched_copy(tmp_path, "cap_shorted.patch")
-    script = ("from pathlib import Path; from anaprint import layout; from anaprint.design import load_sizes; "
-              "layout.write_scripts(load_sizes(), Path('build/layout')); "
-              "layout.run_magic(Path('build/layout/idcomp.tcl'), Path('build/layout/idcomp.log'))")
-    subprocess.run([sys.executable, "-c", script], cwd=tmp_path, check=True, timeout=600)
+    build_comparator(tmp_path)
     print("extracting the faulted idcomp")
     netlist = read_back(tmp_path / "build" / "layout", "idcomp")
     sampling = [line.split() for line in netlist.splitlines()
