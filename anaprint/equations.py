@@ -765,7 +765,7 @@ def area(sizes: dict) -> dict:
 # shipped sizes and at four variants (doc/models.rst). The capacitors stand in one row, which sets
 # the width, and each of the four device rows is as tall as its widest device.
 COMPARATOR_WIDTH_EXTRA_UM = 22.32
-COMPARATOR_HEIGHT_EXTRA_UM = 32.04
+COMPARATOR_HEIGHT_EXTRA_UM = 33.64
 
 
 def comparator_rows(sizes: dict, kit: kits.Kit) -> list[float]:

@@ -403,7 +403,7 @@ The plan went through a fourth round of review after the landing of the comparat
      - The layout rule put X, XR, OUT and OUTR on metal 1 or 2 under no digital wire, but a MIM's top plate contacts only metal 4, and one metal 5 line across X's plate moves X by about 12 mV on an edge.
      - medium
      - The four nets reach their plates on metal 4 with the same routing on both sides, and no digital wire runs on metal 3 to 5 over any MIM of idcomp.
-     - Built in idcomp's layout. X, XR, OUT and OUTR reach their top plates on metal 4, X and XR are routed as mirror images (``test_comparator_inputs_are_routed_as_mirror_images``), and no metal 3 or metal 5 of the top cell, nor any metal 4 but the capacitors' own pins, lies over a MIM (``test_no_wire_crosses_a_capacitor``). The threshold bench on a stand-in of idcore with the extracted idcomp read +4.9 mV nominal at tt against -1.3 mV on the schematic (ID core guide, section "Extracted comparator in the threshold and offset benches"). The row is met or listed on idcore's extraction in the next part.
+     - Built in idcomp's layout. X, XR, OUT and OUTR reach their top plates on metal 4, X and XR are routed as mirror images (``test_comparator_inputs_are_routed_as_mirror_images``), and no metal 3 or metal 5 of the top cell, nor any metal 4 but the capacitors' own pins, lies over a MIM (``test_no_wire_crosses_a_capacitor``). The threshold bench on a stand-in of idcore with the extracted idcomp read +1.1 mV nominal at tt against -1.3 mV on the schematic (ID core guide, section "Extracted comparator in the threshold and offset benches"). The row is met or listed on idcore's extraction in the next part.
    * - 23
      - The first stage had no feasible region once the window joined it: the VREF branch had no area variables, the mirror's size was no variable, and the models were fitted at the three 1.8 V corners only.
      - medium

@@ -382,7 +382,7 @@ The comparator stands in five rows, which the table lists from the bottom. The c
    * - latch and register, pfets
      - the same gates' pfets and the latch's reset pfets
 
-Each transistor row has its gate contacts below its devices and a tap rail above them, a p-tap on VSS over nfets and an n-tap in the row's n-well on VDD over pfets. Every gate, and every source or drain that is not on the row's supply, leaves on its own metal 2 stub up to a metal 3 track in the channel above the row, and the supply's sources and drains join the rail on metal 1. The capacitors' plates leave upward on metal 4 into the first channel, so X, XR, OUT and OUTR reach their top plates on metal 4, with the same routing on both halves. A net that has pins in more than one channel, and each supply, runs on a metal 4 trunk between its tracks. X and XR take their trunks and tracks first, at mirrored places, and the generator prints both in its log so that a test can hold them to each other. A VSS track runs next to theirs over their whole span as a shield, the mirror-and-storage row leaves 0.6 um more on its axis so that X's and XR's tracks can share one line, the STORE_N track reaches as far on both sides of the axis, and the three storage switches take their STORE_N pins out beside their drains, away from X, XR and OUTR. Each of these came from the stand-in runs below. No track or trunk runs over a capacitor, so no digital wire lies on metal 3 to 5 over a MIM. The supplies' trunks drop onto the guard rings.
+Each transistor row has its devices' tops on one line, its gate contacts below its devices and a tap rail above them, a p-tap on VSS over nfets and an n-tap in the row's n-well on VDD over pfets. Every gate, and every source or drain that is not on the row's supply, leaves on its own metal 2 stub up to a metal 3 track in the channel above the row, and the supply's sources and drains join the rail on metal 1. The capacitors' plates leave upward on metal 4 into the first channel, so X, XR, OUT and OUTR reach their top plates on metal 4, with the same routing on both halves. A net that has pins in more than one channel, and each supply, runs on a metal 4 trunk between its tracks. X and XR take their trunks and tracks first, at mirrored places, and the generator prints both in its log so that a test can hold them to each other. OUT's and OUTR's trunks stand at mirrored places too, and the mirror node's trunk on the axis. A VSS track runs next to X's and XR's over their whole span as a shield, the mirror-and-storage row leaves 0.6 um more on its axis so that X's and XR's tracks can share one line, the STORE_N track reaches as far on both sides of the axis, and the three storage switches take their STORE_N pins out beside their drains, away from X, XR and OUTR. Each of these came from the stand-in runs below. No track or trunk runs over a capacitor, so no digital wire lies on metal 3 to 5 over a MIM. The supplies' trunks drop onto the guard rings.
 
 A closed p-tap ring on VSS and, outside it, a closed n-tap ring in an n-well ring on VDD surround every device. Each ring is contacted through li and mcon to a metal 1 ring, and the VSS and VDD labels sit on those metal 1 rings. The other ports are labelled on their metal 3 tracks.
 
@@ -392,13 +392,13 @@ A closed p-tap ring on VSS and, outside it, a closed n-tap ring in an n-well rin
    * - Figure
      - Value
    * - idcomp area
-     - 2209.6 um2 (46.10 um by 47.93 um)
+     - 2283.3 um2 (46.10 um by 49.53 um)
    * - devices
      - 39 transistors and 6 MIM capacitors
    * - p-tap ring, inner edge
-     - -21.47 um to 21.47 um by -1.0 um to 43.77 um, 1922.4 um2
+     - -21.47 um to 21.47 um by -1.0 um to 45.37 um, 1991.1 um2
    * - n-tap ring, inner edge
-     - -22.46 um to 22.46 um by -1.99 um to 44.76 um, 2100.0 um2
+     - -22.46 um to 22.46 um by -1.99 um to 46.36 um, 2171.9 um2
 
 idcomp is clean in the kit's DRC (KLayout and Magic), matches its schematic in LVS with pins and device sizes, and extracts, in ``signoff run signoff/idtile.toml --only drc,lvs,pex``, which printed the area. The ring figures are those that the guard-ring check printed on that GDS, and they equal the generator's own placement numbers, which Magic's log ``build/layout/idcomp.log`` prints (``test_second_look_against_the_generator``). The equation models guide gives the area model and its variants.
 
@@ -415,21 +415,21 @@ Before idcore is laid out whole, the offset and threshold benches ran at tt on a
      - Stand-in with the extracted idcomp
    * - residual_offset_mv
      - 3.742
-     - 5.358
+     - 5.228
    * - residual_ratio
      - 1.84
-     - 2.63
+     - 2.56
    * - threshold_mv, nominal, after a rise and after a fall
      - -0.998 and -1.257
-     - 4.804 and 4.922
+     - 1.058 and 0.925
    * - threshold_mv, samples 1 to 5
      - -2.321 to -0.749
-     - 3.509 to 7.294
+     - 0.258 to 2.489
    * - memory_mv, samples 1 to 5
      - 0.008 to 0.286
-     - 0.102 to 0.418
+     - 0.055 to 0.131
 
-On the extraction the threshold moves by about +6 mV at LD and the residual offset on X rises by 1.6 mV, so the stand-in misses the threshold_mv row on 3 of its 5 samples and the offset_model row. The threshold is this sensitive because 1 mV at LD is about 0.6 mV between X and XR, which a difference of 0.03 fF in a coupling from a 1.8 V edge makes on 82 fF. Taking groups of the extracted coupling capacitors out of the stand-in's netlist split the nominal move. Those to OUT and OUTR make about 5 mV of it, of which OUT to XR, 1.46 fF against 0.61 fF from VREF to X, makes 2 mV, and STORE_N, which reaches OUT with 1.57 fF and OUTR with 1.14 fF, most of the rest. With no wiring capacitor on X, XR, OUT or OUTR the threshold read -1.75 mV, near the schematic's.
+On the extraction the threshold moves by about +2 mV at LD and stays inside the threshold_mv row on all 5 samples, while the residual offset on X rises by 1.5 mV, so the stand-in misses the offset_model row. The threshold is this sensitive because 1 mV at LD is about 0.6 mV between X and XR, which a difference of 0.03 fF in a coupling from a 1.8 V edge makes on 82 fF. Taking groups of the extracted coupling capacitors out of the stand-in's netlist split the nominal move. Those to OUT and OUTR make about 2.2 mV of it, and with no wiring capacitor on X, XR, OUT or OUTR the threshold read -2.0 mV, near the schematic's. The residual offset is X's alone, so the balance between X and XR cannot help it. STORE_N reaches X with 0.059 fF and XR with 0.068 fF, which makes 1.3 mV of X's rise, and without any coupling to STORE_N the offset read 3.16 mV.
 
 The layout got to these figures in steps, each measured with the same nominal runs.
 
@@ -451,8 +451,14 @@ The layout got to these figures in steps, each measured with the same nominal ru
    * - 0.6 um more on the mirror-and-storage row's axis, so that X's and XR's tracks share one line
      - 4.9
      - 5.4
+   * - the devices of each row aligned at their tops, which shortens the small switches' stubs
+     - 4.7
+     - 5.1
+   * - OUT's and OUTR's trunks at mirrored places and the mirror node's on the axis
+     - 1.1
+     - 5.2
 
-In the first layout, X's trunk had been pushed 5.5 um into XR's half, and X took 1.37 fF from STORE_N against XR's 0.52 fF. The next issue, which lays out idcore whole, meets the threshold and offset rows on its extraction or lists them with their causes. The couplings from OUT to XR and from STORE_N to OUT and OUTR are what is left to balance.
+In the first layout, X's trunk had been pushed 5.5 um into XR's half, and X took 1.37 fF from STORE_N against XR's 0.52 fF. The next issue, which lays out idcore whole, meets the threshold and offset rows on its extraction or lists them with their causes. The coupling from STORE_N to X is what is left for the offset row.
 
 Guard-ring check
 ~~~~~~~~~~~~~~~~

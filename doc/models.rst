@@ -217,7 +217,7 @@ The fuller form, R_load in parallel with (Ron_mux + r_o), times C_node, follows 
 
 The area model gives 2320.8 um2 (46.88 um by 49.505 um) at the hand sizes of the first landing, the area of their drawn idfront. Its extents were measured on Magic builds of the layout generators at those sizes and at five variants, each built with ``anaprint.layout.build`` into its own folder and measured on its GDS with KLayout. The model's width equals the drawn one in all six, and its height is within 0.13 um. Each of the mux's eight rows stacks the widest nfet and the widest pfet of its two levels, which a seventh build, of switches widened on both levels, showed (87.125 um of mux against the model's 87.05 um). At the shipped sizes the model gives 3637 um2 (47.48 um by 76.61 um) against the 3740.1 um2 (48.74 um by 76.735 um) that the whole run ``signoff run signoff/idtile.toml`` drew. The model leaves out the move of the resistor that gives the load node's metal 3 crossing room (see the ID core guide, section "Layout"). For idcore's area the model adds the comparator's and the bias generator's below.
 
-The comparator's and the bias generator's area model, ``comparator_area``, adds the drawn extents of idcomp and idbias, which ``comparator_extent`` and ``bias_extent`` give from their layout generators' structure. idcomp's capacitors stand in one row, which sets its width, the six capacitors' sides plus 22.32 um. Its height is the largest capacitor's side plus the widest device of each of its four device rows plus 32.04 um. idbias is 3.78 um plus 0.83 um for each divider unit wide, and the longer of its reference resistor and a divider unit plus 6.395 um high. The constants were measured on Magic builds of the two generators at the shipped sizes and at the variants of the table, each built into its own folder and measured on its GDS with KLayout. ``tests/test_layout.py`` holds the model to each cell's drawn extents at the shipped sizes.
+The comparator's and the bias generator's area model, ``comparator_area``, adds the drawn extents of idcomp and idbias, which ``comparator_extent`` and ``bias_extent`` give from their layout generators' structure. idcomp's capacitors stand in one row, which sets its width, the six capacitors' sides plus 22.32 um. Its height is the largest capacitor's side plus the widest device of each of its four device rows plus 33.64 um. idbias is 3.78 um plus 0.83 um for each divider unit wide, and the longer of its reference resistor and a divider unit plus 6.395 um high. The constants were measured on Magic builds of the two generators at the shipped sizes and at the variants of the table, each built into its own folder and measured on its GDS with KLayout. ``tests/test_layout.py`` holds the model to each cell's drawn extents at the shipped sizes.
 
 .. list-table::
    :header-rows: 1
@@ -226,20 +226,20 @@ The comparator's and the bias generator's area model, ``comparator_area``, adds 
      - Drawn
      - Model
    * - idcomp at the shipped sizes
-     - 46.10 x 47.93 um
-     - 46.10 x 47.93 um
+     - 46.10 x 49.53 um
+     - 46.10 x 49.53 um
    * - pair 4 um, mirror 7 um
-     - 46.10 x 51.93 um
-     - 46.10 x 51.93 um
+     - 46.10 x 53.53 um
+     - 46.10 x 53.53 um
    * - sampling capacitor 9 um, output capacitors 6 um
-     - 58.32 x 52.84 um
-     - 58.32 x 52.04 um
+     - 58.32 x 53.64 um
+     - 58.32 x 53.64 um
    * - latch 3.5 um, storage switches 1.5 um
-     - 46.10 x 50.93 um
-     - 46.10 x 50.93 um
+     - 46.10 x 52.53 um
+     - 46.10 x 52.53 um
    * - shunt capacitors 12 um, tail 3 um
-     - 64.10 x 55.84 um
-     - 64.10 x 55.04 um
+     - 64.10 x 57.44 um
+     - 64.10 x 56.64 um
    * - idbias at the shipped sizes
      - 12.91 x 27.615 um
      - 12.91 x 27.615 um
@@ -256,7 +256,7 @@ The comparator's and the bias generator's area model, ``comparator_area``, adds 
      - 12.91 x 16.395 um
      - 12.91 x 16.395 um
 
-The two misses, 0.8 um of height with the larger capacitors, are a routing track more in one channel, where the wider row spreads the capacitors' pins. At the shipped sizes the model gives 2566.1 um2 for the two cells together. Before the two generators existed an estimate stood here, which doubled the devices' own areas for wiring and rings and gave 940 um2, a quarter of the drawn idcomp's area. The sizing run of ``designs/idtile/sizes.yaml`` ran on that estimate, so ``doc/report.md`` still reports idcore's area with it, and a new sizing run takes the model above.
+The one miss, 0.8 um of height with 12 um shunt capacitors, is a routing track more in one channel, where the wider row spreads the capacitors' pins. At the shipped sizes the model gives 2639.8 um2 for the two cells together. Before the two generators existed an estimate stood here, which doubled the devices' own areas for wiring and rings and gave 940 um2, a quarter of the drawn idcomp's area. The sizing run of ``designs/idtile/sizes.yaml`` ran on that estimate, so ``doc/report.md`` still reports idcore's area with it, and a new sizing run takes the model above.
 
 .. list-table::
    :header-rows: 1

@@ -282,6 +282,8 @@ def test_comparator_inputs_are_routed_as_mirror_images(comparator_gds):
         tracks[net, channel] = (int(index), float(low), float(high))
     print(f"trunks {trunks}, tracks {tracks}")
     assert float(trunks["X"]) < 0 and float(trunks["XR"]) == pytest.approx(-float(trunks["X"]), abs=0.001)
+    assert float(trunks["OUT"]) == pytest.approx(-float(trunks["OUTR"]), abs=0.001)
+    assert float(trunks["MIRROR"]) == pytest.approx(0, abs=0.001)
     channels = {channel for net, channel in tracks if net == "X"}
     assert channels == {channel for net, channel in tracks if net == "XR"} and len(channels) == 2
     for channel in channels:

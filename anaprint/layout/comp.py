@@ -29,6 +29,11 @@ DRAIN_SIDE_GATES = {"XMAZ", "XMAZR", "XMOR"}
 # The preamplifier's inputs, whose trunks and tracks are chosen first and mirrored
 PAIRED = ("X", "XR")
 
+# Nets whose trunks stand at mirrored places, and nets whose trunk stands on the axis, so that
+# each couples alike into X and XR
+TRUNK_PAIRS = (PAIRED, ("OUTR", "OUT"))
+AXIS_TRUNKS = ("MIRROR",)
+
 # Nets whose tracks reach as far on both sides of the axis, so that they couple alike into X and XR
 BALANCED = ("STORE_N",)
 
@@ -140,6 +145,8 @@ def description(sizes: dict) -> str:
         "set idtile::comp_rows {\n    " + "\n    ".join(rows) + "\n}",
         "set idtile::comp_ports " + tcl_list(PORTS),
         "set idtile::comp_paired " + tcl_list(PAIRED),
+        "set idtile::comp_trunk_pairs " + tcl_list(tcl_list(pair) for pair in TRUNK_PAIRS),
+        "set idtile::comp_axis_trunks " + tcl_list(AXIS_TRUNKS),
         "set idtile::comp_balanced " + tcl_list(BALANCED),
         "set idtile::comp_shield " + SHIELD,
         "set idtile::comp_layout [dict create " + rules.tcl_dict(LAYOUT) + "]",
@@ -363,9 +370,10 @@ proc idtile::idcomp_draw {} {
             lassign $entry name model gate_layer w l drain_net gate_net source_net mirrored drain_gate
             set cell [idtile::idcomp_transistor $name $model $gate_layer $w $l]
             incr device_count
-            set gate_bottom [lindex [dict get $cell gate] 1]
+            # Align the devices' tops, so that the short devices' pins rise to the channel on short stubs
+            set gate_top [lindex [dict get $cell gate] 3]
             foreach key {gate diffusion poly drain source pad well} {
-                set $key [idtile::moved [dict get $cell $key] 0 [- $gate_bottom]]
+                set $key [idtile::moved [dict get $cell $key] 0 [- $gate_top]]
             }
             if {$mirrored} {
                 foreach key {gate diffusion poly drain source pad well} {
@@ -394,7 +402,7 @@ proc idtile::idcomp_draw {} {
             set ceiling [max $ceiling [+ [lindex $diffusion 3] $diff_tap_space] \
                 [+ [lindex $poly 3] $poly_tap_space] [+ [lindex $left_strip 3] $m1_width] \
                 [+ [lindex $right_strip 3] $m1_width]]
-            lappend placed [dict create name $name origin $origin gate_bottom $gate_bottom mirrored $mirrored \
+            lappend placed [dict create name $name origin $origin gate_top $gate_top mirrored $mirrored \
                 left_strip [idtile::moved $left_strip $origin 0] right_strip [idtile::moved $right_strip $origin 0] \
                 pad [idtile::moved $pad $origin 0] well [idtile::moved $well $origin 0] \
                 left_net $left_net right_net $right_net gate_net $gate_net gate_x [+ $origin $gate_x]]
@@ -457,17 +465,25 @@ proc idtile::idcomp_draw {} {
             lappend used [lindex $pin 1]
         }
     }
+    # Mirrored pairs first, the second of each on the first's mirrored place, then the axis nets
     set trunks [dict create]
-    set others [lsort [lsearch -all -inline -not -regexp [dict keys $spans] "^([join $idtile::comp_paired |])\$"]]
-    foreach net [concat $idtile::comp_paired $others] {
+    set mirrors [dict create]
+    set first [concat {*}$idtile::comp_trunk_pairs $idtile::comp_axis_trunks]
+    foreach pair $idtile::comp_trunk_pairs {
+        dict set mirrors [lindex $pair 1] [lindex $pair 0]
+    }
+    set others [lsort [lmap net [dict keys $spans] {expr {$net in $first ? [continue] : $net}}]]
+    foreach net [concat $first $others] {
         set indexes [lsort -unique -integer [dict get $spans $net]]
         if {[llength $indexes] < 2 && $net ni {VDD VSS}} {
             continue
         }
         set xs [dict get $positions $net]
         set want [idtile::snap [/ [+ {*}$xs] [llength $xs]]]
-        if {$net eq [lindex $idtile::comp_paired 1] && [dict exists $trunks [lindex $idtile::comp_paired 0]]} {
-            set want [- [dict get $trunks [lindex $idtile::comp_paired 0]]]
+        if {[dict exists $mirrors $net] && [dict exists $trunks [dict get $mirrors $net]]} {
+            set want [- [dict get $trunks [dict get $mirrors $net]]]
+        } elseif {$net in $idtile::comp_axis_trunks} {
+            set want 0
         }
         for {set step 0} {1} {incr step} {
             set found 0
@@ -584,7 +600,7 @@ proc idtile::idcomp_draw {} {
         set ys {}
         foreach device [dict get $row devices] {
             set x [dict get $device origin]
-            set y [- $base [dict get $device gate_bottom]]
+            set y [- $base [dict get $device gate_top]]
             idtile::place_turned idcomp_[dict get $device name] $x $y [dict get $device mirrored]
 
             # Sources and drains to the rail or to a pin
@@ -734,9 +750,11 @@ proc idtile::idcomp_draw {} {
         error "idcomp: no track for the ports $idtile::comp_ports"
     }
 
-    # Routing of the paired inputs, which must mirror each other
-    foreach net $idtile::comp_paired {
+    # Routing of the paired and axis nets, which must mirror each other
+    foreach net [concat {*}$idtile::comp_trunk_pairs $idtile::comp_axis_trunks] {
         puts "idcomp: trunk $net [dict get $trunks $net]"
+    }
+    foreach net $idtile::comp_paired {
         for {set index 0} {$index < [llength $assignments]} {incr index} {
             set assignment [lindex $assignments $index]
             foreach entry [dict get $assignment entries] {
