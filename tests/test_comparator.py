@@ -13,6 +13,7 @@ from scipy.optimize import brentq
 
 from anaprint import benches, design, equations, models, ngspice
 from anaprint import kit as kits
+from anaprint.benches import shared
 from waves import wave
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -464,7 +465,7 @@ def test_committed_comparator_decks_equal_the_generator(shipped_sizes):
 def test_reference_deck_measures_every_address_and_prints_its_figures(sizes, tmp_path):
     print("counting the stored levels and the printed figures of the reference deck")
     deck = benches.render_reference(sizes)
-    addresses = benches.settle_addresses(sizes)
+    addresses = shared.settle_addresses(sizes)
     stored = re.findall(r"^meas tran (stored\d+) find v\(ld\) at=", deck, re.MULTILINE)
     assert stored == [f"stored{index}" for index in range(len(addresses))]
 
@@ -485,7 +486,7 @@ def test_reference_phases_follow_the_timing_table(sizes):
     assert (sizes["bit_rate_mbps"], sizes["cycles_per_bit"]) == (2.75, 16)
     cycle = 1000 / 2.75 / 16
     deck = benches.render_reference(sizes)
-    bits = len(benches.settle_addresses(sizes))
+    bits = len(shared.settle_addresses(sizes))
     high = "{vdd}"
 
     # Check the first bit's edges

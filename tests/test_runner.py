@@ -10,13 +10,14 @@ from pathlib import Path
 import pytest
 import yaml
 
-from anaprint import benches, cli, design, kit, ngspice, report
+from anaprint import cli, design, kit, ngspice, report
+from anaprint.benches import front
 from anaprint.design import Corner
 from anaprint.ngspice import RunnerError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "runner"
-LEVEL = benches.LEVEL_DECK
+LEVEL = front.LEVEL_DECK
 
 
 @pytest.fixture

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from anaprint import benches, design, equations, kit, models, netlist, ngspice
+from anaprint import design, equations, kit, models, netlist, ngspice
+from anaprint.benches import front, shared
 
 CASES = Path(__file__).parent / "cases"
 CASE = CASES / "settle_run"
@@ -47,21 +48,21 @@ def copy_case(tmp_path):
 
 def test_committed_deck_equals_the_generator(sizes):
     print("comparing benches/settle.sp with the generator")
-    assert benches.SETTLE_DECK.read_text() == benches.render_settle(sizes)
+    assert front.SETTLE_DECK.read_text() == front.render_settle(sizes)
     print("comparing benches/sweep.sp with the generator")
-    assert benches.SWEEP_DECK.read_text() == benches.render_sweep(sizes)
+    assert front.SWEEP_DECK.read_text() == front.render_sweep(sizes)
     print("comparing benches/level.sp with the generator")
-    assert benches.LEVEL_DECK.read_text() == benches.render_level(sizes)
+    assert front.LEVEL_DECK.read_text() == front.render_level(sizes)
 
 
 def test_sweep_visits_every_address_once_in_order(sizes):
-    deck = benches.render_sweep(sizes)
+    deck = front.render_sweep(sizes)
     assert "while step < 64" in deck
-    assert f"tran 0.1n {64 * benches.bit_ns(sizes):.12g}n" in deck
+    assert f"tran 0.1n {64 * shared.bit_ns(sizes):.12g}n" in deck
 
 
 def test_chain_holds_the_first_level_step_and_every_group_step(sizes):
-    chain = benches.settle_addresses(sizes)
+    chain = shared.settle_addresses(sizes)
     print("address chain:", chain)
     assert chain[:3] == [0, 1, 7]
     pairs = set(zip(chain, chain[1:]))
@@ -84,29 +85,29 @@ def level_at(points: list[tuple[float, str]], time: float) -> str:
 
 def test_selects_break_before_make_on_both_polarities(sizes):
     print("checking the select edges of the step from address 0 to 1")
-    deck = benches.render_settle(sizes)
-    bit = benches.settle_hold_ns(sizes)
-    off_done = bit + benches.EDGE_NS
-    on_start = off_done + benches.GAP_NS
+    deck = front.render_settle(sizes)
+    bit = front.settle_hold_ns(sizes)
+    off_done = bit + shared.EDGE_NS
+    on_start = off_done + shared.GAP_NS
     old, old_n = wave(deck, "Vcol0"), wave(deck, "Vcol0_n")
     new, new_n = wave(deck, "Vcol1"), wave(deck, "Vcol1_n")
 
     # Old switch fully off before the new one starts
     assert (level_at(old, off_done), level_at(old_n, off_done)) == ("0", "{vdd}")
     assert (level_at(new, on_start), level_at(new_n, on_start)) == ("0", "{vdd}")
-    assert (level_at(new, on_start + benches.EDGE_NS), level_at(new_n, on_start + benches.EDGE_NS)) == ("{vdd}", "0")
+    assert (level_at(new, on_start + shared.EDGE_NS), level_at(new_n, on_start + shared.EDGE_NS)) == ("{vdd}", "0")
     assert (bit, "{vdd}") in old and (on_start, "{vdd}") in new_n
 
 
 def test_every_step_is_held_for_at_least_a_microsecond(sizes):
     fast = copy.deepcopy(sizes)
     fast["bit_rate_mbps"] = 5
-    print("settle hold at 5 Mbit/s:", benches.settle_hold_ns(fast), "ns")
-    assert benches.settle_hold_ns(fast) == 1000
-    assert "let hold = 1000e-9" in benches.render_settle(fast)
+    print("settle hold at 5 Mbit/s:", front.settle_hold_ns(fast), "ns")
+    assert front.settle_hold_ns(fast) == 1000
+    assert "let hold = 1000e-9" in front.render_settle(fast)
     slow = copy.deepcopy(sizes)
     slow["bit_rate_mbps"] = 0.5
-    assert benches.settle_hold_ns(slow) == 2000
+    assert front.settle_hold_ns(slow) == 2000
 
 
 # Hold on the schematic core
@@ -118,7 +119,7 @@ def test_slow_load_node_fails_the_settling_limit(tmp_path):
     hand = design.load_sizes(design.ROOT / "designs" / "idtile" / "hand_sizes.yaml")
     netlist.write(hand, tmp_path / "cells")
     deck = tmp_path / "settle.sp"
-    deck.write_text(benches.render_settle(hand, capacitor_ff=600))
+    deck.write_text(front.render_settle(hand, capacitor_ff=600))
     print("running the settle bench of the hand sizes with 600 fF on LD at tt with mismatch seed 1")
     setup = ngspice.kit_setup(design.load_design(), tmp_path / "cells")
     result = ngspice.run(deck, setup, ["tt"], [1], build=tmp_path)[0]
@@ -129,11 +130,11 @@ def test_slow_load_node_fails_the_settling_limit(tmp_path):
 
 def test_end_of_hold_equals_the_operating_point(sizes, tmp_path):
     # Simulate both decks, as the operating point is the second simulation that checks the final value
-    assert benches.settle_addresses(sizes)[-1] == 0
+    assert shared.settle_addresses(sizes)[-1] == 0
     setup = ngspice.kit_setup(design.load_design())
     print("running the settle bench and the level bench at tt")
-    settle = ngspice.run(benches.SETTLE_DECK, setup, ["tt"], None, build=tmp_path)[0]
-    level = ngspice.run(benches.LEVEL_DECK, setup, ["tt"], None, build=tmp_path)[0]
+    settle = ngspice.run(front.SETTLE_DECK, setup, ["tt"], None, build=tmp_path)[0]
+    level = ngspice.run(front.LEVEL_DECK, setup, ["tt"], None, build=tmp_path)[0]
     assert settle.figures["address"][-1] == 0
     held, point = settle.figures["ld_v"][-1], level.figures["ld_v"][0]
     print(f"LD at the end of the hold at address 0: {held} V, operating point {point} V")
@@ -154,8 +155,8 @@ SYNTHETIC_SETTINGS = {"step_ns": 0.1, "maximum_step_ns": 2}
 
 
 def synthetic_deck(sizes, levels: list[float]) -> str:
-    addresses = benches.settle_addresses(sizes)
-    bit = benches.settle_hold_ns(sizes)
+    addresses = shared.settle_addresses(sizes)
+    bit = front.settle_hold_ns(sizes)
     assert len(levels) == len(addresses)
     points = ["0n", f"{(1.8 - levels[0]) / 100e3:.9g}"]
     for index in range(1, len(levels)):
@@ -171,7 +172,7 @@ def synthetic_deck(sizes, levels: list[float]) -> str:
     # time point soon after then. The deck's own settings read this tail's tau_ns within 4% and its
     # settling 0.6 ns short (doc/runner.rst).
     settings = SYNTHETIC_SETTINGS
-    return "\n".join(lines + benches.control(addresses, bit, settings) + [".end"]) + "\n"
+    return "\n".join(lines + front.control(addresses, bit, settings) + [".end"]) + "\n"
 
 
 def run_ngspice(folder: Path, deck: str) -> str:
@@ -218,9 +219,9 @@ def test_fit_needs_the_tail_above_its_upper_level_after_switching(synthetic):
 
     # Steps of 13.6 mV are still just above 8 mV five nanoseconds on, steps of 12.8 mV just below
     for change, step in zip(changes, steps):
-        after = abs(change) * math.exp(-benches.FIT_AFTER_NS / TAU_NS)
+        after = abs(change) * math.exp(-front.FIT_AFTER_NS / TAU_NS)
         print(f"step of {change} mV: {after:.2f} mV left after the switching, fitted {'tau_ns' in step}")
-        assert ("tau_ns" in step) == (after > benches.FIT_HIGH_MV)
+        assert ("tau_ns" in step) == (after > front.FIT_HIGH_MV)
 
 
 def test_step_inside_the_band_voids_the_run(sizes, tmp_path):

@@ -10,6 +10,7 @@ import yaml
 
 from anaprint import benches, design, equations, models, ngspice
 from anaprint import kit as kits
+from anaprint.benches import comparator
 from anaprint.models import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,7 +37,7 @@ def deck(sizes, tmp_path_factory):
 
 
 def standin_run(deck: Path, loaded: dict, sizes: dict, folder: Path, rise_mv: float, fall_mv: float):
-    load = benches.thevenin(sizes)["load_ohm"]
+    load = comparator.thevenin(sizes)["load_ohm"]
     header = f".param vdd=1.8 load_ohm={load:.6g} threshold_rise_v={rise_mv / 1e3:.6g} threshold_fall_v={fall_mv / 1e3:.6g}\n"
     setup = ngspice.Setup(header=lambda corner, seed: header, netlist=lambda bench: STANDIN.read_text(),
                           corners=dict(loaded["corners"]))
@@ -82,7 +83,7 @@ def test_threshold_just_inside_the_span_and_just_past_it(tmp_path, loaded, sizes
 def test_deck_drives_ld_through_the_thevenin_equivalent(sizes, deck):
     print(f"checking the source of {deck.name}")
     text = deck.read_text()
-    source = benches.thevenin(sizes)
+    source = comparator.thevenin(sizes)
     assert f"Rpath cell ld {source['path_ohm']:.6g}" in text
     assert f"Cpath ld 0 {source['path_f']:.6g}" in text
     assert source["path_ohm"] > source["load_ohm"]
