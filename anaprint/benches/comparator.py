@@ -14,7 +14,7 @@ OFFSET_WAIT_CYCLES = 1
 def phase_wave(start: float, stop: float, bit: float, inverted: bool, bits, shift: float = 0.0,
                started: bool = False) -> str:
     # Write a phase as a PWL source. As pulses, the same edges at a largest time step of 10 ns gave
-    # bits that the tight run did not (doc/runner.rst, section on the deck settings).
+    # bits that the tight run did not (the ngspice runner guide, section on the deck settings).
     active, idle = ("0", "{vdd}") if inverted else ("{vdd}", "0")
     points = [(0.0, active if started else idle)]
 
