@@ -499,6 +499,8 @@ Budget of a sign-off run
    * - total
      - 48.0
 
+On a clean clone of the comparator's layout landing, under the same two cores, ``.ci/run`` took 2561 s, or 42.7 minutes. The unit tests took 254 s, the specification's benches 1356 s and the faults, now with guard_ring_missing, 866 s, and the set-up, the builds, the guard-ring check, DRC, LVS and extraction of idfront, idbias and idcomp and the second simulation shared the remaining 85 s. This run shared the machine with other runs on its other cores, so its times are no exact measure of the change from the earlier landing.
+
 The ID scan's three corner commands spent about 16 minutes of the specification's 26, and cap_shorted about as much of the faults' 15.4. ``signoff`` runs the fault's copy although bit_flips is open while idcore has no layout, so those minutes buy no catch until then. The costs a run of the other decks are those measured below, at tt with seed 1 on idcore's or idfront's schematic, the mean of two or three rounds in which each deck ran in turn with the deck before on one core. You repeat a timing with the standalone deck that ``anaprint run DECK --corner tt --seeds 1`` leaves in its run folder, timed with ``/usr/bin/time ngspice -b run.sp``.
 
 .. list-table::
@@ -534,3 +536,23 @@ The ID scan's three corner commands spent about 16 minutes of the specification'
      - 30.3 s
 
 The scan deck's cost is that of its second choice (section Deck settings), 1.34 times the 22.7 s of its first. The parts still to come add, by the plan's counts, the builds, extraction and LVS of idcomp, idbias, idcore and idtile (about 7.5 minutes on two cores), three readouts of the extracted tile at 90 s (2.3 minutes) and the guard-ring fault's GDS build. That brings CI to about 58 minutes with readouts at the schematic's cost. An extracted readout that costs 1.12 times the schematic's adds about 3.7 minutes more, so the count passes 60 minutes once idcore is extracted unless a lever comes first. The levers left, in the plan's order, are the readout's cost (the latch cycle is a third of it, and a longer step no longer helps) and then the rate.
+
+Before idcore is laid out whole, a stand-in of it measured what extraction does to a readout. In copies of the project outside the repository, ``signoff extract signoff/idtile.toml idcomp idfront`` extracted the two laid-out parts, whose subcircuits then replaced the schematic ones inside ``cells/idcore.spice``, and ``signoff sim signoff/idtile.toml scan --corner tt --samples 2 -j 2`` ran two readouts on two cores of an otherwise busy machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - idcore's netlist
+     - Parasitic elements in idfront and idcomp
+     - Wall time of the two readouts
+   * - schematic
+     - none
+     - 31.5 s
+   * - extraction with capacitance, signoff's default
+     - 1449 and 190 capacitors
+     - 63.5 s
+   * - extraction with resistance and capacitance (``parasitics = "rc"``)
+     - 24841 and 1138 resistors, with their capacitors
+     - neither readout had finished when signoff stopped it after 30 minutes
+
+With capacitance alone a readout costs about twice the schematic's, which the count above cannot take at 60 readouts for the ID scan and 60 for cap_shorted. With resistance, a readout costs more than 60 times the schematic's, so the plan's extraction of idcore with ``parasitics = "rc"`` and its budget of 25 s a readout cannot both hold with Magic's full resistance network. signoff lets a project sign off on its own extraction (``extracted`` in ``signoff help drawn``), which must match the schematic and hold at least half of Magic's capacitance, and that is one way that the next part can keep the resistance of LD, X and the group nodes only.
