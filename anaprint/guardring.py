@@ -483,13 +483,13 @@ def main(argv=None):
                         help="the cell to check: a name found anywhere in the GDS, or a path of "
                              "cell names such as idtile/idcore/idcomp (default idcomp)")
     try:
-        args = parser.parse_args(argv)
+        arguments = parser.parse_args(argv)
     except SystemExit as stop:
         if stop.code:
             print(f"{PREFIX} FAIL bad arguments")
         raise
     try:
-        result = check(args.gds, args.cell)
+        result = check(arguments.gds, arguments.cell)
     except LayoutFailure as failure:
         print(f"{PREFIX} FAIL {failure}")
         return 1

@@ -193,7 +193,7 @@ def link_rings(gds, path):
         corners[kind] = [point for polygon in metal.each() for point in polygon.each_point_hull()]
 
     # Join the nearest corners of the two by a horizontal and a vertical bar
-    start, end = min(((a, b) for a in corners["p"] for b in corners["n"]),
+    start, end = min(((inner, outer) for inner in corners["p"] for outer in corners["n"]),
                      key=lambda pair: pair[0].distance(pair[1]))
     half = um(target, 0.15)
     link = db.Region()
