@@ -499,7 +499,7 @@ Budget of a sign-off run
    * - total
      - 48.0
 
-On a clean clone of the comparator's layout landing, under the same two cores, ``.ci/run`` took 2561 s, or 42.7 minutes. The unit tests took 254 s, the specification's benches 1356 s and the faults, now with guard_ring_missing, 866 s, and the set-up, the builds, the guard-ring check, DRC, LVS and extraction of idfront, idbias and idcomp and the second simulation shared the remaining 85 s. This run shared the machine with other runs on its other cores, so its times are no exact measure of the change from the earlier landing.
+On a clean clone of the comparator's layout landing (its commit that names the guard-ring check's arguments in whole words), under the same two cores, ``.ci/run`` took 2414 s, or 40.2 minutes. The unit tests took 217 s, the specification's benches 1329 s and the faults, now with guard_ring_missing, 788 s, and the set-up, the builds, the guard-ring check, DRC, LVS and extraction of idfront, idbias and idcomp and the second simulation shared the remaining 80 s. This run shared the machine with other runs on its other cores, so its times are no exact measure of the change from the earlier landing.
 
 The ID scan's three corner commands spent about 16 minutes of the specification's 26, and cap_shorted about as much of the faults' 15.4. ``signoff`` runs the fault's copy although bit_flips is open while idcore has no layout, so those minutes buy no catch until then. The costs a run of the other decks are those measured below, at tt with seed 1 on idcore's or idfront's schematic, the mean of two or three rounds in which each deck ran in turn with the deck before on one core. You repeat a timing with the standalone deck that ``anaprint run DECK --corner tt --seeds 1`` leaves in its run folder, timed with ``/usr/bin/time ngspice -b run.sp``.
 
