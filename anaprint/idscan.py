@@ -148,14 +148,10 @@ def review_seeds(seeds: list[int], review: int) -> list[int]:
 
 def signoff_corner(environment: dict, corners: dict) -> Corner:
     try:
-        name = environment["SIGNOFF_CORNER"]
-        found = Corner(name, environment["SIGNOFF_PROCESS"], float(environment["SIGNOFF_VDD"]),
-                       float(environment["SIGNOFF_TEMP"]), environment.get("SIGNOFF_RES", "typ"),
-                       environment.get("SIGNOFF_CAP", "typ"))
-    except KeyError as error:
-        raise ScanError(f"signoff's variable {error.args[0]} is not set") from None
-    except ValueError as error:
-        raise ScanError(f"signoff's corner variables are garbled ({error})") from None
+        found = ngspice.signoff_corner(environment)
+    except ngspice.RunnerError as error:
+        raise ScanError(str(error)) from None
+    name = found.name
     if environment.get("SIGNOFF_SEED", ""):
         raise ScanError(f"signoff gave the bench sample seed {environment['SIGNOFF_SEED']}, but the bench draws its "
                         "own seeds and its rows take no samples")

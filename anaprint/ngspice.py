@@ -388,17 +388,25 @@ def kit_setup(design: dict, cells: Path = CELLS) -> Setup:
     return Setup(header=kit.header, netlist=netlist, corners=all_corners(design), defaults=list(design["corners"]))
 
 
-def signoff_setup(environment: dict) -> Setup:
+def signoff_corner(environment: dict) -> Corner:
+    """The corner that signoff names in a bench's environment."""
     try:
-        header_path = Path(environment["SIGNOFF_HEADER"])
-        netlist_path = Path(environment["SIGNOFF_NETLIST"])
-        corner = Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
-                        float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
-                        environment.get("SIGNOFF_RES", "typ"), environment.get("SIGNOFF_CAP", "typ"))
+        return Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"],
+                      float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]),
+                      environment.get("SIGNOFF_RES", "typ"), environment.get("SIGNOFF_CAP", "typ"))
     except KeyError as error:
         raise RunnerError(f"signoff's variable {error.args[0]} is not set") from None
     except ValueError as error:
         raise RunnerError(f"signoff's corner variables are garbled ({error})") from None
+
+
+def signoff_setup(environment: dict) -> Setup:
+    corner = signoff_corner(environment)
+    try:
+        header_path = Path(environment["SIGNOFF_HEADER"])
+        netlist_path = Path(environment["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        raise RunnerError(f"signoff's variable {error.args[0]} is not set") from None
     for path in (header_path, netlist_path):
         if not path.is_file():
             raise RunnerError(f"signoff's file {path} is missing")

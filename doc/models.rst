@@ -256,7 +256,7 @@ The comparator's and the bias generator's area model, ``comparator_area``, adds 
      - 12.91 x 16.395 um
      - 12.91 x 16.395 um
 
-The one miss, 0.8 um of height with 12 um shunt capacitors, is a routing track more in one channel, where the wider row spreads the capacitors' pins. At the shipped sizes the model gives 2639.8 um2 for the two cells together. Before the two generators existed an estimate stood here, which doubled the devices' own areas for wiring and rings and gave 940 um2, a quarter of the drawn idcomp's area. The sizing run of ``designs/idtile/sizes.yaml`` ran on that estimate, so ``doc/report.md`` still reports idcore's area with it, and a new sizing run takes the model above.
+The one miss, 0.8 um of height with 12 um shunt capacitors, is a routing track more in one channel, where the wider row spreads the capacitors' pins. At the shipped sizes the model gives 2639.8 um2 for the two cells together. Before the two generators existed an estimate stood here, which doubled the devices' own areas for wiring and rings and gave 940 um2, a quarter of the drawn idcomp's area. The sizing run of ``designs/idtile/sizes.yaml`` ran on that estimate, so the sizing report still gives idcore's area with it, and a new sizing run takes the model above.
 
 .. list-table::
    :header-rows: 1

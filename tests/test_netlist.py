@@ -1,7 +1,6 @@
 """Cell netlist writer"""
 
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ import pytest
 
 from anaprint import design, netlist
 from anaprint.kit import KitError
+from copies import patched_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -185,12 +185,7 @@ def test_unknown_kit_fails():
 
 
 def test_cap_shorted_patch_joins_the_sampling_capacitors_plates(texts, tmp_path):
-    # Apply the fault to a copy of the package and its design files, as signoff does to a copy of the project
-    for folder in ("anaprint", "designs"):
-        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    patch = ROOT / "tests" / "faults" / "cap_shorted.patch"
-    assert patch.read_text().startswith("Deliberate test bug")
-    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=tmp_path, check=True)
+    patched_copy(tmp_path, "cap_shorted.patch")
     script = "from anaprint import design, netlist; print(netlist.render(design.load_sizes())['idcomp'], end='')"
     faulted = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, check=True, capture_output=True,
                              text=True).stdout

@@ -264,6 +264,25 @@ proc idtile::idcomp_capacitor {name side} {
         top_end [lindex $top_metal 3] bottom_end [lindex $bottom_metal 3]]
 }
 
+proc idtile::free_place {want used pitch} {
+    # Return the nearest place to want, in steps of 0.05 um, at least pitch from every used place
+    for {set step 0} {$step <= 2000} {incr step} {
+        foreach x [list [+ $want [* $step 0.05]] [- $want [* $step 0.05]]] {
+            set clear 1
+            foreach other $used {
+                if {abs($x - $other) < $pitch} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {
+                return [idtile::snap $x]
+            }
+        }
+    }
+    error "idcomp: no place for a trunk within 100 um of $want"
+}
+
 proc idtile::left_edge {intervals space first} {
     # Pack net intervals onto tracks, each track taking the next interval that clears its last end,
     # with the nets of first packed before the others and in their order
@@ -472,7 +491,12 @@ proc idtile::idcomp_draw {} {
     foreach pair $idtile::comp_trunk_pairs {
         dict set mirrors [lindex $pair 1] [lindex $pair 0]
     }
-    set others [lsort [lmap net [dict keys $spans] {expr {$net in $first ? [continue] : $net}}]]
+    set others {}
+    foreach net [lsort [dict keys $spans]] {
+        if {$net ni $first} {
+            lappend others $net
+        }
+    }
     foreach net [concat $first $others] {
         set indexes [lsort -unique -integer [dict get $spans $net]]
         if {[llength $indexes] < 2 && $net ni {VDD VSS}} {
@@ -485,26 +509,7 @@ proc idtile::idcomp_draw {} {
         } elseif {$net in $idtile::comp_axis_trunks} {
             set want 0
         }
-        for {set step 0} {1} {incr step} {
-            set found 0
-            foreach x [list [+ $want [* $step 0.05]] [- $want [* $step 0.05]]] {
-                set clear 1
-                foreach other $used {
-                    if {abs($x - $other) < $trunk_pitch} {
-                        set clear 0
-                        break
-                    }
-                }
-                if {$clear} {
-                    set found 1
-                    break
-                }
-            }
-            if {$found} {
-                break
-            }
-        }
-        set x [idtile::snap $x]
+        set x [idtile::free_place $want $used $trunk_pitch]
         lappend used $x
         dict set trunks $net $x
     }
