@@ -5,6 +5,7 @@ import copy
 import os
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -242,13 +243,14 @@ def model_rows(loaded: dict, settings: dict, evaluation, fitted) -> dict:
         window = equations.window(fitted, corner, evaluation.sizes)
         point = equations.operating_point(fitted, corner, evaluation.sizes)
         node = equations.node_capacitance(fitted, corner, evaluation.sizes, point["ld_v"],
-                                          benches.SAMPLING_CAPACITOR_FF * 1e-15)
+                                          benches.SAMPLING_CAPACITOR_FF * 1e-15, wiring=False)
         ro = equations.cell_ro(fitted, corner, evaluation.sizes["bias"]["gate_v"], point["drain_v"],
                                evaluation.sizes["array"]["cell_width_um"], evaluation.sizes["array"]["cell_length_um"])
         taus = [tau for result in nominal for tau in result.figures.get("tau_ns", [])]
         spread = float(np.std([value for result in levels for value in result.figures["ld_v"]]))
         rows[corner] = [
-            ("tau, nominal (ns)", f"{min(taus):.3g} to {max(taus):.3g}",
+            ("tau, nominal, against the models on the schematic's node without wiring (ns)",
+             f"{min(taus):.3g} to {max(taus):.3g}",
              f"{equations.tau_fuller(point['mux_ohm'], point['load_ohm'], ro, node) * 1e9:.3g} fuller, "
              f"{equations.tau_specification(point['mux_ohm'], point['load_ohm'], node) * 1e9:.3g} specification's form"),
             ("settling, worst (ns)", f"{max(max(result.figures['t_settle_ns']) for result in settle):.4g}",
@@ -276,7 +278,18 @@ def model_rows(loaded: dict, settings: dict, evaluation, fitted) -> dict:
     return rows
 
 
+def stage_line(label: str, stage) -> str:
+    feasible = stage.points.feasible()
+    text = (f"anaprint size: {label}: {len(stage.points.values)} points and {stage.evaluations} model evaluations, "
+            f"{len(feasible)} feasible, a front of {len(stage.front)}, hypervolume {stage.hypervolume:.4g}")
+    if stage.front:
+        rate, current, area = min(stage.front, key=lambda trial: trial.objectives).objectives
+        text += f", fastest feasible {-rate:g} Mbit/s at {current:.4g} uA and {area:.5g} um2"
+    return text
+
+
 def command_size(arguments) -> None:
+    started = time.time()
     loaded = design.load_design(arguments.design)
     if arguments.seed is not None:
         loaded["optimiser"]["seed"] = arguments.seed
@@ -288,31 +301,65 @@ def command_size(arguments) -> None:
     bar = {}
 
     def progress(stage: str, done: int, total: int) -> None:
-        bar.setdefault(stage, ProgressBar("size", stage))(done, total)
+        bar.setdefault(stage, ProgressBar(f"size {stage}", "points"))(done, total)
 
-    result = optimise.size(loaded, hand, jobs, build, progress=progress)
-    print("anaprint size: running the random search for the hypervolume comparison")
-    random_trials = optimise.search(loaded, settings, hand, "random", jobs, equations.FIT_FILE)
-    random_volume = optimise.hypervolume([trial.objectives for trial in optimise.pareto_front(random_trials)])
-    print("anaprint size: running the second stage's benches on the hand sizes")
-    hand_evaluation = optimise.stage_two(loaded, settings, hand, build / "hand", jobs, build / "cache", fitted)
+    # First stage, warm and cold, and the random search
+    stages = {}
+    for label, sampler, cold in (("warm first stage", "nsga2", False), ("cold first stage", "nsga2", True),
+                                 ("cold random search", "random", True)):
+        stages[label] = optimise.first_stage(loaded, settings, hand, sampler, jobs, equations.FIT_FILE, cold=cold,
+                                             progress=lambda done, total, label=label: progress(label, done, total))
+        print(stage_line(label, stages[label]))
+
+    # Second stage on the warm run's front, and the hand sizes on the same benches
+    print("anaprint size: second stage on the warm run's front, with the hand sizes on the same benches")
+    result = optimise.size(loaded, hand, jobs, build, progress=progress, stage=stages["warm first stage"],
+                           beside={"hand": hand})
+    hand_evaluation = result.beside["hand"]
+    wall_s = time.time() - started
+    print("anaprint size: timing the scalar and the array models on one core")
+    speed = optimise.benchmark(loaded, settings, hand, fitted, BENCHMARK_POINTS["scalar"], BENCHMARK_POINTS["array"])
 
     # Outputs
     command = f"anaprint size --seed {settings['seed']}"
     variables = settings["variables"]
     chosen = result.chosen
+    start = design.load_sizes(design.ROOT / settings["starts"][0], loaded) if settings["starts"] else hand
+    start_objectives = optimise.stage_one(fitted, loaded, settings, start)["objectives"]
     print(f"anaprint size: wrote {optimise.write_pareto(result.front, variables)}")
     print(f"anaprint size: wrote {optimise.write_sizes(chosen.sizes, command, arguments.sizes)}")
-    picked = {**chosen.sizes, "cell_ua": optimise.stage_one(fitted, loaded, settings, chosen.sizes)["objectives"][1]}
-    print(f"anaprint size: wrote {optimise.plot_front(result.trials, result.front, picked, design.ROOT / 'doc' / 'pareto.png')}")
-    text = report.markdown(command, settings, result, hand_evaluation, random_volume,
-                           model_rows(loaded, settings, chosen, fitted), variables,
-                           optimise.variable_values(hand, variables), optimise.variable_values(chosen.sizes, variables))
+    picked = {**chosen.sizes, "supply_ua": optimise.stage_one(fitted, loaded, settings, chosen.sizes)["objectives"][1]}
+    print(f"anaprint size: wrote {optimise.plot_front(result.stage, stages['cold first stage'], picked, design.ROOT / 'doc' / 'pareto.png')}")
+    text = report.markdown(command, settings, result, stages, hand_evaluation, model_rows(loaded, settings, chosen, fitted),
+                           variables, optimise.variable_values(hand, variables),
+                           optimise.variable_values(chosen.sizes, variables),
+                           {"name": settings["starts"][0] if settings["starts"] else "the hand sizes",
+                            "objectives": start_objectives},
+                           speed, {"wall_s": wall_s, "jobs": jobs})
     report.REPORT_MD.write_text(text)
     print(f"anaprint size: wrote {report.REPORT_MD}")
     print(f"anaprint size: wrote {report.write_csv(chosen.results, build / 'report.csv')}")
     for key, value in chosen.figures.items():
         print(f"anaprint size: chosen {key} = {value:.4g}")
+    print(f"anaprint size: wall time {wall_s:.0f} s with {jobs} workers")
+
+
+# Points of the timing of both paths of the models, about 15 s of one core each
+BENCHMARK_POINTS = {"scalar": 64, "array": 4096}
+
+
+def command_benchmark(arguments) -> None:
+    loaded = design.load_design(arguments.design)
+    settings = optimise.read_optimiser(loaded)
+    hand = design.load_sizes(HAND_SIZES, loaded)
+    fitted = equations.load_fit(loaded["kit"])
+    print(f"anaprint benchmark: {arguments.scalar} points through the scalar models and {arguments.array} through "
+          f"the array models in chunks of {settings['batch']}, on one core")
+    speed = optimise.benchmark(loaded, settings, hand, fitted, arguments.scalar, arguments.array)
+    print(f"{'path':<8} {'points':>7} {'points/s':>10}")
+    print(f"{'scalar':<8} {speed['scalar_points']:>7} {speed['scalar_per_s']:>10.1f}")
+    print(f"{'array':<8} {speed['array_points']:>7} {speed['array_per_s']:>10.1f}")
+    print(f"ratio = {speed['ratio']:.4g}")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -384,6 +431,11 @@ def main(argv: list[str] | None = None) -> int:
     verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")
     verb.add_argument("--build", default=optimise.BUILD, type=Path)
     verb.set_defaults(run=command_size)
+
+    verb = verbs.add_parser("benchmark", help="time the scalar and the array equation models on one core")
+    verb.add_argument("--scalar", type=int, default=BENCHMARK_POINTS["scalar"], help="points through the scalar models")
+    verb.add_argument("--array", type=int, default=BENCHMARK_POINTS["array"], help="points through the array models")
+    verb.set_defaults(run=command_benchmark)
 
     verb = verbs.add_parser("fit", help="fit the equation models to a device sweep at every corner")
     verb.add_argument("-j", "--jobs", type=int, help="worker count (default: the CPUs this process may use)")

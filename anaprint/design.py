@@ -11,10 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN_FILE = ROOT / "designs" / "idtile" / "idtile.yaml"
 SIZES_FILE = ROOT / "designs" / "idtile" / "sizes.yaml"
 
-DESIGN_KEYS = {"kit", "specification", "bounds", "corners", "crossings", "seeds", "simulation", "optimiser"}
+DESIGN_KEYS = {"kit", "specification", "bounds", "counts", "corners", "crossings", "seeds", "simulation", "optimiser"}
 SPEC_KEYS = {"name", "figure", "min", "max", "stretch"}
-INTEGER_ENTRIES = {"cycles_per_bit", "array.rows", "array.columns", "bias.divider_upper_units",
-                   "bias.divider_lower_units"}
 
 # Entries held to the kit's smallest device as well as to the bounds
 KIT_MINIMUM = {
@@ -119,6 +117,16 @@ def load_design(path: Path = DESIGN_FILE) -> dict:
         if (not isinstance(bound, list) or len(bound) != 2
                 or not all(is_number(value) for value in bound) or bound[0] > bound[1]):
             raise DesignError(f"{path}: bounds of {name} must be [low, high], got {bound!r}")
+
+    # Counts, which take whole numbers only
+    counts = design["counts"]
+    if not isinstance(counts, list) or not all(isinstance(name, str) for name in counts):
+        raise DesignError(f"{path}: counts must be a list of entries of the bounds")
+    for name in counts:
+        if name not in design["bounds"]:
+            raise DesignError(f"{path}: count {name} has no bounds")
+        if not all(isinstance(value, int) for value in design["bounds"][name]):
+            raise DesignError(f"{path}: bounds of the count {name} must be whole numbers, got {design['bounds'][name]!r}")
 
     design["corners"] = read_corners(design["corners"], path)
     design["crossings"] = read_corners(design["crossings"], path)
@@ -235,8 +243,8 @@ def check_sizes(sizes: dict, design: dict | None = None, path: Path | str = "siz
     for name, value in flat.items():
         if not is_number(value):
             raise DesignError(f"{path}: {name} must be a number, got {value!r}")
-        if name in INTEGER_ENTRIES and not isinstance(value, int):
-            raise DesignError(f"{path}: {name} must be a whole number, got {value!r}")
+        if name in design["counts"] and not isinstance(value, int):
+            raise DesignError(f"{path}: {name} is a count and must be a whole number, got {value!r}")
         low, high = bounds[name]
         if not low <= value <= high:
             raise DesignError(f"{path}: {name} = {value} is outside its bounds [{low}, {high}]")

@@ -1,5 +1,6 @@
 """Equation models of the ID core"""
 
+import functools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -199,7 +200,7 @@ def output_slope(fit: Fit, corner: str, device: str, width: float, length: float
 
 def body_shift(parameters: dict, source_v):
     phi = parameters["phi"]
-    return parameters["gamma"] * (np.sqrt(phi + np.maximum(source_v, 0.0)) - math.sqrt(phi))
+    return parameters["gamma"] * (np.sqrt(phi + np.maximum(source_v, 0.0)) - kits.root(phi))
 
 
 def body_parameters(fit: Fit, corner: str, length: float) -> dict:
@@ -417,14 +418,20 @@ def sigma_delta_v_hand(gm: float, load_ohm: float, sigma_v: float) -> float:
 
 # Node capacitance
 
-def node_capacitance(fit: Fit, corner: str, sizes: dict, level_v: float, capacitor_f: float) -> float:
-    return sum(node_parts(fit, corner, sizes, level_v, capacitor_f).values())
+def node_capacitance(fit: Fit, corner: str, sizes: dict, level_v: float, capacitor_f: float,
+                     wiring: bool = True) -> float:
+    return sum(node_parts(fit, corner, sizes, level_v, capacitor_f, wiring).values())
 
 
-def node_parts(fit: Fit, corner: str, sizes: dict, level_v: float, capacitor_f: float) -> dict:
-    kit = kits.get(sizes["kit"])
-    process = corner_fit(fit, corner)["process"]
-    vdd = corner_fit(fit, corner)["vdd"]
+def node_parts(fit: Fit, corner: str, sizes: dict, level_v: float, capacitor_f: float, wiring: bool = True) -> dict:
+    return node_terms(kits.get(sizes["kit"]), corner_fit(fit, corner)["process"], corner_fit(fit, corner)["vdd"], sizes,
+                      level_v, capacitor_f, rules.column_pitch(sizes), wiring)
+
+
+def node_terms(kit: kits.Kit, process, vdd, sizes: dict, level_v, capacitor_f: float, pitch,
+               wiring: bool = True) -> dict:
+    # Take one corner's process, or a tuple of processes with candidates' sizes in arrays. Without
+    # wiring the node is the schematic's, which carries no wires.
     mux, array = sizes["mux"], sizes["array"]
     rows, columns = array["rows"], array["columns"]
 
@@ -433,7 +440,7 @@ def node_parts(fit: Fit, corner: str, sizes: dict, level_v: float, capacitor_f: 
         reverse = level_v if role == "nfet" else vdd - level_v
         area = width * rules.DRAWN_DIFFUSION_UM
         perimeter = 2 * (width + rules.DRAWN_DIFFUSION_UM)
-        return coefficients.junction(area, perimeter, width, max(reverse, 0.0)) + coefficients.overlap_capacitance(width)
+        return coefficients.junction(area, perimeter, width, kits.larger(reverse, 0.0)) + coefficients.overlap_capacitance(width)
 
     def channel(role: str, width: float) -> float:
         return kit.mos_capacitance(role, process).channel(width, mux["length_um"])
@@ -443,7 +450,7 @@ def node_parts(fit: Fit, corner: str, sizes: dict, level_v: float, capacitor_f: 
     on_row = channel("nfet", mux["row_nfet_width_um"]) + channel("pfet", mux["row_pfet_width_um"])
     on_column = channel("nfet", mux["column_nfet_width_um"]) + channel("pfet", mux["column_pfet_width_um"])
     load_end = kit.load().end_capacitance(sizes["load"]["length_um"], sizes["load"]["width_um"])
-    span = columns * rules.column_pitch(sizes)
+    span = columns * pitch if wiring else 0.0
 
     return {
         "capacitor": capacitor_f,
@@ -474,7 +481,7 @@ def storage(resistance: float, sampling_f: float, ld_f: float, step_v: float, wi
             coupling: float = 1.0) -> dict:
     tau = resistance * (sampling_f + ld_f)
     kick = step_v * coupling * sampling_f / (sampling_f + ld_f)
-    return {"tau_store_s": tau, "kick_v": kick, "reference_error_v": kick * math.exp(-window_s / tau)}
+    return {"tau_store_s": tau, "kick_v": kick, "reference_error_v": kick * kits.exponential(-window_s / tau)}
 
 
 # Comparator
@@ -545,7 +552,7 @@ def latch_offset_sigma(kit: kits.Kit, sizes: dict) -> float:
     short = kit.device("nfet").min_length_um
     pair = kit.mismatch("nfet").sigma(comparator["latch_input_width_um"], comparator["latch_input_length_um"])
     cross = [kit.mismatch(role).sigma(comparator["latch_width_um"], short) for role in ("nfet", "pfet")]
-    return math.sqrt(2 * (pair ** 2 + LATCH_CROSS_WEIGHT ** 2 * sum(value ** 2 for value in cross)))
+    return kits.root(2 * (pair ** 2 + LATCH_CROSS_WEIGHT ** 2 * sum(value ** 2 for value in cross)))
 
 
 def residual_sigma(kit: kits.Kit, process: str, sizes: dict) -> float:
@@ -603,6 +610,10 @@ def tail_current(fit: Fit, corner: str, sizes: dict) -> float:
 
 
 def preamplifier_gain(fit: Fit, corner: str, sizes: dict) -> float:
+    return preamplifier_signal(fit, corner, sizes)["gain"]
+
+
+def preamplifier_signal(fit: Fit, corner: str, sizes: dict) -> dict:
     # Take the pair's gm at the storage point, X at VREF and OUT at XR, and each output
     # conductance from the fitted output slope at half the tail current
     comparator = sizes["comparator"]
@@ -616,7 +627,33 @@ def preamplifier_gain(fit: Fit, corner: str, sizes: dict) -> float:
           - nfet_current(fit, corner, reference_v - step, reference_v, tail_v, *pair)) / (2 * step)
     slopes = output_slope(fit, corner, "cell", *pair) + output_slope(fit, corner, "mirror", *mirror)
     output = point["tail_a"] / 2 * slopes
-    return gm / output
+    return {"gm": gm, "gain": gm / output, "tail_a": point["tail_a"], "tail_v": point["tail_v"],
+            "reference_v": reference_v}
+
+
+def loop_capacitance(kit: kits.Kit, sizes: dict, process) -> float:
+    # OUT with its capacitor and the latch's input, OUTR the same, and XR with X's two capacitors
+    # and the pair's gate, which storage joins into the preamplifier's loop
+    comparator = sizes["comparator"]
+    side = comparator["output_side_um"]
+    gate = kit.mos_capacitance("nfet", process).channel(comparator["latch_input_width_um"],
+                                                       comparator["latch_input_length_um"])
+    return 2 * (kit.capacitance(side, side) + gate) + sampling_capacitance(kit, sizes) + input_capacitance(
+        kit, sizes, process)
+
+
+def output_settling(signal: dict, loop_f, couple, step_v, vdd, residue_v) -> float:
+    """The time that OUT takes in storage to come back from a decision to the level that it stores.
+
+    OUT left its level by the step times the coupling and the gain, as far as the supply or the tail
+    lets it. The tail current slews the loop's capacitance over that swing, and the loop then settles
+    with C_loop / gm until residue_v, referred to LD, is left. Arrays of candidates work as well.
+    """
+    gain, reference_v = signal["gain"], signal["reference_v"]
+    room = kits.larger(vdd - reference_v, reference_v - signal["tail_v"])
+    swing = kits.smaller(gain * couple * step_v, room)
+    settle = loop_f / signal["gm"] * kits.logarithm(kits.larger(swing / (residue_v * gain * couple), 1.0))
+    return swing * loop_f / signal["tail_a"] + settle
 
 
 # Preamplifier input window
@@ -645,7 +682,7 @@ def reference_sigma(sizes: dict, vdd: float) -> float:
     upper, lower = bias["divider_upper_units"], bias["divider_lower_units"]
     unit = kit.load().sigma(bias["divider_unit_length_um"], sizes["load"]["width_um"])
     ratio = lower / (upper + lower)
-    return vdd * ratio * (1 - ratio) * unit * math.sqrt(1 / upper + 1 / lower)
+    return vdd * ratio * (1 - ratio) * unit * kits.root(1 / upper + 1 / lower)
 
 
 def reference_resistance(sizes: dict) -> float:
@@ -746,18 +783,19 @@ MUX_DEVICES_HIGH = 8
 HEIGHT_EXTRA_UM = -0.25
 
 
-def area(sizes: dict) -> dict:
+def area(sizes: dict, pitch=None) -> dict:
     array, mux = sizes["array"], sizes["mux"]
-    width = (array["columns"] + 2) * rules.column_pitch(sizes) + WIDTH_EXTRA_UM
+    pitch = rules.column_pitch(sizes) if pitch is None else pitch
+    width = (array["columns"] + 2) * pitch + WIDTH_EXTRA_UM
     cells = (array["rows"] + 2) * (array["cell_width_um"] + ROW_EXTRA_UM)
     load = sizes["load"]["length_um"] + LOAD_EXTRA_UM
 
     # Each of the eight mux rows stacks the widest nfet and the widest pfet of the two levels
     least = 2 * kits.get(sizes["kit"]).device("nfet").min_width_um
-    widest = (max(mux["column_nfet_width_um"], mux["row_nfet_width_um"])
-              + max(mux["column_pfet_width_um"], mux["row_pfet_width_um"]))
+    widest = (kits.larger(mux["column_nfet_width_um"], mux["row_nfet_width_um"])
+              + kits.larger(mux["column_pfet_width_um"], mux["row_pfet_width_um"]))
     switches = MUX_BASE_UM + MUX_DEVICES_HIGH * (widest - least)
-    height = max(cells, load) + rules.RULES["block_space"] + switches + HEIGHT_EXTRA_UM
+    height = kits.larger(cells, load) + rules.RULES["block_space"] + switches + HEIGHT_EXTRA_UM
     return {"width_um": width, "height_um": height, "area_um2": width * height}
 
 
@@ -772,10 +810,10 @@ def comparator_rows(sizes: dict, kit: kits.Kit) -> list[float]:
     """The widest device of each of idcomp's four device rows, from the capacitors up."""
     comparator = sizes["comparator"]
     least = kit.device("nfet").min_width_um
-    return [max(comparator["pair_width_um"], comparator["tail_width_um"]),
-            max(comparator["mirror_width_um"], comparator["switch_width_um"]),
-            max(comparator["latch_input_width_um"], comparator["latch_width_um"], least),
-            max(comparator["latch_width_um"], kit.device("pfet").min_width_um)]
+    return [kits.larger(comparator["pair_width_um"], comparator["tail_width_um"]),
+            kits.larger(comparator["mirror_width_um"], comparator["switch_width_um"]),
+            kits.larger(kits.larger(comparator["latch_input_width_um"], comparator["latch_width_um"]), least),
+            kits.larger(comparator["latch_width_um"], kit.device("pfet").min_width_um)]
 
 
 def comparator_extent(sizes: dict) -> dict:
@@ -783,7 +821,7 @@ def comparator_extent(sizes: dict) -> dict:
     comparator = sizes["comparator"]
     sides = [comparator["sampling_side_um"], comparator["shunt_side_um"]] * 2 + [comparator["output_side_um"]] * 2
     width = sum(sides) + COMPARATOR_WIDTH_EXTRA_UM
-    height = max(sides) + sum(comparator_rows(sizes, kit)) + COMPARATOR_HEIGHT_EXTRA_UM
+    height = functools.reduce(kits.larger, sides) + sum(comparator_rows(sizes, kit)) + COMPARATOR_HEIGHT_EXTRA_UM
     return {"width_um": width, "height_um": height, "area_um2": width * height}
 
 
@@ -798,7 +836,7 @@ def bias_extent(sizes: dict) -> dict:
     bias = sizes["bias"]
     units = bias["divider_upper_units"] + bias["divider_lower_units"]
     width = BIAS_WIDTH_EXTRA_UM + units * BIAS_UNIT_PITCH_UM
-    height = max(bias["reference_length_um"], bias["divider_unit_length_um"]) + BIAS_HEIGHT_EXTRA_UM
+    height = kits.larger(bias["reference_length_um"], bias["divider_unit_length_um"]) + BIAS_HEIGHT_EXTRA_UM
     return {"width_um": width, "height_um": height, "area_um2": width * height}
 
 

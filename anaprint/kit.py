@@ -2,8 +2,10 @@
 
 import math
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
 from pathlib import Path
+
+import numpy as np
 
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -14,6 +16,33 @@ PASSIVE_LEVELS = {"typ": "nom", "low": "low", "high": "high"}
 
 class KitError(ValueError):
     pass
+
+
+# Arithmetic on a size or on an array of candidates' sizes. A scalar stays a plain float,
+# since the sizes files take no numpy numbers.
+
+def larger(first, second):
+    if isinstance(first, np.ndarray) or isinstance(second, np.ndarray):
+        return np.maximum(first, second)
+    return max(first, second)
+
+
+def smaller(first, second):
+    if isinstance(first, np.ndarray) or isinstance(second, np.ndarray):
+        return np.minimum(first, second)
+    return min(first, second)
+
+
+def logarithm(value):
+    return np.log(value) if isinstance(value, np.ndarray) else math.log(value)
+
+
+def root(value):
+    return np.sqrt(value) if isinstance(value, np.ndarray) else math.sqrt(value)
+
+
+def exponential(value):
+    return np.exp(value) if isinstance(value, np.ndarray) else math.exp(value)
 
 
 @dataclass(frozen=True)
@@ -39,7 +68,7 @@ class MosCapacitance:
     oxide: float
 
     def junction(self, area_um2: float, perimeter_um: float, width_um: float, reverse_v: float) -> float:
-        sidewall_um = max(perimeter_um - width_um, 0.0)
+        sidewall_um = larger(perimeter_um - width_um, 0.0)
         return (self.area * area_um2 * 1e-12 / (1 + reverse_v / self.area_potential) ** self.area_grading
                 + self.sidewall * sidewall_um * 1e-6 / (1 + reverse_v / self.sidewall_potential) ** self.sidewall_grading
                 + self.gate_edge * width_um * 1e-6 / (1 + reverse_v / self.gate_edge_potential) ** self.gate_edge_grading)
@@ -65,7 +94,7 @@ class PolyResistor:
     mismatch_um: float = 0.0
 
     def resistance(self, length_um: float, width_um: float) -> float:
-        narrow = self.narrow_slope * max(self.narrow_width_um - width_um, 0.0)
+        narrow = self.narrow_slope * larger(self.narrow_width_um - width_um, 0.0)
         width = width_um - self.width_offset_um - narrow
         head = self.head_ohm_um / (width + self.head_width_um)
         return self.sheet_ohm * (length_um - self.length_offset_um) / width + 2 * head
@@ -80,7 +109,7 @@ class PolyResistor:
 
     def sigma(self, length_um: float, width_um: float) -> float:
         # Relative sigma of the body's resistance; the heads' share of a long resistor is left out
-        return self.mismatch_um / math.sqrt(width_um * length_um)
+        return self.mismatch_um / root(width_um * length_um)
 
 
 @dataclass(frozen=True)
@@ -94,7 +123,7 @@ class Mismatch:
         length = self.length_terms[0] / length_um + self.length_terms[1]
         width = self.width_terms[0] / width_um + self.width_terms[1]
         area = self.area_terms[0] / (width_um * length_um) + self.area_terms[1]
-        return self.coefficient_v_um / math.sqrt(width_um * length_um) * length * width * area
+        return self.coefficient_v_um / root(width_um * length_um) * length * width * area
 
 
 @dataclass(frozen=True)
@@ -178,7 +207,12 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name}: no device for {role!r}") from None
 
-    def mos_capacitance(self, role: str, process: str) -> MosCapacitance:
+    def mos_capacitance(self, role: str, process: str | tuple) -> MosCapacitance:
+        if isinstance(process, tuple):
+            # Stack the coefficients of several corners on a first axis, against candidates on the second
+            each = [self.mos_capacitance(role, name) for name in process]
+            return MosCapacitance(*(np.array([[getattr(item, part.name)] for item in each])
+                                    for part in fields(MosCapacitance)))
         if role not in self.capacitances:
             raise KitError(f"kit {self.name}: no capacitance coefficients for {role!r}")
         if process not in self.corner_scales:

@@ -77,20 +77,42 @@ LIMITS = [
 ]
 
 
+# Share by which the cold run's point may exceed the start point's current and area
+TARGET_SHARE = 0.1
+
+
 def number(value: float) -> str:
     return "not found" if math.isnan(value) else f"{value:.4g}"
 
 
-def markdown(command: str, settings: dict, result, hand, random_volume: float, models: dict,
-             variables: list[str], hand_values: dict, chosen_values: dict) -> str:
-    trials = result.trials
-    feasible = sum(trial.feasible for trial in trials)
+def fastest_within(front: list, start: tuple, share: float):
+    """The fastest front point at the start's rate or above, with current and area at most share above the start's."""
+    within = [trial for trial in front if trial.objectives[0] <= start[0] + 1e-9
+              and trial.objectives[1] <= start[1] * (1 + share) and trial.objectives[2] <= start[2] * (1 + share)]
+    return min(within, key=lambda trial: (trial.objectives, trial.number)) if within else None
 
-    # Trials from the hand sizes and the start points come first, and the search's own follow
-    starts = 1 + len(settings["starts"])
-    found = sum(trial.feasible for trial in trials if trial.number >= starts)
-    front_found = sum(trial.number >= starts for trial in result.front)
-    ratio = result.hypervolume / random_volume if random_volume > 0 else 0.0
+
+def objectives_text(objectives: tuple) -> str:
+    return f"{-objectives[0]:g} Mbit/s, {objectives[1]:.3g} uA and {objectives[2]:,.0f} um2"
+
+
+def stage_row(label: str, stage) -> str:
+    found = {origin: stage.count(origin, feasible=True) for origin in ("start", "sample", "slsqp", stage.sampler,
+                                                                       "polish")}
+    fastest = min(stage.front, key=lambda trial: (trial.objectives, trial.number)).objectives if stage.front else None
+    return (f"| {label} | {len(stage.points.values)} | {stage.evaluations} | "
+            + " | ".join(str(found[origin]) for origin in found)
+            + f" | {len(stage.front)} | {stage.hypervolume:.4g} | "
+            + (objectives_text(fastest) if fastest else "none") + " |")
+
+
+def markdown(command: str, settings: dict, result, stages: dict, hand, models: dict, variables: list[str],
+             hand_values: dict, chosen_values: dict, start: dict, speed: dict, run: dict) -> str:
+    warm, cold, random = stages["warm first stage"], stages["cold first stage"], stages["cold random search"]
+    ratio = cold.hypervolume / random.hypervolume if random.hypervolume > 0 else math.inf
+    front_found = sum(trial.origin != "start" for trial in result.front)
+    target = TARGET_SHARE
+    reached = fastest_within(cold.front, start["objectives"], target)
     lines = [
         "# Sizing report of the ID core",
         "",
@@ -98,31 +120,56 @@ def markdown(command: str, settings: dict, result, hand, random_volume: float, m
         "",
         "## The search",
         "",
-        f"The first stage ran {len(trials)} trials of Optuna's NSGA-II sampler (seed {settings['seed']}, "
-        f"population {settings['population']}) on the equation models, with the hand sizes and "
+        "The first stage runs on the equation models, which take the candidates as arrays and evaluate every corner "
+        f"and crossing in one call of up to {settings['batch']} candidates. Each run evaluates a quasi-random Sobol "
+        f"sample of {settings['sample']} points of the bounds (seed {settings['seed']}), takes the "
+        f"{settings['feasibility_starts']} least-violating points to feasibility with SciPy's SLSQP on the unrounded "
+        f"models (at most {settings['slsqp_iterations']} iterations, every constraint {settings['slsqp_margin']:g} "
+        f"inside its limit), runs {settings['trials']} trials of a sampler from the {settings['population']} "
+        "least-violating points so far, and has SLSQP polish every point of the front to the highest rate at no more "
+        "current and area. The warm run has the hand sizes and "
         + (", ".join(settings["starts"]) if settings["starts"] else "no start point")
-        + f" in its first generation. {feasible} met every constraint, {found} of them found by the search and "
-        f"{feasible - found} from the hand sizes and start points. {len(result.front)} of them form the Pareto front "
-        f"in designs/idtile/pareto.csv and doc/pareto.png, {front_found} found by the search and "
-        f"{len(result.front) - front_found} from the hand sizes and start points.",
-        (f"A random search with the same trial count and seed on the same models reached a hypervolume of "
-         f"{random_volume:.4g} against NSGA-II's {result.hypervolume:.4g}, a ratio of {ratio:.3g}. "
-         if random_volume > 0 else
-         "A random search with the same trial count and seed on the same models found no point that meets every "
-         f"constraint inside the reference box, so its hypervolume is 0 against NSGA-II's {result.hypervolume:.4g}. ")
-        + "The hypervolume is taken in (minus the rate in Mbit/s, idcore supply current in uA, idcore area in um2) "
-        "up to the point (-2.5, 150, 10000).",
+        + " among its points. The cold runs have neither and take from the hand sizes only the entries that are no "
+        "variables of the search. The random search is the cold run with Optuna's random sampler in place of "
+        "NSGA-II. None of the three runs the second stage. Counts are integers of the search, and every point is "
+        "rounded to the sizes' grid before the models judge it.",
+        "",
+        "| Run | Points | Model evaluations | Feasible start points | Feasible in the sample | Feasible after SLSQP "
+        "| Feasible from the sampler | Feasible after the polish | Front | Hypervolume | Fastest feasible point |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+        stage_row("warm, NSGA-II", warm),
+        stage_row("cold, NSGA-II", cold),
+        stage_row("cold, random", random),
+        "",
+        "The hypervolume is taken in (minus the rate in Mbit/s, idcore supply current in uA, idcore area in um2) up to "
+        f"the point (-2.5, 150, 10000). The cold NSGA-II run reached {ratio:.3g} times the cold random search's. "
+        f"The warm run's front holds {len(result.front)} points in designs/idtile/pareto.csv and doc/pareto.png, "
+        f"{front_found} of them found by the search.",
+        "",
+        f"The start point {start['name']} gives {objectives_text(start['objectives'])} on the same models. "
+        + (f"The cold run's fastest point at that rate or above, with current and area at most {target:.0%} above "
+           f"the start point's, gives {objectives_text(reached.objectives)}."
+           if reached else
+           f"The cold run found no point at that rate or above with current and area at most {target:.0%} above the "
+           "start point's."),
         "",
         f"The second stage ran the settle, levels, reference, threshold and headroom benches on the schematic at every "
-        f"corner for "
-        f"{settings['points']} points spread along the front, and SciPy's Nelder-Mead took "
-        f"{len(result.evaluations) - min(settings['points'], len(result.front))} more evaluations from the best of them. "
+        f"corner for {min(settings['points'], len(result.front))} points of the warm run's front spread along the "
+        f"rate, and SciPy's Nelder-Mead took "
+        f"{len(result.evaluations) - min(settings['points'], len(result.front))} more evaluations from the best of "
+        "them. "
         + ("The chosen point is the evaluation with the highest rate among those that meet every limit with the "
            f"bench margin of {settings['bench_margin']:g}." if result.chosen.feasible else
            f"No evaluation met every limit with the bench margin of {settings['bench_margin']:g}, so the chosen point "
            "is the one with the least violation: " + ", ".join(
                f"{name} by {value:.3g}" for name, value in result.chosen.violations.items() if value > 0)
            + " (each as the margined figure over its limit, less one)."),
+        "",
+        f"The whole run, both stages and the hand sizes' benches, took {run['wall_s'] / 60:.1f} minutes of wall time "
+        f"with {run['jobs']} workers. On one core the scalar models, which stay as the reference, took "
+        f"{speed['scalar_per_s']:.3g} points a second over {speed['scalar_points']} points, and the array models "
+        f"{speed['array_per_s']:.4g} points a second over {speed['array_points']} points, {speed['ratio']:.3g} times "
+        "as many (`anaprint benchmark`).",
         "",
         "## Sizes",
         "",

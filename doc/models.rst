@@ -215,6 +215,8 @@ The time constants are from the same whole run on the extracted idfront, nominal
 
 The fuller form, R_load in parallel with (Ron_mux + r_o), times C_node, follows ngspice to within 20% at every corner. The specification's form overstates the time constant by the output resistance of the cell, 352 kOhm at tt, 500 kOhm at ss_hot and 226 kOhm at ff_cold in the model, which is why the settle_model row read 0.40 at ff_cold on those sizes.
 
+The sizing run's second stage divides the settle bench's tau on the schematic by the specification's form of the schematic's own node, without the wiring term, since the schematic has no wires. With the wiring term the sizes of the headroom repair read 0.64 at worst there, without it 0.72, and the sign-off of their extracted idfront read 0.755. The first sizing run of the vectorised search still took the wiring term, and its chosen point read 0.52 at ff_cold, where the fuller form had promised 0.63. That point's tau there, 4.56 ns, gives 0.59 against the schematic's node, as the fuller form reads about 7% high at ff_cold on those sizes, so the first stage's settle_model margin rose from 1.25 to 1.35, which keeps the bench's ratio inside the second stage's margin of 1.2.
+
 The area model gives 2320.8 um2 (46.88 um by 49.505 um) at the hand sizes of the first landing, the area of their drawn idfront. Its extents were measured on Magic builds of the layout generators at those sizes and at five variants, each built with ``anaprint.layout.build`` into its own folder and measured on its GDS with KLayout. The model's width equals the drawn one in all six, and its height is within 0.13 um. Each of the mux's eight rows stacks the widest nfet and the widest pfet of its two levels, which a seventh build, of switches widened on both levels, showed (87.125 um of mux against the model's 87.05 um). At the shipped sizes the model gives 3637 um2 (47.48 um by 76.61 um) against the 3740.1 um2 (48.74 um by 76.735 um) that the whole run ``signoff run signoff/idtile.toml`` drew. The model leaves out the move of the resistor that gives the load node's metal 3 crossing room (see the ID core guide, section "Layout"). For idcore's area the model adds the comparator's and the bias generator's below.
 
 The comparator's and the bias generator's area model, ``comparator_area``, adds the drawn extents of idcomp and idbias, which ``comparator_extent`` and ``bias_extent`` give from their layout generators' structure. idcomp's capacitors stand in one row, which sets its width, the six capacitors' sides plus 22.32 um. Its height is the largest capacitor's side plus the widest device of each of its four device rows plus 33.64 um. idbias is 3.78 um plus 0.83 um for each divider unit wide, and the longer of its reference resistor and a divider unit plus 6.395 um high. The constants were measured on Magic builds of the two generators at the shipped sizes and at the variants of the table, each built into its own folder and measured on its GDS with KLayout. ``tests/test_layout.py`` holds the model to each cell's drawn extents at the shipped sizes.
@@ -311,9 +313,12 @@ These models size and check idcore's comparator and gate-bias generator. They li
    * - ``scaled_current``, ``tail_current``
      - the preamplifier's tail current, with its gate on VG and 0.5 V on its drain
      - the cell fit, scaled by width beyond the fit's widest width of 1.0 um
-   * - ``preamplifier_gain``
-     - the preamplifier's gain, gm / (gds_pair + gds_mirror), at the storage point with X at VREF and OUT at XR
+   * - ``preamplifier_gain``, ``preamplifier_signal``
+     - the preamplifier's gain, gm / (gds_pair + gds_mirror), at the storage point with X at VREF and OUT at XR, and beside it the pair's gm and the tail's current and node
      - the pair's gm from the cell fit with its body effect, and each output conductance as half the tail current times the device's output slope
+   * - ``loop_capacitance``, ``output_settling``
+     - C_loop, the capacitance that storage joins into the preamplifier's loop, and the time that OUT takes in storage to come back from a decision
+     - OUT's and OUTR's capacitors and latch inputs, and XR's two capacitors with the pair's gate. The tail current slews C_loop over OUT's swing, and the loop then settles with C_loop / gm (see Preamplifier in storage below)
    * - ``reference_current``, ``reference_length``, ``bias_gate_v``
      - the reference nfet's current, the resistor length that solves (VDD - VG) / I_diode(VG) for the gate bias, and the inverse, the gate bias that a given resistor gives
      - the cell fit at the reference nfet's size and the kit's res_xhigh_po formula
@@ -418,6 +423,49 @@ The sigma is within a factor of 2 at every corner. The mean is not: the model's 
 
 For the shipped reference resistor of 21.22 um, ``bias_gate_v`` gives 0.791 V at tt, 0.791 V at ss_hot and 0.783 V at ff_cold, 2 mV to 20 mV above the operating point of idbias in the ID core guide's section "Bias generator". At tt, ``reference_length`` gives 25.2 um for the sizes' gate bias of 0.778 V, against the 21.22 um that the diode bench gave. The model's current at the diode's low drain voltage is too low, so the sizing run sizes the resistor from the diode bench, ``benches/diode.sp``, an operating point of the reference nfet held at the gate bias at tt.
 
+Preamplifier in storage
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In storage the preamplifier's loop must bring OUT back from its last decision to the level that it stores on OUTR, or the latch starts the next bit from a moved reference. ``output_settling`` takes OUT's swing as the LD range's step times the coupling and the gain, as far as the supply or the tail lets it. The tail current slews the loop's capacitance over that swing, and the loop then settles with C_loop / gm until what is left, referred to LD, is the 1 mV that the first stage allows X in storage. The first stage holds this time, at every corner, 1.5 times inside the storage window less its gap (the ``output_storage`` margin).
+
+The model came from the first sizing run of the vectorised search. Its second stage took three points from the front, at 10 Mbit/s, 8.49 Mbit/s and 2.75 Mbit/s, and the two fast ones read thresholds beyond the threshold bench's 32 mV span and latched 3 and 8 bits against the sign of their steps, while every first-stage constraint held. Their tails carried 1.4 uA to 3.2 uA, which slew a loop of about 120 fF over 0.75 V in 40 ns to 75 ns, against 30 ns and 36 ns of storage. The table holds the model, without its margin, against the five comparators whose second-stage outcomes ``tests/cases/sizing/storage_outcomes.yaml`` records, and ``test_output_storage_model_against_the_second_stages_benches`` repeats it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - OUT's time in storage, worst corner
+     - Storage less its gap
+     - Threshold bench, worst sample
+     - Wrong latched bits
+   * - front point at 10 Mbit/s
+     - 83.3 ns
+     - 30.2 ns
+     - beyond 32 mV
+     - 3
+   * - front point at 8.49 Mbit/s
+     - 108.0 ns
+     - 35.8 ns
+     - beyond 32 mV
+     - 8
+   * - front point at 2.75 Mbit/s
+     - 84.5 ns
+     - 112.6 ns
+     - -2.45 mV
+     - 0
+   * - sizes of the headroom repair, 4.95 Mbit/s
+     - 33.2 ns
+     - 62.1 ns
+     - -2.59 mV
+     - 0
+   * - the first run's chosen point, 10 Mbit/s
+     - 27.7 ns
+     - 30.2 ns
+     - -3.15 mV
+     - 0
+
+The model leaves out the gain that OUT has not reached when the latch fires, which the same points would also show. At 10 Mbit/s the latch fires 56 ns after the address step, and OUT's own time constant, its capacitance over the output conductance, was 76 ns to 123 ns for the first point and 34 ns to 42 ns for the last.
+
 Preamplifier input window
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -481,7 +529,42 @@ The table holds the model against the headroom bench on the shipped sizes, nomin
 
 The model's VREF equals the bench's to the millivolt, and its margins lie within 42 mV of the bench's. The gain model was held once against a second simulation, the shipped preamplifier alone at tt with XR held at its closed-loop level and the small-signal gain from X to OUT. That gain read 56.4 against the model's 56.3, where the mirror's output conductance from the EKV fit alone gave 32. ``test_preamplifier_gain_against_an_open_loop_simulation`` repeats the run. ``reference_sigma`` gives 9.48 mV at 1.8 V and 8.53 mV at 1.62 V for the shipped divider, against 8.91 mV and 8.02 mV over seeds 2001 to 2200 of the headroom bench, from ``anaprint headroom --crossings --seeds 2001-2200``. ``test_reference_sigma_against_200_runner_samples`` holds the two within a factor of 2 at every corner and crossing.
 
+Array path
+----------
+
+The sizing run's first stage takes its figures from ``anaprint/vectorised.py``, which evaluates the same models on numpy arrays of candidates. One call takes up to the design file's ``batch`` of candidates at every corner, and at every crossing for the preamplifier's window, with the corners on one axis and the candidates on the other. ``optimise.stage_one_arrays`` is the array twin of ``stage_one``. Each function follows its scalar twin in ``equations.py`` step for step, with the same bisections and the same counts of steps, and the pure arithmetic, such as the kit's formulas, the node capacitance and the area model, is shared between the two paths. Where the scalar path stops a candidate with a message, the array path marks that candidate as refused, and the sizing run counts it as violating every constraint.
+
+The scalar functions stay as the reference, and two tests in ``tests/test_vectorised.py`` hold the array path to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - What it holds
+   * - ``test_array_models_equal_the_scalar_models``
+     - every figure, constraint and objective of the two paths within a relative 1e-9, at the shipped sizes, the hand sizes and 20 points drawn from the bounds with seed 27
+   * - ``test_array_models_refuse_what_the_scalar_models_refuse``
+     - a cell wider than the fit's grid is refused on both paths, and its neighbours in the same call are not
+   * - ``test_constraint_just_past_its_limit_in_each_direction``
+     - the latch constraint, an upper limit reached as the rate rises, and the resolution constraint, a lower limit lost as the shunt grows, change sign at the same point on both paths
+
+Over 1000 points drawn from the bounds the two paths agreed to 5e-16 relative. A figure that is zero to rounding, such as the spread of LD for a cell that the load holds at its limit, differs by up to 1e-12 mV, so the test holds each figure within 1e-9 of its own unit as well.
+
+The last digits of an array call depend on the rows beside each row, because NumPy's vector kernels treat the tail of an array apart. SLSQP's finite differences of 1e-6 turn a difference of 1e-14 into a different path, so the sizing run splits its candidates into calls by the design file's ``batch`` and its SLSQP runs into groups of ``slsqp_group``, never by the count of workers, and holds NumPy's and SciPy's BLAS to one thread in each worker. ``test_first_stage_gives_the_same_points_and_front_on_any_count_of_workers`` runs a small first stage on one worker and on three and finds every point the same.
+
+SLSQP takes the models without the rounding to the sizes' grid, so that its functions are smooth, and with every corner's constraint apart in place of their worst.
+
 Cost
 ----
 
-Once a fit's interpolated parameters are cached for a size, one operating point of the model takes about 2.1 ms in Python and ``sigma_ld``, which takes 24 of them, about 58 ms, measured as the mean of 50 calls and one call at tt on the hand sizes. The runner's operating point of the schematic costs 0.12 s a sample and needs a worker, so the models are the cheaper way to the LD level, its sigma and the time constants, but not by a thousandfold. One first-stage trial of the sizing run, at the three corners and the window at the four crossings, takes about 0.36 s of one core, so its 1920 trials take about 2 minutes on 6 workers.
+``anaprint benchmark`` times both paths on one core, on the first points of the same quasi-random draw of the bounds, in one run. The scalar path takes a point a call, the array path chunks of the design file's ``batch``, and the time is the process's CPU time.
+
+.. code-block:: text
+
+   .venv/bin/anaprint benchmark
+
+BENCHMARK_FIGURES
+
+A call of the array path costs about 35 ms of fixed work in Python whatever its size, so a call of one candidate takes about as long as a scalar point's operating points. The cost per candidate falls up to about 150 candidates a call, beyond which the arrays outgrow the processor's cache. SLSQP's runs ask for one point or for a point with its 21 forward steps, so the sizing run gathers the runs of a group into one call.
+
+The runner's operating point of the schematic costs 0.12 s a sample and needs a worker, so the array models are the cheap way to the LD level, its sigma and the time constants.

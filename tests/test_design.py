@@ -52,7 +52,7 @@ def test_shipped_sizes_load():
 def test_value_just_past_each_bound_fails(tmp_path, name):
     shipped = design.load_sizes()
     low, high = design.load_design()["bounds"][name]
-    step = 1 if name in design.INTEGER_ENTRIES else 1e-3
+    step = 1 if name in design.load_design()["counts"] else 1e-3
     for value in (low - step, high + step):
         print(f"{name} = {value}")
         path = write_sizes(tmp_path, set_entry(shipped, name, value))
@@ -98,8 +98,26 @@ def test_text_in_place_of_a_number_fails(tmp_path):
 
 def test_fraction_in_place_of_a_count_fails(tmp_path):
     path = write_sizes(tmp_path, set_entry(design.load_sizes(), "array.rows", 8.0))
-    with pytest.raises(design.DesignError, match=r"array\.rows must be a whole number"):
+    with pytest.raises(design.DesignError, match=r"array\.rows is a count and must be a whole number"):
         design.load_sizes(path)
+
+
+def test_real_number_for_a_divider_count_fails(tmp_path):
+    path = write_sizes(tmp_path, set_entry(design.load_sizes(), "bias.divider_upper_units", 2.6))
+    with pytest.raises(design.DesignError, match=r"bias\.divider_upper_units is a count and must be a whole number"):
+        design.load_sizes(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["counts"].append("bias.divider_units"), "count bias.divider_units has no bounds"),
+    (lambda data: data["bounds"].update({"bias.divider_upper_units": [1, 4.5]}),
+     "bounds of the count bias.divider_upper_units must be whole numbers"),
+    (lambda data: data.update(counts="array.rows"), "counts must be a list"),
+    (lambda data: data.pop("counts"), "missing entry counts"),
+])
+def test_bad_count_in_the_design_file_fails(tmp_path, change, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load_design(write_design(tmp_path, change))
 
 
 def test_garbled_file_fails():

@@ -38,7 +38,8 @@ def small_design(loaded: dict) -> dict:
     small["seeds"] = [1, 2, 3]
     variables = [name for name in loaded["optimiser"]["variables"]
                  if not name.startswith(("comparator.", "bias.reference", "bias.divider"))]
-    small["optimiser"].update(trials=192, population=32, points=1, evaluations=0, settle_samples=1,
+    small["optimiser"].update(sample=1024, batch=64, feasibility_starts=8, slsqp_iterations=20, slsqp_group=4,
+                              trials=128, population=16, points=1, evaluations=0, settle_samples=1,
                               storage_samples=1, threshold_samples=1, headroom_samples=1, signal_mv=50,
                               bench_margin=1.0,
                               margins={name: 1.0 for name in optimise.MARGINS},
@@ -111,6 +112,21 @@ def test_hypervolume_against_a_hand_calculation(points):
     assert optimise.hypervolume([(-2, 100, 5000)]) == 0.0
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("second", [(-3, 100, 5001), (-3, 101, 5000), (-2.99, 100, 5000)])
+def test_front_drops_a_point_that_is_worse_in_one_objective_alone(order, second):
+    trials = [trial(0, (-3, 100, 5000)), trial(1, second)]
+    front = optimise.pareto_front([trials[index] for index in order])
+    assert [item.number for item in front] == [0]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_front_keeps_one_of_equal_points_the_earliest(order):
+    trials = [trial(0, (-3, 100, 5000)), trial(1, (-3, 100, 5000)), trial(2, (-2.8, 50, 8000))]
+    front = optimise.pareto_front([trials[index] for index in order])
+    assert [item.number for item in front] == [0, 2]
+
+
 def test_spread_points_take_both_ends_of_the_front():
     front = [trial(number, (-2.5 - number / 10, 10 + number, 1000)) for number in range(9)]
     picks = optimise.spread_points(front, 3)
@@ -126,8 +142,18 @@ def test_bits_are_the_signs_of_consecutive_steps_with_the_wrap():
 
 @pytest.mark.parametrize("change, message", [
     (lambda settings: settings.pop("trials"), "missing entry trials"),
+    (lambda settings: settings.pop("sample"), "missing entry sample"),
+    (lambda settings: settings.update(sample=2.5), "sample must be a whole number"),
+    (lambda settings: settings.update(batch="many"), "batch must be a whole number"),
+    (lambda settings: settings.update(batch=0), "batch must be a whole number from 1"),
+    (lambda settings: settings.update(feasibility_starts=-1), "feasibility_starts must be a whole number from 0"),
+    (lambda settings: settings.update(slsqp_iterations=0), "slsqp_iterations must be a whole number from 1"),
+    (lambda settings: settings.update(slsqp_group=[4]), "slsqp_group must be a whole number"),
+    (lambda settings: settings.update(slsqp_margin=1.0), "slsqp_margin must be a number from 0"),
+    (lambda settings: settings.update(slsqp_margin=-0.01), "slsqp_margin must be a number from 0"),
+    (lambda settings: settings.update(slsqp_margin="small"), "slsqp_margin must be a number from 0"),
     (lambda settings: settings.update(trials="many"), "trials must be a whole number"),
-    (lambda settings: settings.update(trials=0), "trials must be a whole number from 1"),
+    (lambda settings: settings.update(trials=-1), "trials must be a whole number from 0"),
     (lambda settings: settings.update(evaluations=1001), "evaluations must be a whole number from 0 to 1000"),
     (lambda settings: settings.update(seed=-1), "seed must be a whole number"),
     (lambda settings: settings.update(seed="seven"), "seed must be a whole number"),
@@ -274,18 +300,87 @@ def test_comparator_constraints_fail_past_their_limits(loaded, fitted, change, n
     assert result["constraints"][name] > 0
 
 
-def test_first_generation_holds_the_hand_sizes_and_the_start_points(loaded, hand):
-    small = copy.deepcopy(loaded)
-    small["optimiser"].update(trials=4, population=4)
+def tiny(loaded: dict, **counts) -> dict:
+    small = small_design(loaded)
+    small["optimiser"].update(sample=256, feasibility_starts=4, slsqp_iterations=8, trials=32, population=8, **counts)
+    return small
+
+
+def test_warm_run_holds_the_hand_sizes_and_the_start_points_and_the_cold_run_neither(loaded, hand):
+    small = tiny(loaded, variables=loaded["optimiser"]["variables"])
     settings = optimise.read_optimiser(small)
     variables = settings["variables"]
-    print(f"first trials of a search with the start points {settings['starts']}")
-    trials = optimise.search(small, settings, hand, "nsga2", 2, equations.FIT_FILE)
-    starts = optimise.start_points(small, settings)
-    assert len(starts) == len(settings["starts"]) >= 1
-    assert trials[0].values == pytest.approx(optimise.variable_values(hand, variables))
-    for trial, start in zip(trials[1:], starts):
-        assert trial.values == pytest.approx(optimise.variable_values(start, variables))
+    starts = [hand] + optimise.start_points(small, settings)
+    assert len(starts) == len(settings["starts"]) + 1 >= 2
+    print(f"warm and cold first stages with the start points {settings['starts']}")
+    warm = optimise.first_stage(small, settings, hand, "nsga2", 2, equations.FIT_FILE)
+    cold = optimise.first_stage(small, settings, hand, "nsga2", 2, equations.FIT_FILE, cold=True)
+    assert warm.points.origins[:len(starts)] == ["start"] * len(starts)
+    for number, sizes in enumerate(starts):
+        assert warm.points.trial(number).values == pytest.approx(optimise.variable_values(sizes, variables))
+    assert "start" not in cold.points.origins
+    for sizes in starts:
+        wanted = optimise.variable_values(sizes, variables)
+        assert not any(trial.values == pytest.approx(wanted) for trial in cold.trials)
+
+
+def test_first_stage_gives_the_same_points_and_front_on_any_count_of_workers(loaded, hand):
+    # Run the sampler, SLSQP and the pool twice with the same seed, on one worker and on three
+    small = tiny(loaded)
+    settings = optimise.read_optimiser(small)
+    runs = {jobs: optimise.first_stage(small, settings, hand, "nsga2", jobs, equations.FIT_FILE, cold=True)
+            for jobs in (1, 3)}
+    for jobs, stage in runs.items():
+        print(f"{jobs} workers: {len(stage.points.values)} points, {len(stage.points.feasible())} feasible, "
+              f"a front of {len(stage.front)}, hypervolume {stage.hypervolume:.6g}")
+    first, again = runs[1], runs[3]
+    assert first.front, "the tiny first stage found no feasible point"
+    assert [tuple(values) for values in first.points.values] == [tuple(values) for values in again.points.values]
+    assert first.points.objectives == again.points.objectives
+    assert [trial.number for trial in first.front] == [trial.number for trial in again.front]
+    picks = [trial.number for trial in optimise.spread_points(first.front, 3)]
+    assert picks == [trial.number for trial in optimise.spread_points(again.front, 3)]
+
+
+def test_counts_are_whole_numbers_in_every_point(loaded, hand):
+    small = tiny(loaded, variables=loaded["optimiser"]["variables"])
+    settings = optimise.read_optimiser(small)
+    stage = optimise.first_stage(small, settings, hand, "random", 2, equations.FIT_FILE, cold=True)
+    counts = [name for name in settings["variables"] if name in small["counts"]]
+    assert counts == ["bias.divider_upper_units", "bias.divider_lower_units"]
+    for trial in stage.trials:
+        assert all(trial.values[name] == int(trial.values[name]) for name in counts), trial.values
+
+
+# Committed front
+
+def test_committed_front_gives_its_objectives_on_todays_models(loaded, hand, fitted):
+    settings = optimise.read_optimiser(loaded)
+    points = optimise.read_pareto(optimise.PARETO_FILE, settings["variables"])
+    print(f"{len(points)} points of designs/idtile/pareto.csv against today's equation models")
+    for point in points:
+        sizes = optimise.candidate(hand, point["values"], loaded)
+        found = optimise.stage_one(fitted, loaded, settings, sizes)
+        assert all(value <= 0 for value in found["constraints"].values()), point["point"]
+        assert found["objectives"] == pytest.approx(point["objectives"], rel=1e-5), point["point"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such file"),
+    ("point,origin,rate_mbps\n1,sample,5\n", "header does not name"),
+    ("{header}\n1,sample,0.5\n", "line 2 has 3 fields"),
+    ("{header}\n{garbled}\n", "line 2 holds a field that is not a number"),
+    ("{header}\n", "no point"),
+])
+def test_missing_or_garbled_front_file_fails(loaded, tmp_path, text, message):
+    variables = loaded["optimiser"]["variables"]
+    header = ",".join(["point", "origin", *variables, "rate_mbps", "supply_ua", "area_um2"])
+    garbled = ",".join(["1", "sample", *(["1.0"] * len(variables)), "5", "many", "6000"])
+    path = tmp_path / "pareto.csv"
+    if text is not None:
+        path.write_text(text.format(header=header, garbled=garbled))
+    with pytest.raises(optimise.SizingError, match=message):
+        optimise.read_pareto(path, variables)
 
 
 @pytest.mark.parametrize("message, caught", [
@@ -303,3 +398,23 @@ def test_threshold_beyond_the_span_fails_the_row_and_other_errors_stop(message, 
     else:
         with pytest.raises(ngspice.RunnerError, match="exited with code 1"):
             optimise.threshold_run(run, [1, 2])
+
+
+# Preamplifier's storage model
+
+def test_output_storage_model_against_the_second_stages_benches(loaded, fitted):
+    # Without its margin the model must give each comparator that resolved its steps the time to
+    # store OUT, and deny it to each whose threshold left the bench's span
+    settings = optimise.read_optimiser(loaded)
+    cases = yaml.safe_load((ROOT / "tests" / "cases" / "sizing" / "storage_outcomes.yaml").read_text())
+    assert len(cases) == 5
+    for case in cases:
+        sizes = design.check_sizes(case["sizes"], loaded)
+        figures = optimise.stage_one(fitted, loaded, settings, sizes)["figures"]
+        cycle_ns = 1e3 / sizes["bit_rate_mbps"] / sizes["cycles_per_bit"]
+        closed_ns = optimise.STORAGE_CYCLES * cycle_ns - optimise.benches.PHASE_GAP_NS
+        need = max(figures[f"output_settling_ns_{corner}"] for corner in loaded["corners"])
+        resolved = case["threshold_mv"] != "beyond the span" and case["wrong_bits"] == 0
+        print(f"{case['name']}: OUT needs {need:.1f} ns of {closed_ns:.1f} ns, the bench read {case['threshold_mv']} "
+              f"and {case['wrong_bits']} wrong bits")
+        assert (need < closed_ns) == resolved, case["name"]

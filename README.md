@@ -28,13 +28,14 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` counts as signed off. `SI
 
 | Command | What it does |
 |---|---|
-| `make size` | runs the sizing: NSGA-II on the equation models, then ngspice benches on the schematic, and writes `designs/idtile/sizes.yaml`, `designs/idtile/pareto.csv`, `doc/report.md` and `doc/pareto.png` |
+| `make size` | runs the sizing: a quasi-random sample, SLSQP and NSGA-II on the equation models, warm from the start points and cold without them, with a random search beside them, then ngspice benches on the schematic, and writes `designs/idtile/sizes.yaml`, `designs/idtile/pareto.csv`, `doc/report.md` and `doc/pareto.png` |
 | `make netlist` | writes `cells/CELL.spice` from `designs/idtile/sizes.yaml` |
 | `make bench` | writes the generated decks under `benches/` (settle, sweep, level, levels, reference, offset, threshold, headroom, vdsat, scan, diode and devices) from the same sizes and design file |
 | `make layout` | writes `build/layout/CELL.tcl` and has Magic build the GDS of idfront, idbias, idcomp and the front's subcells under `build/gds/` |
 | `make guardring` | runs the guard-ring check on `build/gds/idcomp.gds`, which confirms the comparator's p-tap ring on VSS and n-tap ring in n-well on VDD, each closed, contacted up to metal 1 and round every device, and ends with `guardring: pass` or a line that names the failure (see `doc/idcore.rst`) |
 | `make signoff` | runs `signoff run signoff/idtile.toml` on the freshly built views |
 | `make test` | runs the unit tests |
+| `.venv/bin/anaprint benchmark` | times the scalar equation models and their array twins, which the sizing run's first stage uses, on one core over the same points, and prints the points a second of each and their ratio (see `doc/models.rst`) |
 | `.venv/bin/anaprint fit` | fits the equation models to the device sweep at every corner and writes `designs/idtile/fit.yaml` (see `doc/models.rst`) |
 | `.venv/bin/anaprint run BENCH --seeds 1-5` | runs a bench deck over the design file's corners and mismatch seeds in batch ngspice, and writes `build/report.csv` (see `doc/runner.rst`) |
 | `.venv/bin/anaprint vdsat` | runs the vdsat deck nominally at every corner and crossing of the design file and writes `designs/idtile/vdsat.yaml`, the VDSAT that the headroom bench's post model subtracts. Run it again after any change of the sizes |
