@@ -160,6 +160,31 @@ def bit_s(sizes: dict) -> float:
     return 1e-6 / sizes["bit_rate_mbps"]
 
 
+def row_checks(values: dict, settings: dict, limits: dict, latch_ns, vdd, closed_ns) -> dict:
+    """Each row's limit, tightened by its margin, as a value that must not be positive.
+
+    values holds one corner's figures, or every corner's for candidates in arrays.
+    """
+    margins = settings["margins"]
+    return {
+        "settling": values["settle_ns"] * margins["settling"] / limits["settling"]["max"] - 1,
+        "latch": values["settle_ns"] * margins["settling"] / latch_ns - 1,
+        "settle_model_low": RATIO_RANGE[0] * margins["settle_model"] / values["tau_ratio"] - 1,
+        "settle_model_high": values["tau_ratio"] * margins["settle_model"] / RATIO_RANGE[1] - 1,
+        "reference_error": values["reference_error_mv"] * margins["reference_error"] / REFERENCE_MV - 1,
+        "supply_current": values["supply_ua"] * margins["supply_current"] / limits["supply_current"]["max"] - 1,
+        "signal": settings["signal_mv"] / kits.larger(values["signal_mv"], 1e-9) - 1,
+        "resolution": LATCH_INPUT_MV / kits.larger(values["latch_input_mv"], 1e-9) - 1,
+        "input_range": kits.larger(values["input_high_v"] - (vdd - INPUT_HEADROOM_V),
+                                   INPUT_HEADROOM_V - values["input_low_v"]) / vdd,
+        "residual_offset": values["offset_mv"] * 2 / RESOLVED_MV - 1,
+        "threshold": (abs(values["threshold_mv"]) + THRESHOLD_SIGMAS * values["threshold_sigma_mv"])
+                     * margins["threshold"] / THRESHOLD_MV - 1,
+        "input_storage": values["storage_residue_mv"] * margins["threshold"] / STORAGE_RESIDUE_MV - 1,
+        "output_storage": values["output_settling_ns"] * margins["output_storage"] / closed_ns - 1,
+    }
+
+
 def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> dict:
     margins = settings["margins"]
     limits = {row["name"]: row for row in loaded["specification"]}
@@ -227,25 +252,8 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
             key = f"{name}_{corner}"
             figures[key] = value
 
-        # Each row's limit, tightened by its margin, as a value that must not be positive
-        latch = LATCH_CYCLE * bit / sizes["cycles_per_bit"] * 1e9
-        checks = {
-            "settling": values["settle_ns"] * margins["settling"] / limits["settling"]["max"] - 1,
-            "latch": values["settle_ns"] * margins["settling"] / latch - 1,
-            "settle_model_low": RATIO_RANGE[0] * margins["settle_model"] / values["tau_ratio"] - 1,
-            "settle_model_high": values["tau_ratio"] * margins["settle_model"] / RATIO_RANGE[1] - 1,
-            "reference_error": values["reference_error_mv"] * margins["reference_error"] / REFERENCE_MV - 1,
-            "supply_current": values["supply_ua"] * margins["supply_current"] / limits["supply_current"]["max"] - 1,
-            "signal": settings["signal_mv"] / max(values["signal_mv"], 1e-9) - 1,
-            "resolution": LATCH_INPUT_MV / max(values["latch_input_mv"], 1e-9) - 1,
-            "input_range": max(values["input_high_v"] - (vdd - INPUT_HEADROOM_V),
-                               INPUT_HEADROOM_V - values["input_low_v"]) / vdd,
-            "residual_offset": values["offset_mv"] * 2 / RESOLVED_MV - 1,
-            "threshold": (abs(values["threshold_mv"]) + THRESHOLD_SIGMAS * values["threshold_sigma_mv"])
-                         * margins["threshold"] / THRESHOLD_MV - 1,
-            "input_storage": values["storage_residue_mv"] * margins["threshold"] / STORAGE_RESIDUE_MV - 1,
-            "output_storage": values["output_settling_ns"] * margins["output_storage"] / (closed * 1e9) - 1,
-        }
+        checks = row_checks(values, settings, limits, LATCH_CYCLE * bit / sizes["cycles_per_bit"] * 1e9, vdd,
+                            closed * 1e9)
         for name, value in checks.items():
             worst[name] = max(worst.get(name, -math.inf), value)
 
@@ -379,25 +387,7 @@ def stage_one_arrays(fit: equations.Fit, loaded: dict, settings: dict, sizes: di
         for index, corner in enumerate(corners):
             figures[f"{name}_{corner}"] = value[index]
 
-    # Each row's limit, tightened by its margin, as a value that must not be positive
-    latch = LATCH_CYCLE * bit / sizes["cycles_per_bit"] * 1e9
-    checks = {
-        "settling": values["settle_ns"] * margins["settling"] / limits["settling"]["max"] - 1,
-        "latch": values["settle_ns"] * margins["settling"] / latch - 1,
-        "settle_model_low": RATIO_RANGE[0] * margins["settle_model"] / values["tau_ratio"] - 1,
-        "settle_model_high": values["tau_ratio"] * margins["settle_model"] / RATIO_RANGE[1] - 1,
-        "reference_error": values["reference_error_mv"] * margins["reference_error"] / REFERENCE_MV - 1,
-        "supply_current": values["supply_ua"] * margins["supply_current"] / limits["supply_current"]["max"] - 1,
-        "signal": settings["signal_mv"] / np.maximum(values["signal_mv"], 1e-9) - 1,
-        "resolution": LATCH_INPUT_MV / np.maximum(values["latch_input_mv"], 1e-9) - 1,
-        "input_range": np.maximum(values["input_high_v"] - (vdd - INPUT_HEADROOM_V),
-                                  INPUT_HEADROOM_V - values["input_low_v"]) / vdd,
-        "residual_offset": values["offset_mv"] * 2 / RESOLVED_MV - 1,
-        "threshold": (np.abs(values["threshold_mv"]) + THRESHOLD_SIGMAS * values["threshold_sigma_mv"])
-                     * margins["threshold"] / THRESHOLD_MV - 1,
-        "input_storage": values["storage_residue_mv"] * margins["threshold"] / STORAGE_RESIDUE_MV - 1,
-        "output_storage": values["output_settling_ns"] * margins["output_storage"] / (closed * 1e9) - 1,
-    }
+    checks = row_checks(values, settings, limits, LATCH_CYCLE * bit / sizes["cycles_per_bit"] * 1e9, vdd, closed * 1e9)
     worst = {name: value.max(axis=0) for name, value in checks.items()}
     rows = list(checks.values())
 
@@ -903,16 +893,21 @@ def stage_two(loaded: dict, settings: dict, sizes: dict, folder: Path, jobs: int
     setup = ngspice.kit_setup(loaded, cells)
     seeds = list(loaded["seeds"])
     corners = list(loaded["corners"])
-    run = lambda name, chosen: ngspice.run(decks[name], setup, corners, chosen, jobs, folder / "build",
-                                           cache_folder=cache)
+    run = lambda name, chosen, where=corners: ngspice.run(decks[name], setup, where, chosen, jobs, folder / "build",
+                                                         cache_folder=cache)
 
     levels = run("levels", seeds)
     settle = run("settle", seeds[:settings["settle_samples"]])
     nominal = run("settle", None)
     reference = run("reference", seeds[:settings["storage_samples"]])
     threshold = threshold_run(run, seeds[:settings["threshold_samples"]])
-    saturation = run("vdsat", None)
-    headroom = run("headroom", seeds[:settings["headroom_samples"]])
+
+    # Hold the preamplifier's headroom at the crossings too, where its window is narrowest. The
+    # study of 200 samples found 68 under the row's 50 mV at ff, 125 C and 1.62 V on the first
+    # sizes of the vectorised search, which met the row at the three corners.
+    crossings = corners + list(loaded["crossings"])
+    saturation = run("vdsat", None, crossings)
+    headroom = run("headroom", seeds[:settings["headroom_samples"]], crossings)
 
     # ID of every seed at every corner, from the settled levels
     ids = {(result.corner, result.seed): bits_of(result.figures["ld_v"]) for result in levels}

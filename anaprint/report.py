@@ -187,7 +187,8 @@ def markdown(command: str, settings: dict, result, stages: dict, hand, models: d
         "the specification's form of the equation models, the reference error, the latched bits and the supply "
         f"current of the reference bench on idcore with its comparator over {settings['storage_samples']} samples, "
         f"the threshold bench over {settings['threshold_samples']} samples, the headroom bench over "
-        f"{settings['headroom_samples']} samples against the VDSAT of a nominal run at the same corner, "
+        f"{settings['headroom_samples']} samples at the corners and the crossings against the VDSAT of a nominal run "
+        "at the same corner, "
         "and the ID of every seed of the design file from the levels bench's settled levels. The hand sizes "
         "run through the same generators as the chosen ones, so they carry the same comparator circuit with "
         "their own sizes. A threshold beyond the bench's span reads as the span.",

@@ -428,3 +428,52 @@ The sizing run ``anaprint size --seed 7`` of this landing then found 198 points 
 In the whole run ``signoff run signoff/idtile.toml`` on 8 cores, 2.7 minutes of wall time, the headroom row reads 262.1 mV at worst over 50 samples at each corner, the threshold row -2.59 mV, the reference row 0.149 mV and the offset_model row 1.77 to 1.91, while settling (87.4 ns) and settle_model (0.755) are unchanged, as idfront did not change. The headroom bench alone, ``signoff sim signoff/idtile.toml headroom --samples 50 -j 2``, took 98 s of wall time and 3.1 minutes of CPU for its 150 samples with their post model.
 
 The ID study and the crossings before and after the repair are in the ID core guide, section Headroom.
+
+Fifth review round
+------------------
+
+The plan went through a fifth round of review after the headroom, readout-cost and comparator-layout landings, on the extraction, the sequencer's layout, the tile and the views. The sizing run's search had to find its own design from a cold start on vectorised equation models, idcore was to be signed off on an R-C extraction of the project's own, the project's cells were to be drawn on the unithd site with OpenROAD placing and routing the sequencer, the tile top and the views were described, the crossings study was to take signoff's own passive corners, and the budget was counted again for the extracted tile. The round's five findings are entered here as the plan gives them, with what covers each. Of the parts that they concern, only the sizing run's search is built in this landing, so findings 24, 26, 27 and 28 name the rows of ``signoff/pending`` that carry them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+   * - 24
+     - The tile-level DOUT check could never fail. The readout bench ran nominally, so every cell, switch and load was alike and no LD step reached 10 mV, and dout_errors would read 0 for any tile, a stuck DOUT included.
+     - high
+     - dout_errors runs on 2 mismatch samples at every corner, the locked rate and current rows stay nominal, and the behavioural Verilog view is held to the DOUT and STROBE of those runs with the ID taken from their LD steps.
+     - Not built yet. The readout bench and its checker come with the sequencer and the tile, and ``unbuilt:benches`` carries the row until then. The checker's case with a stuck DOUT, which must count every judged step, comes with it.
+   * - 25
+     - The CI count did not add up: the extracted readout's cost already held the scan deck's new settings, which the plan listed again as a lever, and the R-C extraction, OpenROAD, fill, density DRC, the sequencer bench and the fault copies' builds were missing. Counted again, CI is about 30 minutes on 8 cores and about 90 minutes on 2 cores.
+     - high
+     - The budget table is counted again with every step, the specification's 60 minutes hold on the machine that runs CI, and the 2-core count is written beside it at every landing with the levers not yet counted.
+     - CI's wall time on a clean clone, on the machine and under ``taskset -c 0,1``, at every landing. This landing's times are in Runs of findings 24 to 28 below. One lever of the list, the unit tests' sizing fixture on the vectorised models, is built.
+   * - 26
+     - The rule for the project's extraction could never choose it, since even the capacitance-only extraction misses a 25 s readout, and the fallback to idcomp alone never reaches the benches, which run on idcore's flat extraction. Magic's extresist tolerance and threshold hardly change the count of resistors, which the supplies dominate.
+     - medium
+     - The extraction keeps resistance on the analog signal nets, named by labels through extresist include, and none on the supplies, selects and phases. The set of nets is chosen for accuracy against signoff's full "rc" extraction. The idcomp fallback is dropped.
+     - Not built yet. idcore is not laid out whole, and its rows stay held to its schematic under their own rows of ``signoff/pending``, such as ``idtile:spec:threshold_mv``.
+   * - 27
+     - The crossings study missed the plan's own worst cases, the cold crossings at 1.62 V, and the post models took only process, supply and temperature, so a passive corner would be modelled with typical resistors.
+     - medium
+     - The study takes the design file's four crossings and the two passive ones, and the fit, the post models and the ID scan take process, supply, temperature, resistors and capacitors from signoff's environment.
+     - Not built yet. ``unbuilt:crossings`` names what has not run. The sizing run's window and floor constraints hold at the design file's four crossings (``test_array_models_equal_the_scalar_models`` compares both paths there).
+   * - 28
+     - The idcore benches' edges would not follow the real sequencer, since they took tt's rise and fall times at every corner, nothing held the committed edges to the measurement, and a 5 ns tolerance on the edge times allows a storage window 5 ns short.
+     - medium
+     - Each corner takes its own measured rise and fall times, a test holds the committed edges to the readout bench's latest measurement, and the window lengths are held within 1 ns.
+     - Not built yet. The sequencer and the readout bench that measure the edges are listed under ``unbuilt:idseq`` and ``unbuilt:benches``.
+
+The reviewer also found the sizing run over its budget, 300 core-minutes against 160, so the second stage's counts are fixed in the design file to fit and the cold run and the random search take the first stage only. Runs of findings 24 to 28 below give this landing's sizing run against that budget.
+
+Runs of findings 24 to 28
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing run ``anaprint size --seed 7`` of this landing took 1196 s of wall time, 19.9 minutes, with 8 workers on this machine, while a tolerance study of the decks took 4 of its cores for part of that time. The budget is 20 minutes on 8 cores, against about 50 minutes with 6 workers after the headroom repair. Its three first stages, warm, cold and the cold random search, took about 9.5 minutes together, each a Sobol sample of 32768 points, 32 SLSQP runs, 6400 trials and SLSQP's polish of the front. The second stage ran its 3 points of the front and the hand sizes side by side, each with a quarter of the workers and with the headroom bench at the crossings as well as the corners, and then 3 evaluations of Nelder-Mead. The design file fixes 3 points and 3 evaluations for that reason. Three earlier runs of the same landing, before the preamplifier's storage model and the headroom bench at the crossings, took 16.7, 18.1 and 16.1 minutes.
+
+The unit tests' sizing fixture, which sizes a small design three times with a first stage and one point of the second stage, took 65.3 s on 8 cores before this landing, from ``pytest tests/test_optimise.py --durations=5`` on a clean checkout. FIXTURE_AFTER

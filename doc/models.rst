@@ -227,7 +227,7 @@ The comparator's and the bias generator's area model, ``comparator_area``, adds 
    * - Variant
      - Drawn
      - Model
-   * - idcomp at the shipped sizes
+   * - idcomp at the sizes of the headroom repair
      - 46.10 x 49.53 um
      - 46.10 x 49.53 um
    * - pair 4 um, mirror 7 um
@@ -242,7 +242,7 @@ The comparator's and the bias generator's area model, ``comparator_area``, adds 
    * - shunt capacitors 12 um, tail 3 um
      - 64.10 x 57.44 um
      - 64.10 x 56.64 um
-   * - idbias at the shipped sizes
+   * - idbias at the sizes of the headroom repair
      - 12.91 x 27.615 um
      - 12.91 x 27.615 um
    * - 4 and 16 divider units
@@ -258,7 +258,7 @@ The comparator's and the bias generator's area model, ``comparator_area``, adds 
      - 12.91 x 16.395 um
      - 12.91 x 16.395 um
 
-The one miss, 0.8 um of height with 12 um shunt capacitors, is a routing track more in one channel, where the wider row spreads the capacitors' pins. At the shipped sizes the model gives 2639.8 um2 for the two cells together. Before the two generators existed an estimate stood here, which doubled the devices' own areas for wiring and rings and gave 940 um2, a quarter of the drawn idcomp's area. The sizing run of ``designs/idtile/sizes.yaml`` ran on that estimate, so the sizing report still gives idcore's area with it, and a new sizing run takes the model above.
+The one miss, 0.8 um of height with 12 um shunt capacitors, is a routing track more in one channel, where the wider row spreads the capacitors' pins. At the sizes of the headroom repair the model gave 2639.8 um2 for the two cells together. Before the two generators existed an estimate stood here, which doubled the devices' own areas for wiring and rings and gave 940 um2, a quarter of the drawn idcomp's area. The sizing runs of the search repair take the model above. At its shipped sizes the drawn idbias is 36.52 um high against the model's 36.50 um, as the model's constants were measured with a 0.66 um reference nfet at the resistor's foot, whose width adds to the height, and the shipped one is 0.69 um wide. ``test_bias_area_follows_its_model`` stays in as the listed miss ``tests:layout:bias_area``.
 
 .. list-table::
    :header-rows: 1
@@ -389,7 +389,7 @@ Decision threshold
 
 The latch's offset counts the input pair fully and the cross-coupled nfets and pfets at half weight, LATCH_CROSS_WEIGHT. The weight comes from threshold bench runs at tt with seeds 1 to 5 on seven comparators, from a 0.42 um by 0.15 um input pair with 0.84 um cross-coupled devices to a 3.6 um by 0.9 um pair with 2.0 um ones, all with X on OUT's side of the preamplifier. With the weight at 0.5, the sigma of the mean of each sample's two edges over the five samples lay between 0.54 and 1.91 times the model's at all seven. A weight of 0 put five of them more than twice the model's, and 0.7 put two under half. These runs were made with the runner outside the repository.
 
-The table holds the model against the threshold bench on the shipped sizes of the headroom repair. The bench's mean is the mean of the two edges of a nominal run with 14 trials of bisection, 0.004 mV wide, on a deck that ``render_threshold`` writes with that count, and its sigma is the standard deviation of both edges' thresholds over seeds 1 to 20 from ``anaprint run threshold --seeds 1-20``. Both runs were made with the runner, and ``tests/cases/threshold/bench_figures.yaml`` keeps their figures for the test that holds the model to them.
+The table holds the model against the threshold bench on the shipped sizes of the search repair, at 10 Mbit/s. The bench's mean is the mean of the two edges of a nominal run with 14 trials of bisection, 0.004 mV wide, on a deck that ``render_threshold`` writes with that count, and its sigma is the standard deviation of both edges' thresholds over seeds 1 to 20 from ``anaprint run threshold --seeds 1-20``. Both runs were made with the runner, and ``tests/cases/threshold/bench_figures.yaml`` keeps their figures for the test that holds the model to them.
 
 .. list-table::
    :header-rows: 1
@@ -401,27 +401,27 @@ The table holds the model against the threshold bench on the shipped sizes of th
      - Sigma, model
      - Sigma ratio
    * - tt
-     - -0.611 mV
-     - 0.130 mV
-     - 0.755 mV
-     - 0.499 mV
-     - 1.51
+     - -1.390 mV
+     - 0.187 mV
+     - 0.922 mV
+     - 0.626 mV
+     - 1.47
    * - ss_hot
-     - -1.355 mV
-     - 0.174 mV
-     - 0.623 mV
-     - 0.597 mV
-     - 1.04
+     - -1.577 mV
+     - 0.247 mV
+     - 1.050 mV
+     - 0.749 mV
+     - 1.40
    * - ff_cold
-     - -1.220 mV
-     - 0.111 mV
-     - 0.728 mV
-     - 0.444 mV
-     - 1.64
+     - -1.409 mV
+     - 0.161 mV
+     - 0.906 mV
+     - 0.557 mV
+     - 1.63
 
-The sigma is within a factor of 2 at every corner. The mean is not: the model's comes from the charge that the output's switch leaves on OUTR, while the bench's has the other sign and is larger. Probes of one sample at ff_cold on the sizes before the mirror was widened showed X rising by 3.8 mV when storage ended and XR by only 2.7 mV, so X takes more of its switch's charge than XR. X's switch meets VREF, a resistive source, on its far side, and XR's switch meets OUT, a high-impedance node, and the channel charge divides by the impedance on either side. The model takes the two residues as equal, and the miss is listed in ``signoff/pending`` as ``tests:threshold:model_mean``, with the test that holds the mean kept in as an expected failure. The same probes gave the preamplifier a gain at the latch instant of about 35 at tt against the gain model of that time, which took the mirror's output conductance equal to the pair's and read 43, and a coupling of 0.53 to 0.55 against the model's 0.64.
+On the sizes of the headroom repair, at 4.95 Mbit/s, the same runs gave bench means of -0.611 mV to -1.355 mV and sigmas of 1.04 to 1.64 times the model's. The sigma is within a factor of 2 at every corner. The mean is not: the model's comes from the charge that the output's switch leaves on OUTR, while the bench's has the other sign and is larger. Probes of one sample at ff_cold on the sizes before the mirror was widened showed X rising by 3.8 mV when storage ended and XR by only 2.7 mV, so X takes more of its switch's charge than XR. X's switch meets VREF, a resistive source, on its far side, and XR's switch meets OUT, a high-impedance node, and the channel charge divides by the impedance on either side. The model takes the two residues as equal, and the miss is listed in ``signoff/pending`` as ``tests:threshold:model_mean``, with the test that holds the mean kept in as an expected failure. The same probes gave the preamplifier a gain at the latch instant of about 35 at tt against the gain model of that time, which took the mirror's output conductance equal to the pair's and read 43, and a coupling of 0.53 to 0.55 against the model's 0.64.
 
-For the shipped reference resistor of 21.22 um, ``bias_gate_v`` gives 0.791 V at tt, 0.791 V at ss_hot and 0.783 V at ff_cold, 2 mV to 20 mV above the operating point of idbias in the ID core guide's section "Bias generator". At tt, ``reference_length`` gives 25.2 um for the sizes' gate bias of 0.778 V, against the 21.22 um that the diode bench gave. The model's current at the diode's low drain voltage is too low, so the sizing run sizes the resistor from the diode bench, ``benches/diode.sp``, an operating point of the reference nfet held at the gate bias at tt.
+For the 21.22 um reference resistor of the sizes of the headroom repair, ``bias_gate_v`` gave 0.791 V at tt, 0.791 V at ss_hot and 0.783 V at ff_cold, 2 mV to 20 mV above the operating point of idbias in the ID core guide's section "Bias generator". At tt, ``reference_length`` gave 25.2 um for those sizes' gate bias of 0.778 V, against the 21.22 um that the diode bench gave. The model's current at the diode's low drain voltage is too low, so the sizing run sizes the resistor from the diode bench, ``benches/diode.sp``, an operating point of the reference nfet held at the gate bias at tt.
 
 Preamplifier in storage
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -471,9 +471,9 @@ Preamplifier input window
 
 ``preamplifier_point`` sets X at VREF and OUT at XR, as storage does, and solves the tail current with the tail's gate at the bias generator's VG, the pair's source for half of it with the body effect, and the mirror's diode for the same half. Each device that the headroom bench checks then has a margin: the pair's X side MIRROR - TAIL - VDSAT, its XR side OUT - TAIL - VDSAT, the mirror's output VDD - OUT - VDSAT, and the tail TAIL - VDSAT. VDSAT is BSIM's long-channel form (VGS - VT + 2 UT) / n in the EKV fit's terms, 2 UT (sqrt(IC) + 1 / n), with IC the forward inversion coefficient. EKV's own saturation form, 2 UT sqrt(IC + 1/4) + 3 UT, read about 1.6 times the kit's VDSAT in moderate inversion. ``window`` takes the least margin of each device at VREF and at VREF +- 3 sigma, and the storage switch's overdrive at VREF - 3 sigma, which is the floor that VREF must clear.
 
-The sizing run's first stage holds the least margin at every corner and crossing at twice the project's 50 mV headroom row, and the overdrive at 1.5 times 0.1 V. At VREF = 1.03 V and ss, -40 C, where the plan's section Comparator headroom gives a memory of 34.6 mV for the old switch, the overdrive is about 0.07 V.
+The sizing run's first stage holds the least margin at every corner and crossing at three times the project's 50 mV headroom row, and the overdrive at 1.5 times 0.1 V. The margin was twice the row until the first sizes of the vectorised search, whose model margin sat on that edge at 100.3 mV at ff, 125 C and 1.62 V, where the headroom study over seeds 2001 to 2200 found 27.8 mV at worst and 68 samples under 50 mV. The sizes of the headroom repair had 245.8 mV in the model there against 203.9 mV in the same study. The model takes VREF's spread but not the pair's and the mirror's own mismatch, and it reads the tail's current low where the tail is wider than the cell fit's grid (``tests:headroom:window_shipped`` in ``signoff/pending``). The second stage now runs the headroom bench at the crossings as well as the corners. The shipped sizes of the search repair, sized with the margin of three, have 150.0 mV in the model at ff, 125 C and 1.62 V, and the same study found 102.2 mV at worst there, 131.2 mV at ss_hot and no sample under 50 mV at any corner or crossing. At VREF = 1.03 V and ss, -40 C, where the plan's section Comparator headroom gives a memory of 34.6 mV for the old switch, the overdrive is about 0.07 V.
 
-The table holds the model against the headroom bench on the shipped sizes, nominally at every corner and crossing, from ``anaprint run headroom`` with the crossings named and the VDSAT of ``designs/idtile/vdsat.yaml``. Each pair of figures is model against bench, in mV. ``test_window_of_the_shipped_sizes_against_the_bench`` holds every device at tt within 50 mV, the amount by which the constraint tightens the row.
+The table holds the model against the headroom bench on the sizes of the headroom repair, nominally at every corner and crossing, from ``anaprint run headroom`` with the crossings named and the VDSAT of ``designs/idtile/vdsat.yaml``. Each pair of figures is model against bench, in mV. ``test_window_of_the_shipped_sizes_against_the_bench`` holds every device at tt within 50 mV, the amount by which the constraint tightened the row then. On the shipped sizes of the search repair the mirror's output device reads 255.6 mV in the model against 204.7 mV on the bench at tt, 50.9 mV apart, and the test stays in as the listed miss ``tests:headroom:window_shipped``.
 
 .. list-table::
    :header-rows: 1
@@ -527,7 +527,7 @@ The table holds the model against the headroom bench on the shipped sizes, nomin
      - 262 / 231
      - 383 / 381
 
-The model's VREF equals the bench's to the millivolt, and its margins lie within 42 mV of the bench's. The gain model was held once against a second simulation, the shipped preamplifier alone at tt with XR held at its closed-loop level and the small-signal gain from X to OUT. That gain read 56.4 against the model's 56.3, where the mirror's output conductance from the EKV fit alone gave 32. ``test_preamplifier_gain_against_an_open_loop_simulation`` repeats the run. ``reference_sigma`` gives 9.48 mV at 1.8 V and 8.53 mV at 1.62 V for the shipped divider, against 8.91 mV and 8.02 mV over seeds 2001 to 2200 of the headroom bench, from ``anaprint headroom --crossings --seeds 2001-2200``. ``test_reference_sigma_against_200_runner_samples`` holds the two within a factor of 2 at every corner and crossing.
+The model's VREF equals the bench's to the millivolt, and its margins lie within 42 mV of the bench's. The gain model was held against a second simulation, the preamplifier alone at tt with XR held at its closed-loop level and the small-signal gain from X to OUT. On the sizes of the headroom repair that gain read 56.4 against the model's 56.3, where the mirror's output conductance from the EKV fit alone gave 32. On the shipped sizes of the search repair it reads 42.6 against the model's 54.7, 1.28 times, inside the test's 0.75 to 1.33. Their 1.76 um tail and 4.0 um pair are wider than the cell fit's grid, which ends at 1.0 um, and the model, which scales their current linearly with width, reads the tail's current as 10.3 uA against 13.7 uA simulated with the loop closed. ``test_preamplifier_gain_against_an_open_loop_simulation`` repeats the run. ``reference_sigma`` gives 11.17 mV at 1.8 V and 10.06 mV at 1.62 V for the shipped divider, against 10.42 mV and 9.38 mV over seeds 2001 to 2200 of the headroom bench, from ``anaprint headroom --crossings --seeds 2001-2200``. ``test_reference_sigma_against_200_runner_samples`` holds the two within a factor of 2 at every corner and crossing.
 
 Array path
 ----------
@@ -563,8 +563,8 @@ Cost
 
    .venv/bin/anaprint benchmark
 
-BENCHMARK_FIGURES
+In the sizing run of this landing, whose report is ``doc/report.md``, the scalar path took 3.98 points a second over 64 points and the array path 757 points a second over 4096 points in chunks of 128, 190 times as many, against the plan's target of 500 points a second a core. The run before it, on the same array models, gave 4.51 and 670 points a second, so the ratio moves with the machine's load by a fifth.
 
-A call of the array path costs about 35 ms of fixed work in Python whatever its size, so a call of one candidate takes about as long as a scalar point's operating points. The cost per candidate falls up to about 150 candidates a call, beyond which the arrays outgrow the processor's cache. SLSQP's runs ask for one point or for a point with its 21 forward steps, so the sizing run gathers the runs of a group into one call.
+A call of the array path costs about 36 ms of CPU in Python whatever its size, against about 0.2 s for a point of the scalar path. In trials of this landing on one core the array path took 501 points a second in chunks of 50, 674 in chunks of 100 and 738 in chunks of 150, and fewer again in larger chunks, whose arrays outgrow the processor's cache. SLSQP's runs ask for one point or for a point with its 21 forward steps, so the sizing run gathers the runs of a group into one call.
 
 The runner's operating point of the schematic costs 0.12 s a sample and needs a worker, so the array models are the cheap way to the LD level, its sigma and the time constants.

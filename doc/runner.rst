@@ -147,13 +147,13 @@ Each transient deck takes its first time step, its largest time step and any sim
      - Largest time step
      - Options
    * - scan
-     - 5 ns
+     - 2 ns
      - ``reltol=2e-4 abstol=1e-10 vntol=1e-5``
    * - settle
-     - 5 ns
+     - 0.5 ns
      - ``abstol=1e-10 vntol=1e-5``
    * - reference
-     - 2 ns
+     - 1 ns
      - ``abstol=1e-10 vntol=1e-5``
    * - threshold
      - 2 ns
@@ -186,7 +186,9 @@ Every deck starts with a step of 0.1 ns. The decks that run many times in a sign
 
 Where one run prints a conditional figure that the other leaves out, the command counts it without judging it. The settle bench fits a tail only where LD is still more than 8 mV from its level 5 ns after the step, and at tt with seed 3 one step sits on that edge, so the tight run fits one ``tau_ratio`` more than the others.
 
-The table below records the choice, with every run that it took, over seeds 1 to 5 at tt, ss_hot and ff_cold. The CPU time of a sample is the command's own count, taken while other runs shared the machine, so it only orders the settings. The costs in the section on the budget come from runs side by side.
+The settings were chosen first at the 4.95 Mbit/s of the sizes before the search repair, and chosen again at the 10 Mbit/s of the shipped sizes, where a cycle lasts 6.25 ns instead of 12.6 ns. The second choice is under Choice at 10 Mbit/s below.
+
+The table below records the first choice, with every run that it took, over seeds 1 to 5 at tt, ss_hot and ff_cold. The CPU time of a sample is the command's own count, taken while other runs shared the machine, so it only orders the settings. The costs in the section on the budget come from runs side by side.
 
 .. list-table::
    :header-rows: 1
@@ -279,9 +281,9 @@ The scan deck's choice was made twice. The first kept the bits and the misreads 
      - 37.8 s, 32.9 s, 32.3 s
      - 34.3 s
 
-The setting at 10 ns with ``reltol=2e-4`` is the cheapest, but it moves a level by 0.100 mV, the whole allowance to four digits. The chosen setting keeps a quarter of the allowance and costs 1.34 times the readout before.
+The setting at 10 ns with ``reltol=2e-4`` is the cheapest, but it moves a level by 0.100 mV, the whole allowance to four digits. The setting chosen then kept a quarter of the allowance and cost 1.34 times the readout before.
 
-The settle bench takes 5 ns although 10 ns held the tight run's figures too. The settle tests drive the deck's own measurement with a synthetic tail, a pure 10 ns time constant, and at 10 ns that tail read ``tau_ns`` up to 14% off and ``t_settle_ns`` 3.1 ns short, where at 5 ns it read ``tau_ns`` within 4% and ``t_settle_ns`` 0.6 ns short. The tests themselves run that tail at 2 ns, under which their cases were made.
+The first choice took 5 ns for the settle bench although 10 ns held the tight run's figures too. The settle tests drive the deck's own measurement with a synthetic tail, a pure 10 ns time constant, and at 10 ns that tail read ``tau_ns`` up to 14% off and ``t_settle_ns`` 3.1 ns short, where at 5 ns it read ``tau_ns`` within 4% and ``t_settle_ns`` 0.6 ns short. The tests themselves run that tail at 2 ns, under which their cases were made.
 
 The commands were ``anaprint tolerance DECK --seeds 1-5`` with the deck's settings in the design file, or with ``--try`` for each setting tried. The threshold bench is the one deck that the choice made finer. Its search ends 0.25 mV wide, so one trial decided the other way moves ``threshold_mv`` by up to 0.25 mV, which is most of the allowance, and only a tighter ``reltol`` kept every move inside it. A reference run at 2 ns read one bit at tt with seed 3 otherwise than the tight run. That bit has no row.
 
@@ -310,7 +312,57 @@ The scan deck's pulses now put every time on a 1 fs grid, so that a delay plus w
      - the same bits and misreads. Levels within 0.088 mV
      - 31.2 s
 
-At the chosen settings the PULSE deck reads the same as the PWL deck, and side by side at tt with seed 1 on one core it took 31.5 s and 32.1 s of CPU against 28.8 s and 32.1 s for the PWL deck. At 10 ns with ngspice's default ``reltol`` it does not. In a rerun of ff_cold with seed 2, the PULSE deck stepped over 14 of the 1036 ends of a rise, where the PWL deck has a time point on every corner, and each of the 5 bits that it read wrongly had the end of its latch rise skipped. A PULSE deck can therefore lose edges where a PWL deck keeps them, and any change of its settings needs ``anaprint tolerance`` again. The shipped scan deck, with its pulses and the range of X, passed ``anaprint tolerance scan --seeds 1-5`` once more at the chosen settings, with the same bits and misreads in all 15 readouts and levels within 0.073 mV, against a tight run of its own.
+At the chosen settings the PULSE deck reads the same as the PWL deck, and side by side at tt with seed 1 on one core it took 31.5 s and 32.1 s of CPU against 28.8 s and 32.1 s for the PWL deck. At 10 ns with ngspice's default ``reltol`` it does not. In a rerun of ff_cold with seed 2, the PULSE deck stepped over 14 of the 1036 ends of a rise, where the PWL deck has a time point on every corner, and each of the 5 bits that it read wrongly had the end of its latch rise skipped. A PULSE deck can therefore lose edges where a PWL deck keeps them, and any change of its settings needs ``anaprint tolerance`` again. The scan deck of the first choice, with its pulses and the range of X, passed ``anaprint tolerance scan --seeds 1-5`` once more at its settings, with the same bits and misreads in all 15 readouts and levels within 0.073 mV, against a tight run of its own.
+
+Choice at 10 Mbit/s
+~~~~~~~~~~~~~~~~~~~
+
+The sizing run of the search repair chose 10 Mbit/s, and at that rate the first choice no longer held the tight run of the scan, settle and reference decks. The runs below took ``anaprint tolerance DECK --seeds 1-5 -j 8`` on the shipped sizes, with ``--try`` for each other setting, over seeds 1 to 5 at the three corners, each try against the same tight run. The CPU a sample is again the command's own count, taken while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck and settings
+     - Against the tight run
+     - CPU a sample
+   * - scan, tight
+     - the reference
+     - 57.2 s
+   * - scan, 5 ns, ``reltol=2e-4 abstol=1e-10 vntol=1e-5`` (the first choice)
+     - 1 bit differs, the misreads are the same. Levels within 0.135 mV
+     - 27.2 s
+   * - scan, 2.5 ns, the same options
+     - the same bits and misreads. Levels within 0.104 mV
+     - 25.3 s
+   * - scan, 2 ns, the same options (chosen)
+     - the same bits and misreads. Levels within 0.086 mV
+     - 28.9 s
+   * - settle, tight
+     - the reference
+     - 42.3 s
+   * - settle, 5 ns, ``abstol=1e-10 vntol=1e-5`` (the first choice)
+     - ``tau_ratio`` moved 0.078 against 0.0021 allowed. ``t_settle_ns`` within 3.0 ns of 17.9 ns
+     - 5.3 s
+   * - settle, 1 ns, the same options
+     - ``tau_ratio`` moved 0.010 against 0.0036 allowed. ``t_settle_ns`` within 0.44 ns of 17.5 ns
+     - 19.6 s
+   * - settle, 0.5 ns, the same options (chosen)
+     - ``tau_ratio`` within 0.00056 of 0.0020, ``t_settle_ns`` within 0.23 ns of 19.7 ns
+     - 38.9 s
+   * - reference, tight
+     - the reference
+     - 21.5 s
+   * - reference, 1 ns, ``abstol=1e-10 vntol=1e-5`` (chosen)
+     - ``kickback_mv`` within 0.028 mV of 0.081 mV, ``reference_error_mv`` within 0.014 mV of 0.099 mV
+     - 12.6 s
+   * - threshold, tight
+     - the reference
+     - 26.8 s
+   * - threshold, 2 ns, ``reltol=3e-4 abstol=1e-10 vntol=1e-5`` (kept)
+     - ``threshold_mv`` within 0.262 mV of 0.373 mV
+     - 14.8 s
+
+The settle bench's tail has a time constant of about 5 ns at these sizes, so its fit needs time points well inside it, and the allowance of ``tau_ratio`` is small because a mismatch sample at ff_cold reads it within 0.02 of the row's 0.5 on the schematic. A first run of the same study on the first 10 Mbit/s sizes of this landing, which the second sizing run replaced, also found the reference deck at 2 ns outside its allowance (``kickback_mv`` moved 0.175 mV against 0.064 mV) and passing at 1 ns, so the reference deck was not tried at 2 ns again.
 
 
 

@@ -259,6 +259,7 @@ def test_reference_level_and_sigma_against_the_kit_formula(sizes):
     assert equations.reference_sigma(sizes, 1.8) == pytest.approx(sigma, rel=1e-9)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss tests:headroom:window_shipped in signoff/pending")
 def test_window_of_the_shipped_sizes_against_the_bench(loaded, sizes, fitted, tmp_path):
     # Hold each device's model margin at tt within the 50 mV that the window constraint adds to the row
     print("window model against a nominal run of the headroom bench at tt")

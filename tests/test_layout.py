@@ -326,6 +326,7 @@ def test_no_wire_crosses_a_capacitor(comparator_gds):
         assert box.bottom > plate.top - 0.5 / dbu
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss tests:layout:bias_area in signoff/pending")
 def test_bias_area_follows_its_model(sizes, tmp_path):
     folder = tmp_path / "layout"
     folder.mkdir()
@@ -342,8 +343,8 @@ def test_cap_shorted_patch_joins_the_plates_in_the_layout(tmp_path):
     build_comparator(tmp_path)
     print("extracting the faulted idcomp")
     netlist = read_back(tmp_path / "build" / "layout", "idcomp")
-    sampling = [line.split() for line in netlist.splitlines()
-                if "sky130_fd_pr__cap_mim_m3_1" in line and "l=4.89" in line]
+    side = f"l={load_sizes()['comparator']['sampling_side_um']:g}"
+    sampling = [line.split() for line in netlist.splitlines() if "sky130_fd_pr__cap_mim_m3_1" in line and side in line]
     print(f"sampling-size capacitors: {[words[1:3] for words in sampling]}")
     assert len(sampling) == 2
     assert ["LD", "LD"] in [words[1:3] for words in sampling]

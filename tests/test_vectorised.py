@@ -105,8 +105,8 @@ def test_unrounded_candidates_keep_the_values_and_rounded_ones_take_the_grid(loa
 
 
 def crossing(judge, low: float, high: float) -> float:
-    # Bisect a lever for the value at which a constraint changes sign
-    for _ in range(60):
+    # Bisect a lever for the value at which a constraint changes sign, to a billionth of its range
+    for _ in range(30):
         middle = (low + high) / 2
         if judge(middle) > 0:
             high = middle

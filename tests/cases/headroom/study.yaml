@@ -4,17 +4,17 @@
 # from `anaprint headroom --crossings --seeds 2001-2200`, which runs benches/headroom.sp through
 # the runner. The bias generator's sizes of that run are below, and the test refuses others.
 bias:
-  gate_v: 0.778
-  reference_width_um: 0.66
-  reference_length_um: 21.22
-  divider_unit_length_um: 4.0
+  gate_v: 0.763
+  reference_width_um: 0.69
+  reference_length_um: 30.1
+  divider_unit_length_um: 2.18
   divider_upper_units: 3
-  divider_lower_units: 8
+  divider_lower_units: 10
 corners:
-  tt: {vref_sigma_mv: 8.91}
-  ss_hot: {vref_sigma_mv: 8.92}
-  ff_cold: {vref_sigma_mv: 8.91}
-  ss_cold: {vref_sigma_mv: 8.91}
-  ss_cold_low: {vref_sigma_mv: 8.02}
-  ff_cold_low: {vref_sigma_mv: 8.02}
-  ff_hot_low: {vref_sigma_mv: 8.03}
+  tt: {vref_sigma_mv: 10.42}
+  ss_hot: {vref_sigma_mv: 10.44}
+  ff_cold: {vref_sigma_mv: 10.42}
+  ss_cold: {vref_sigma_mv: 10.42}
+  ss_cold_low: {vref_sigma_mv: 9.38}
+  ff_cold_low: {vref_sigma_mv: 9.38}
+  ff_hot_low: {vref_sigma_mv: 9.4}

@@ -4,7 +4,7 @@ anaprint-sizer sizes, draws and characterises a die-identification tile on SKY13
 
 ## Set-up
 
-On a fresh machine of the project's kind, these two commands do all the set-up. The first runs the default sizing run on the shipped design file, which writes the optimiser's choice into `designs/idtile/sizes.yaml` (about 50 minutes with 6 workers in the sizing run of the headroom repair, which started with no cache and shared an 8-core machine with other runs), builds every view from those sizes and signs them off. The second runs the unit tests.
+On a fresh machine of the project's kind, these two commands do all the set-up. The first runs the default sizing run on the shipped design file, which writes the optimiser's choice into `designs/idtile/sizes.yaml` (about 20 minutes with 8 workers in the sizing run of the search repair, which started with no cache, see `doc/report.md`), builds every view from those sizes and signs them off. The second runs the unit tests.
 
 ```
 make signoff

@@ -8,95 +8,95 @@ The first stage runs on the equation models, which take the candidates as arrays
 
 | Run | Points | Model evaluations | Feasible start points | Feasible in the sample | Feasible after SLSQP | Feasible from the sampler | Feasible after the polish | Front | Hypervolume | Fastest feasible point |
 |---|---|---|---|---|---|---|---|---|---|---|
-| warm, NSGA-II | 39191 | 139028 | 1 | 0 | 6 | 1862 | 41 | 42 | 5.216e+06 | 10 Mbit/s, 31.3 uA and 4,738 um2 |
-| cold, NSGA-II | 39190 | 140965 | 0 | 0 | 9 | 1862 | 41 | 46 | 4.898e+06 | 10 Mbit/s, 23.7 uA and 5,713 um2 |
-| cold, random | 39203 | 80619 | 0 | 0 | 9 | 0 | 2 | 4 | 4.094e+06 | 10 Mbit/s, 23.7 uA and 5,713 um2 |
+| warm, NSGA-II | 39202 | 145331 | 1 | 0 | 10 | 1315 | 42 | 41 | 4.801e+06 | 10 Mbit/s, 23.8 uA and 5,580 um2 |
+| cold, NSGA-II | 39196 | 145648 | 0 | 0 | 11 | 1315 | 38 | 35 | 5.128e+06 | 10 Mbit/s, 26.1 uA and 4,908 um2 |
+| cold, random | 39205 | 83437 | 0 | 0 | 11 | 0 | 3 | 7 | 4.826e+06 | 10 Mbit/s, 26.1 uA and 4,908 um2 |
 
-The hypervolume is taken in (minus the rate in Mbit/s, idcore supply current in uA, idcore area in um2) up to the point (-2.5, 150, 10000). The cold NSGA-II run reached 1.2 times the cold random search's. The warm run's front holds 42 points in designs/idtile/pareto.csv and doc/pareto.png, 42 of them found by the search.
+The hypervolume is taken in (minus the rate in Mbit/s, idcore supply current in uA, idcore area in um2) up to the point (-2.5, 150, 10000). The cold NSGA-II run reached 1.06 times the cold random search's. The warm run's front holds 41 points in designs/idtile/pareto.csv and doc/pareto.png, 41 of them found by the search.
 
-The start point designs/idtile/start_sizes.yaml gives 4.95 Mbit/s, 23.8 uA and 6,328 um2 on the same models. The cold run's fastest point at that rate or above, with current and area at most 10% above the start point's, gives 10 Mbit/s, 23.7 uA and 5,713 um2.
+The start point designs/idtile/start_sizes.yaml gives 4.95 Mbit/s, 23.8 uA and 6,328 um2 on the same models. The cold run's fastest point at that rate or above, with current and area at most 10% above the start point's, gives 10 Mbit/s, 26.1 uA and 4,908 um2.
 
 The second stage ran the settle, levels, reference, threshold and headroom benches on the schematic at every corner for 3 points of the warm run's front spread along the rate, and SciPy's Nelder-Mead took 3 more evaluations from the best of them. The chosen point is the evaluation with the highest rate among those that meet every limit with the bench margin of 1.2.
 
-The whole run, both stages and the hand sizes' benches, took 16.1 minutes of wall time with 8 workers. On one core the scalar models, which stay as the reference, took 4.51 points a second over 64 points, and the array models 669.9 points a second over 4096 points, 149 times as many (`anaprint benchmark`).
+The whole run, both stages and the hand sizes' benches, took 19.9 minutes of wall time with 8 workers. On one core the scalar models, which stay as the reference, took 3.98 points a second over 64 points, and the array models 756.8 points a second over 4096 points, 190 times as many (`anaprint benchmark`).
 
 ## Sizes
 
 | Variable | Hand sizes of the first landing | Chosen |
 |---|---|---|
-| array.cell_width_um | 0.42 | 0.44 |
-| array.cell_length_um | 0.15 | 0.16 |
-| bias.gate_v | 0.78 | 0.773 |
-| load.length_um | 14 | 4.71 |
+| array.cell_width_um | 0.42 | 0.51 |
+| array.cell_length_um | 0.15 | 0.15 |
+| bias.gate_v | 0.78 | 0.763 |
+| load.length_um | 14 | 4.74 |
 | mux.column_nfet_width_um | 0.42 | 0.42 |
-| mux.column_pfet_width_um | 0.42 | 1.02 |
+| mux.column_pfet_width_um | 0.42 | 1.09 |
 | mux.row_nfet_width_um | 0.42 | 0.42 |
-| mux.row_pfet_width_um | 0.42 | 1.02 |
-| bias.reference_width_um | 0.42 | 1.2 |
-| bias.divider_unit_length_um | 10 | 3.76 |
-| bias.divider_upper_units | 3 | 2 |
-| bias.divider_lower_units | 8 | 6 |
-| comparator.sampling_side_um | 7.07 | 4.32 |
-| comparator.shunt_side_um | 10 | 3.12 |
+| mux.row_pfet_width_um | 0.42 | 1.09 |
+| bias.reference_width_um | 0.42 | 0.69 |
+| bias.divider_unit_length_um | 10 | 2.18 |
+| bias.divider_upper_units | 3 | 3 |
+| bias.divider_lower_units | 8 | 10 |
+| comparator.sampling_side_um | 7.07 | 4.44 |
+| comparator.shunt_side_um | 10 | 3.52 |
 | comparator.pair_width_um | 1 | 4 |
 | comparator.pair_length_um | 0.5 | 0.5 |
-| comparator.mirror_width_um | 4 | 2.14 |
+| comparator.mirror_width_um | 4 | 4.59 |
 | comparator.mirror_length_um | 0.5 | 1 |
-| comparator.tail_width_um | 1.14 | 1.53 |
+| comparator.tail_width_um | 1.14 | 1.76 |
 | comparator.latch_input_width_um | 0.42 | 1 |
-| comparator.latch_input_length_um | 0.15 | 0.5 |
-| comparator.latch_width_um | 0.84 | 1.44 |
+| comparator.latch_input_length_um | 0.15 | 0.46 |
+| comparator.latch_width_um | 0.84 | 1.79 |
 | bit_rate_mbps | 2.5 | 10 |
 
 ## Benches on the schematic
 
-Both columns come from the same benches of the second stage: settling over the settle bench's steps with 5 mismatch samples and nominally, tau_ratio of the nominal runs against the specification's form of the equation models, the reference error, the latched bits and the supply current of the reference bench on idcore with its comparator over 5 samples, the threshold bench over 5 samples, the headroom bench over 20 samples against the VDSAT of a nominal run at the same corner, and the ID of every seed of the design file from the levels bench's settled levels. The hand sizes run through the same generators as the chosen ones, so they carry the same comparator circuit with their own sizes. A threshold beyond the bench's span reads as the span.
+Both columns come from the same benches of the second stage: settling over the settle bench's steps with 5 mismatch samples and nominally, tau_ratio of the nominal runs against the specification's form of the equation models, the reference error, the latched bits and the supply current of the reference bench on idcore with its comparator over 5 samples, the threshold bench over 5 samples, the headroom bench over 20 samples at the corners and the crossings against the VDSAT of a nominal run at the same corner, and the ID of every seed of the design file from the levels bench's settled levels. The hand sizes run through the same generators as the chosen ones, so they carry the same comparator circuit with their own sizes. A threshold beyond the bench's span reads as the span.
 
 | Figure | Limit | Hand sizes | Chosen |
 |---|---|---|---|
 | rated bit rate | at least 2 Mbit/s | 2.5 | 10 |
-| settling, worst over the samples | at most 200 ns | 103 | 31.68 |
-| tau_ratio, least | at least 0.5 | 0.3727 | 0.6165 |
-| tau_ratio, greatest | at most 2 | 0.6317 | 0.6999 |
-| reference error, worst | at most 1 mV | 7.302 | 0.104 |
-| kickback into LD in the latch cycle, worst, a stretch row | at most 1 mV | 0.0183 | 0.536 |
-| decision threshold at LD, worse edge, worst sample | between -5 and 5 mV | -26.97 | -1.812 |
-| band between the thresholds after a rise and after a fall, widest (mV) | no limit | 19.29 | 0.5375 |
-| least margin of VDS over VDSAT in the preamplifier in storage, worst sample | at least 50 mV | 245.9 | 80.69 |
+| settling, worst over the samples | at most 200 ns | 103 | 32.08 |
+| tau_ratio, least | at least 0.5 | 0.3727 | 0.6114 |
+| tau_ratio, greatest | at most 2 | 0.6317 | 0.7006 |
+| reference error, worst | at most 1 mV | 7.302 | 0.16 |
+| kickback into LD in the latch cycle, worst, a stretch row | at most 1 mV | 0.0183 | 0.457 |
+| decision threshold at LD, worse edge, worst sample | between -5 and 5 mV | -26.97 | -3.905 |
+| band between the thresholds after a rise and after a fall, widest (mV) | no limit | 19.29 | 0.711 |
+| least margin of VDS over VDSAT in the preamplifier in storage, worst sample | at least 50 mV | 148.2 | 112.3 |
 | latched bits that differ from the sign of a settled step over 10 mV | none | 1 | 0 |
 | bit flips against tt, worst seed | at most 8 % | 3.125 | 1.562 |
 | least pairwise Hamming distance | at least 16 bits | 20 | 21 |
-| supply current of idcore at the rated timing, mean over the samples, worst corner | tile at most 150 uA | 23.86 | 37.62 |
-| idcore area, equation model with the comparator's estimate | tile at most 20000 um2 | 6197 | 4716 |
+| supply current of idcore at the rated timing, mean over the samples, worst corner | tile at most 150 uA | 23.86 | 33.88 |
+| idcore area, equation model with the comparator's estimate | tile at most 20000 um2 | 6197 | 5290 |
 
 ## Hand and equation models beside the simulation
 
 | Corner | Figure | Simulated | Model |
 |---|---|---|---|
-| tt | tau, nominal, against the models on the schematic's node without wiring (ns) | 4.83 to 5.13 | 5.31 fuller, 7.34 specification's form |
-| tt | settling, worst (ns) | 31.52 | 37 for a step of the LD range at +-3 sigma |
-| tt | sigma of LD over addresses and seeds (mV) | 96.98 | 93.46 |
-| tt | cell current, mean over the addresses (uA) | 5.544 | 5.381 nominal |
-| tt | reference error, worst (mV) | 0.093 | 0.000666 for that step |
-| tt | supply current of idcore, mean over the samples (uA) | 36.72 | 31.33 nominal |
-| tt | decision threshold at LD over the samples (mV) | -1.75 to 0.714 | 0.165 mean, 0.633 sigma |
-| tt | VREF over the samples (V) | 1.332 to 1.374 | 1.35 nominal, 11.1 mV sigma |
-| tt | least headroom of the preamplifier, worst sample (mV) | 144 | 194 at VREF +-3 sigma, mirror_out |
-| ss_hot | tau, nominal, against the models on the schematic's node without wiring (ns) | 5.26 to 5.26 | 5.49 fuller, 7.51 specification's form |
-| ss_hot | settling, worst (ns) | 30.72 | 37.11 for a step of the LD range at +-3 sigma |
-| ss_hot | sigma of LD over addresses and seeds (mV) | 69.31 | 71.38 |
-| ss_hot | cell current, mean over the addresses (uA) | 4.272 | 4.432 nominal |
-| ss_hot | reference error, worst (mV) | 0.072 | 0.000886 for that step |
-| ss_hot | supply current of idcore, mean over the samples (uA) | 35.95 | 32.39 nominal |
-| ss_hot | decision threshold at LD over the samples (mV) | -1.81 to 0.931 | 0.218 mean, 0.753 sigma |
-| ss_hot | VREF over the samples (V) | 1.332 to 1.374 | 1.35 nominal, 11.1 mV sigma |
-| ss_hot | least headroom of the preamplifier, worst sample (mV) | 80.69 | 127.3 at VREF +-3 sigma, mirror_out |
-| ff_cold | tau, nominal, against the models on the schematic's node without wiring (ns) | 4.49 to 4.86 | 4.96 fuller, 7.28 specification's form |
-| ff_cold | settling, worst (ns) | 31.68 | 36.38 for a step of the LD range at +-3 sigma |
-| ff_cold | sigma of LD over addresses and seeds (mV) | 128.5 | 116.2 |
-| ff_cold | cell current, mean over the addresses (uA) | 7.481 | 7.566 nominal |
-| ff_cold | reference error, worst (mV) | 0.104 | 0.000352 for that step |
-| ff_cold | supply current of idcore, mean over the samples (uA) | 37.62 | 35.54 nominal |
-| ff_cold | decision threshold at LD over the samples (mV) | -1.74 to 0.66 | 0.142 mean, 0.566 sigma |
-| ff_cold | VREF over the samples (V) | 1.332 to 1.374 | 1.35 nominal, 11.1 mV sigma |
-| ff_cold | least headroom of the preamplifier, worst sample (mV) | 188.8 | 249.8 at VREF +-3 sigma, mirror_out |
+| tt | tau, nominal, against the models on the schematic's node without wiring (ns) | 4.8 to 5.07 | 5.32 fuller, 7.33 specification's form |
+| tt | settling, worst (ns) | 31.92 | 36.87 for a step of the LD range at +-3 sigma |
+| tt | sigma of LD over addresses and seeds (mV) | 94.89 | 89.85 |
+| tt | cell current, mean over the addresses (uA) | 5.658 | 5.484 nominal |
+| tt | reference error, worst (mV) | 0.157 | 0.000926 for that step |
+| tt | supply current of idcore, mean over the samples (uA) | 33.88 | 27.93 nominal |
+| tt | decision threshold at LD over the samples (mV) | -3.37 to -1 | 0.186 mean, 0.621 sigma |
+| tt | VREF over the samples (V) | 1.349 to 1.401 | 1.385 nominal, 11.2 mV sigma |
+| tt | least headroom of the preamplifier, worst sample (mV) | 188.9 | 220.9 at VREF +-3 sigma, mirror_out |
+| ss_hot | tau, nominal, against the models on the schematic's node without wiring (ns) | 5.26 to 5.26 | 5.47 fuller, 7.51 specification's form |
+| ss_hot | settling, worst (ns) | 31.32 | 37.16 for a step of the LD range at +-3 sigma |
+| ss_hot | sigma of LD over addresses and seeds (mV) | 75.02 | 71.6 |
+| ss_hot | cell current, mean over the addresses (uA) | 4.969 | 4.944 nominal |
+| ss_hot | reference error, worst (mV) | 0.148 | 0.00121 for that step |
+| ss_hot | supply current of idcore, mean over the samples (uA) | 33.87 | 29.31 nominal |
+| ss_hot | decision threshold at LD over the samples (mV) | -3.9 to -1.27 | 0.245 mean, 0.743 sigma |
+| ss_hot | VREF over the samples (V) | 1.349 to 1.401 | 1.385 nominal, 11.2 mV sigma |
+| ss_hot | least headroom of the preamplifier, worst sample (mV) | 142.4 | 172.8 at VREF +-3 sigma, mirror_out |
+| ff_cold | tau, nominal, against the models on the schematic's node without wiring (ns) | 4.44 to 4.76 | 4.95 fuller, 7.26 specification's form |
+| ff_cold | settling, worst (ns) | 32.08 | 35.99 for a step of the LD range at +-3 sigma |
+| ff_cold | sigma of LD over addresses and seeds (mV) | 123.6 | 116.6 |
+| ff_cold | cell current, mean over the addresses (uA) | 7.268 | 7.497 nominal |
+| ff_cold | reference error, worst (mV) | 0.16 | 0.000475 for that step |
+| ff_cold | supply current of idcore, mean over the samples (uA) | 33.28 | 31.58 nominal |
+| ff_cold | decision threshold at LD over the samples (mV) | -3.09 to -1.23 | 0.159 mean, 0.553 sigma |
+| ff_cold | VREF over the samples (V) | 1.349 to 1.401 | 1.385 nominal, 11.2 mV sigma |
+| ff_cold | least headroom of the preamplifier, worst sample (mV) | 224.4 | 261.7 at VREF +-3 sigma, mirror_out |
