@@ -666,7 +666,7 @@ def slsqp_everywhere(pool, starts: list, goals: list, settings: dict) -> list:
 
 def weights_of(count: int, seed: int) -> np.ndarray:
     # Spread the objective's weights over the simplex, the same ones for the same seed
-    unit = qmc.Sobol(2, scramble=True, seed=seed).random(max(count, 1))
+    unit = qmc.Sobol(2, scramble=True, seed=seed).random(2 ** math.ceil(math.log2(max(count, 1))))
     corner = np.sqrt(unit[:, :1])
     return np.hstack([1 - corner, corner * (1 - unit[:, 1:]), corner * unit[:, 1:]])[:count]
 

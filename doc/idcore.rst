@@ -51,7 +51,7 @@ Cell i sits at row i div 8 and column i mod 8 of the array. To read cell i, you 
 
 Unselected drains float and discharge toward VSS through their cells. Each address change therefore starts with a charge-sharing dip on LD, which is deepest when the row changes, because the new group node was discharged too. LD then recovers through the load with the time constant of the load resistance and the capacitance on LD and on the selected path.
 
-Each address takes one bit of 16 cycles. At the rated 4.95 Mbit/s of the shipped sizes a bit lasts 202.0 ns and a cycle 12.63 ns. The selects change at the start of the bit, and the comparator's phases follow in the order of the table below, with times counted from the address step. In this release the benches drive the phases directly, and the sequencer that will drive them comes later.
+Each address takes one bit of 16 cycles. At the rated 10 Mbit/s of the shipped sizes of the search repair a bit lasts 100 ns and a cycle 6.25 ns. The selects change at the start of the bit, and the comparator's phases follow in the order of the table below, with times counted from the address step. The times are those that the deck generator writes into the benches at 10 Mbit/s. Every edge takes 0.2 ns, so a phase starts to open at its first time and has closed at its second. The old selects start to fall at the address step, and the new ones start to rise 1.2 ns after it. In this release the benches drive the phases directly, and the sequencer that will drive them comes later.
 
 .. list-table::
    :header-rows: 1
@@ -63,23 +63,23 @@ Each address takes one bit of 16 cycles. At the rated 4.95 Mbit/s of the shipped
    * - settling
      - new selects, STORE_N high, LATCH and REG low
      - 0 to 8
-     - 0 to 113.6 ns
+     - 0 to 56.25 ns
    * - decision
      - LATCH high
      - 9
-     - 113.6 ns to 126.3 ns
+     - 56.25 ns to 62.5 ns
    * - register
      - REG high and REG_N low
      - from 9.5 until 1 ns before 10
-     - 119.9 ns to 125.3 ns
+     - 59.375 ns to 61.5 ns
    * - storage
      - STORE_N low
      - from 1 ns after 10 to the end of 14
-     - 127.3 ns to 189.4 ns
+     - 63.5 ns to 93.75 ns
    * - rest
      - STORE_N high, LATCH and REG low
      - 15
-     - 189.4 ns to 202.0 ns
+     - 93.75 ns to 100 ns
 
 In the decision cycle the latch compares the present level of LD with the level that storage kept in the bit before. The register takes the decision in the second half of that cycle and closes before the latch resets, so DOUT holds it until the register opens again in the next bit. Storage then keeps the present level as the reference for the next bit. The first bit of a readout stores the level of address 0, as the extra bit after reset does. Each of the 64 bits that follow compares an address with the one before, and the last one compares address 0 with address 63.
 
@@ -105,7 +105,7 @@ The sizing run takes the ID of each mismatch sample from the levels bench. Bit i
 Sizes
 ~~~~~
 
-The shipped sizes in ``designs/idtile/sizes.yaml`` are the choice of the sizing run ``anaprint size --seed 7``, whose report is ``doc/report.md``. The run pushed the cell current up and the load down, so that the time constant of LD, and with it the storage recovery, shrinks, and widened the mux switches, so that the mux's on-resistance stays small against the load and the settle_model row holds.
+The shipped sizes in ``designs/idtile/sizes.yaml`` are the choice of the sizing run ``anaprint size --seed 7`` of the search repair, whose report is ``doc/report.md``. The run took the rate to 10 Mbit/s, the top of the design file's bounds, where the sizes of the headroom repair ran at 4.95 Mbit/s. It cut the load to 4.74 um, so that on the schematic the time constant of LD is about 5 ns at tt and the worst settling time over the run's samples 32.1 ns. It left the mux's nfets at the kit's minimum width and gave its pfets 1.09 um, and with the mux's on-resistance small against the smaller load the settle_model row still reads 0.61 to 0.70 in the run's second stage.
 
 .. list-table::
    :header-rows: 1
@@ -115,22 +115,22 @@ The shipped sizes in ``designs/idtile/sizes.yaml`` are the choice of the sizing 
      - Chosen sizes
    * - cell
      - 0.42 um by 0.15 um
-     - 0.69 um by 0.21 um
+     - 0.51 um by 0.15 um
    * - column switches, nfet and pfet
      - 0.42 um and 0.42 um
-     - 1.77 um and 2.6 um
+     - 0.42 um and 1.09 um
    * - row switches, nfet and pfet
      - 0.42 um and 0.42 um
-     - 1.07 um and 2.58 um
+     - 0.42 um and 1.09 um
    * - load
      - 14 um, about 103 kOhm
-     - 8.76 um, 64.4 kOhm by the kit's formula
+     - 4.74 um, 34.7 kOhm by the kit's formula
    * - gate bias
      - 0.78 V
-     - 0.778 V
+     - 0.763 V
    * - rated bit rate
      - 2.5 Mbit/s
-     - 4.95 Mbit/s
+     - 10 Mbit/s
 
 The hand sizes of the first landing, kept in ``designs/idtile/hand_sizes.yaml``, were chosen before any sizing run.
 
@@ -170,18 +170,18 @@ Layout
    * - Figure
      - Value
    * - idfront area
-     - 3740.1 um2 (48.74 um by 76.735 um)
+     - 2509.1 um2 (48.2 um by 52.055 um)
    * - wiring capacitance in idfront
-     - 1012.0 fF, of which 16.1 fF is on LD
+     - 738.6 fF, of which 9.0 fF is on LD
 
-Both figures come from the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes, in which idfront passes DRC, LVS and extraction. The wiring figures are the sums of the extracted capacitors at tt. The hand sizes gave 2320.8 um2 and 662.3 fF, of which 6.9 fF on LD.
+Both figures come from the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes of the search repair, in which idfront passes DRC, LVS and extraction. The wiring figures are the sums of the extracted capacitors at tt. The hand sizes gave 2320.8 um2 and 662.3 fF, of which 6.9 fF on LD, and the sizes of the headroom repair 3740.1 um2 and 1012.0 fF, of which 16.1 fF on LD.
 
 Where the mux's load node lies left of the resistor's, the load node crosses the resistor's supply wire on metal 3, and the generator moves the resistor right until the jog is at least 1.5 um, so that the two vias and the supply riser clear each other.
 
 Settling
 ~~~~~~~~
 
-The settle bench, ``benches/settle.sp``, runs on the extracted idfront, since idcore has no layout yet. It drives idfront's selects directly from PWL sources with ideal break-before-make edges. At each address step the old selects fall in 0.2 ns, and the new ones rise in 0.2 ns, 1 ns after the old ones are off. A VG source holds the sizes' gate bias. The bench holds each address for 1 us, the longer of one bit and 1 us, because a hold as short as a bit at a fast rate would cap every settling figure under the specification's 200 ns. The address chain 0, 1, 7, 8, 15, 16 and so on up to 63 and back to 0 holds the first-level steps and every row change, including the wrap from 63 to 0. A 150 fF capacitor on LD stands for the comparator's sampling capacitor. It is larger than the load that idcomp puts on LD, a 50.8 fF sampling capacitor in series with the shunt while storage is open, so the bench errs toward slow settling. Like every transient deck in this guide, it takes its time steps and any simulator options from the design file's section simulation, which the ngspice runner guide describes.
+The settle bench, ``benches/settle.sp``, runs on the extracted idfront, since idcore has no layout yet. It drives idfront's selects directly from PWL sources with ideal break-before-make edges. At each address step the old selects fall in 0.2 ns, and the new ones rise in 0.2 ns, 1 ns after the old ones are off. A VG source holds the sizes' gate bias. The bench holds each address for 1 us, the longer of one bit and 1 us, because a hold as short as a bit at a fast rate would cap every settling figure under the specification's 200 ns. The address chain 0, 1, 7, 8, 15, 16 and so on up to 63 and back to 0 holds the first-level steps and every row change, including the wrap from 63 to 0. A 150 fF capacitor on LD stands for the comparator's sampling capacitor. It is larger than the load that idcomp puts on LD, a 42.1 fF sampling capacitor in series with the shunt while storage is open, so the bench errs toward slow settling. Like every transient deck in this guide, it takes its time steps and any simulator options from the design file's section simulation, which the ngspice runner guide describes.
 
 For each step the bench prints the figures below, where the final level is LD at the end of the hold. A step in which LD never leaves the 1 mV band prints an error line, which voids the run.
 
@@ -207,9 +207,9 @@ For each step the bench prints the figures below, where the final level is LD at
 
 The hand model, ``anaprint/models.py``, reads the netlist that the run simulated and prints hand_tau_ns = (Ron_mux + R_load) x C_node and tau_ratio, in the specification's form. Beside them it prints the fuller form, fuller_tau_ns = R_load in parallel with (Ron_mux + r_o), times C_node, and fuller_ratio, with r_o (ro_kohm) from the equation models at the cell's operating point (see the equation models guide, ``doc/models.rst``). It stops with a message, and gives no figure, where the measured Ron_mux is not positive or lies outside a factor of 3 of the equation model's, as it can for a nearly-off cell.
 
-The bench averages load_a because the supply current at a single time point rings under trapezoidal integration. Read at a single time point, mismatch sample 2 at tt on the extracted idfront gave 5.9 uA against 9.2 uA for the average, and so an on-resistance of 21.3 kOhm against 6.9 kOhm, which stopped the post model's plausibility check.
+The bench averages load_a because the supply current at a single time point rings under trapezoidal integration. In the comparator's landing, read at a single time point, mismatch sample 2 at tt on the extracted idfront gave 5.9 uA against 9.2 uA for the average, and so an on-resistance of 21.3 kOhm against 6.9 kOhm, which stopped the post model's plausibility check.
 
-These figures come from the whole run ``signoff run signoff/idtile.toml`` on the extracted idfront of the shipped sizes. The nominal columns are the rows' nominal runs, and the worst settling time is over the 5 mismatch samples of each corner.
+These figures come from the whole run ``signoff run signoff/idtile.toml`` on the extracted idfront of the shipped sizes of the search repair. The nominal columns are the rows' nominal runs, and the worst settling time is over the 5 mismatch samples of each corner.
 
 .. list-table::
    :header-rows: 1
@@ -223,33 +223,33 @@ These figures come from the whole run ``signoff run signoff/idtile.toml`` on the
      - tau_ratio
      - fuller_ratio
    * - tt
-     - 1.309 V
-     - 76.9 ns
-     - 85.6 ns
-     - 13.1 to 13.6
-     - 16.6 to 17.1
-     - 0.79 to 0.80
-     - 1.05 to 1.06
+     - 1.617 V
+     - 35.8 ns
+     - 55.9 ns
+     - 6.22 to 6.30
+     - 8.33 to 8.44
+     - 0.747 to 0.748
+     - 1.024 to 1.026
    * - ss_hot
-     - 1.284 V
-     - 79.8 ns
-     - 87.4 ns
-     - 13.7 to 14.1
-     - 16.9 to 17.4
-     - 0.81
-     - 1.07
+     - 1.638 V
+     - 37.3 ns
+     - 51.3 ns
+     - 6.43 to 6.52
+     - 8.52 to 8.63
+     - 0.755 to 0.756
+     - 1.029 to 1.031
    * - ff_cold
-     - 1.314 V
-     - 72.5 ns
-     - 83.2 ns
-     - 12.4 to 12.9
-     - 16.4 to 16.9
-     - 0.755 to 0.77
-     - 1.04 to 1.06
+     - 1.562 V
+     - 32.8 ns
+     - 48.3 ns
+     - 5.83 to 5.92
+     - 8.22 to 8.33
+     - 0.707 to 0.715
+     - 1.019 to 1.030
 
-The settling row is met at every corner, with 87.4 ns at worst against the specification's 200 ns, and the settle_model row is met, with 0.755 at worst. Over the mismatch samples of the same run, tau_ratio ranged from 0.60 to 0.85. The specification's form leaves out the selected cell's output resistance, but with the mux's on-resistance small against the 64.4 kOhm load, the ratio stays above 0.5. The fuller form follows the simulation to within 7%. On the hand sizes of the first landing, the same bench read 0.40 at ff_cold, with the mux at about 33 kOhm against 103 kOhm.
+The settling row is met at every corner, with 55.9 ns at worst, at tt in sample 5, against the specification's 200 ns. The settle_model row, which takes the nominal runs, is met with 0.707 at worst. The specification's form leaves out the selected cell's output resistance, but with the mux's on-resistance, 7.7 kOhm to 8.6 kOhm in the nominal runs, small against the 34.7 kOhm load, the nominal ratio stays above 0.5. The fuller form follows the nominal runs to within 3.1%. Over the mismatch samples of the same run, which the row does not judge, tau_ratio ranged from 0.30 to 1.69 and fuller_ratio from 0.49 to 2.47. The lowest, 0.30 at ff_cold in sample 4, is the step to address 8, where LD settles at 1.30 V and the mux's on-resistance reads 18.5 kOhm. On the hand sizes of the first landing, the same bench read 0.40 at ff_cold, with the mux at about 33 kOhm against 103 kOhm.
 
-While no switch is on during the break-before-make gap, LD rises toward VDD. In the whole run on the chosen sizes of the previous landing, that rise was about 34 mV in the nominal runs, larger than the charge-sharing dip. The bench therefore prints excursion_mv beside level_mv, and the hand settling time uses the larger of the two.
+While no switch is on during the break-before-make gap, LD rises toward VDD. In the whole run on the front sizes chosen before the comparator's landing, that rise was about 34 mV in the nominal runs, larger than the charge-sharing dip. In the nominal runs of the whole run on the shipped sizes of the search repair, where every cell is alike and level_mv stays under 0.1 mV, excursion_mv reads 27 mV to 172 mV. The bench therefore prints excursion_mv beside level_mv, and the hand settling time uses the larger of the two.
 
 The kit's res_xhigh_po model gives the hand sizes' load the same 103 kOhm at -40 C, 27 C and 125 C in ngspice, although its card names a temperature coefficient, so no run here shows the load's drift with temperature.
 
@@ -258,7 +258,7 @@ Bias generator
 
 The bias generator, idbias, makes VG and VREF from VDD alone. A res_xhigh_po of ``bias.reference_length_um`` runs from VDD into a diode-connected nfet_01v8 of ``bias.reference_width_um`` and the cell's length, and the node between them is VG. A divider of equal res_xhigh_po units of ``bias.divider_unit_length_um`` runs from VDD to VSS, ``bias.divider_upper_units`` of them above VREF, the preamplifier's reference, and ``bias.divider_lower_units`` below it.
 
-VREF sets only the preamplifier's input common mode, since storage samples X from VREF whatever LD is. It must lie inside the preamplifier's input window for every mismatch sample at every corner and crossing, and above the floor where the pfet storage switch still passes it onto X within storage. Until the headroom repair VREF came from two replicas of a cell and the load, which carried a cell's threshold mismatch, about 120 mV of sigma, and put the pair's X side in triode at cold (section Headroom below). The divider carries only the resistors' mismatch, a few millivolts, and its ratio follows the unit counts at every corner.
+VREF sets only the preamplifier's input common mode, since storage samples X from VREF whatever LD is. It must lie inside the preamplifier's input window for every mismatch sample at every corner and crossing, and above the floor where the pfet storage switch still passes it onto X within storage. Until the headroom repair VREF came from two replicas of a cell and the load, which carried a cell's threshold mismatch, about 120 mV of sigma, and put the pair's X side in triode at cold (section Headroom below). The divider carries only the resistors' mismatch, about 10 mV of sigma at the shipped sizes (section Headroom), and its ratio follows the unit counts at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -267,18 +267,18 @@ VREF sets only the preamplifier's input common mode, since storage samples X fro
      - Size
      - Reason
    * - reference resistor
-     - res_xhigh_po, 0.35 um by 21.22 um
+     - res_xhigh_po, 0.35 um by 30.1 um
      - passes the current at which the diode sits at the sizes' gate bias
    * - reference nfet, diode-connected
-     - nfet_01v8, 0.66 um by 0.21 um
+     - nfet_01v8, 0.69 um by 0.15 um
      - the cell's length at the sizing run's width, so that VG is the gate voltage at which a device of the cell's length carries the reference current
-   * - divider, 11 units
-     - res_xhigh_po, 0.35 um by 4 um each, 3 above VREF and 8 below
-     - a ratio of 8/11, which puts VREF at 1.309 V at 1.8 V and 1.178 V at 1.62 V, inside the window and above the switches' floor at every corner and crossing. Units of one size keep the ratio under process and temperature, and 4 um units keep the divider's resistance seen from VREF at 64 kOhm, so that X returns to VREF within storage. With 10 um units, 160 kOhm, the threshold bench's memory read 2.4 mV to 2.5 mV over two samples at ss, -40 C and 1.62 V, against 0.02 mV to 0.07 mV with 4 um units
+   * - divider, 13 units
+     - res_xhigh_po, 0.35 um by 2.18 um each, 3 above VREF and 10 below
+     - a ratio of 10/13, which puts VREF at 1.385 V at 1.8 V and 1.246 V at 1.62 V, inside the window and above the switches' floor at every corner and crossing. Units of one size keep the ratio under process and temperature, and 2.18 um units keep the divider's resistance seen from VREF at about 37 kOhm by the kit's formula, so that X returns to VREF within storage. At the headroom repair, 10 um units, 160 kOhm, left the threshold bench's memory at 2.4 mV to 2.5 mV over two samples at ss, -40 C and 1.62 V, against 0.02 mV to 0.07 mV with 4 um units, 64 kOhm
 
 The sizing run sizes the reference resistor on the diode bench, ``benches/diode.sp``. The bench holds the reference nfet, diode-connected at its own size with its source and body on VSS, at the sizes' gate bias from a source, and takes one operating point. It prints reference_ua, the nfet's current in uA. The sizing run runs it at tt and gives the resistor the length at which that current drops VDD - VG across it. Where the nfet carries no current, the sizing run stops. The deck prints no error line of its own.
 
-An operating point of idbias on its own at the shipped sizes, nominal in ngspice with the runner's settings, gave these levels and a supply current of 12.1 uA to 12.2 uA.
+An operating point of idbias on its own at the shipped sizes of the search repair gave these levels and a supply current of 13.4 uA to 13.5 uA. It ran nominally through the runner, ``anaprint run DECK --corner tt,ss_hot,ff_cold -j 4``, on a deck of one idbias instance between the supplies, made outside the repository and not kept.
 
 .. list-table::
    :header-rows: 1
@@ -287,23 +287,23 @@ An operating point of idbias on its own at the shipped sizes, nominal in ngspice
      - VG
      - VREF
    * - tt
-     - 0.778 V
-     - 1.309 V
+     - 0.763 V
+     - 1.385 V
    * - ss_hot
-     - 0.771 V
-     - 1.309 V
+     - 0.757 V
+     - 1.385 V
    * - ff_cold
-     - 0.781 V
-     - 1.309 V
+     - 0.754 V
+     - 1.385 V
 
-Because the kit's res_xhigh_po model carries no drift with temperature in ngspice (see Settling), these levels show none of the resistors' drift either, and VREF would keep its ratio under any drift that all the units share. The equation model of the bias generator's supply current gives 11.1 uA at tt.
+Because the kit's res_xhigh_po model carries no drift with temperature in ngspice (see Settling), these levels show none of the resistors' drift either, and VREF would keep its ratio under any drift that all the units share. The equation model of the bias generator's supply current gives 13.2 uA at tt.
 
 Layout of the bias generator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make layout`` draws idbias with ``anaprint/layout/bias.py`` and writes ``build/gds/idbias.gds``. The reference resistor stands at the left as one straight res_xhigh_po inside its own p-tap guard ring, drawn as the front's load is, and the diode-connected reference nfet sits at its foot on the VG line. The divider's 11 units stand side by side in one guard ring, so that their gradients cancel. The shorter chain is spread evenly over the row and mirrored about its middle, so that both chains share one centroid, and today's order from the left is L U L L L U L L L U L, where U is a unit above VREF and L one below it. Metal links join the units in series, with VREF at the tap between the two chains. VDD runs on a metal 2 rail across the top and VSS on a p-tap rail along the bottom, which ties both guard rings and the nfet's source, so VSS is the only substrate tie. The four ports are labelled inside the cell, VDD on metal 2 and VSS, VG and VREF on metal 1.
+``make layout`` draws idbias with ``anaprint/layout/bias.py`` and writes ``build/gds/idbias.gds``. The reference resistor stands at the left as one straight res_xhigh_po inside its own p-tap guard ring, drawn as the front's load is, and the diode-connected reference nfet sits at its foot on the VG line. The divider's 13 units stand side by side in one guard ring, so that their gradients cancel. The shorter chain is spread evenly over the row and mirrored about its middle, so that both chains share one centroid, and at the shipped sizes the order from the left is L L U L L L U L L L U L L, where U is a unit above VREF and L one below it. Metal links join the units in series, with VREF at the tap between the two chains. VDD runs on a metal 2 rail across the top and VSS on a p-tap rail along the bottom, which ties both guard rings and the nfet's source, so VSS is the only substrate tie. The four ports are labelled inside the cell, VDD on metal 2 and VSS, VG and VREF on metal 1.
 
-idbias is clean in the kit's DRC, matches its schematic in LVS with its 13 devices and 4 ports, and extracts, in ``signoff run signoff/idtile.toml --only drc,lvs,pex``, which drew 356.5 um2 (12.91 um by 27.615 um). The straight reference resistor sets the height, so about 10 um by 14 um under the divider stays empty, and the divider's row has no dummy units at its ends.
+idbias is clean in the kit's DRC, matches its schematic in LVS with its 15 devices and 4 ports, and extracts, in the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes of the search repair, which gives it 532.2 um2 (14.57 um by 36.525 um). The straight reference resistor sets the height, so about 10 um by 26 um under the divider stays empty, and the divider's row has no dummy units at its ends.
 
 Comparator
 ----------
@@ -312,7 +312,7 @@ The comparator, idcomp, compares each level of LD with the level before it. The 
 
 The preamplifier is an nfet pair with X on its non-inverting input and XR on its inverting one, a pfet mirror, and a tail nfet whose gate is on VG. A rise of LD therefore raises OUT above OUTR. X sits on the mirror's diode side, whose drain barely moves, and XR on OUT's side, so that the latch's kick into OUT reaches XR and not X, which would pass it on to LD. A StrongARM-type latch resets while LATCH is low and compares OUT with OUTR on the rising edge of LATCH, so the offset that storage left on both drops out. Each latch output drives an inverter alone, and the inverters set a set-reset latch of two NOR2 gates that holds the decision while the latch resets. The inverters are there because the input of a set-reset gate loads the latch by an amount that depends on the decision that it holds, which gave the first comparator a memory of its previous decision. The output register, a transmission-gate latch with a keeper, is open while REG is high and drives DOUT through an inverter.
 
-The sizing run's variables in the comparator are the sampling and shunt capacitors, the preamplifier's pair, mirror and tail width, and the latch's input pair and cross-coupled devices, and in the bias generator the divider's unit length and counts. The sizing run of this landing chose its start point, ``designs/idtile/start_sizes.yaml``, at 4.95 Mbit/s, the highest rate among the points that met every limit of its second stage, while its first stage found 197 points of its own that meet every constraint (``doc/report.md``). The comparator's other devices take the sizes of ``designs/idtile/hand_sizes.yaml``. The preamplifier's device types were chosen by hand before the sizing run: a pfet_01v8_lvt mirror, whose diode sits about 0.5 V higher than a pfet_01v8's, so that the pair keeps saturated with X at VREF at cold and low supply.
+The sizing run's variables in the comparator are the sampling and shunt capacitors, the preamplifier's pair, mirror and tail width, and the latch's input pair and cross-coupled devices, and in the bias generator the divider's unit length and counts. The sizing run of the search repair has the hand sizes and ``designs/idtile/start_sizes.yaml``, the sizes of the headroom repair at 4.95 Mbit/s, among the first points of its warm run, and it chose the shipped sizes at 10 Mbit/s, the highest rate among its evaluations that meet every limit of its second stage with the bench margin (``doc/report.md``). The comparator's other devices take the sizes of ``designs/idtile/hand_sizes.yaml``. The preamplifier's device types were chosen by hand before the sizing run: a pfet_01v8_lvt mirror, whose diode sat about 0.5 V higher than a pfet_01v8's at the headroom repair, so that the pair keeps saturated with X at VREF at cold and low supply.
 
 .. list-table::
    :header-rows: 1
@@ -321,13 +321,13 @@ The sizing run's variables in the comparator are the sampling and shunt capacito
      - Size
      - Reason
    * - sampling capacitor C_s, LD to X
-     - cap_mim_m3_1, 4.89 um square, about 50.8 fF
+     - cap_mim_m3_1, 4.44 um square, about 42.1 fF
      - a larger capacitor slows storage and enlarges the storage kick into LD
    * - shunt capacitor, X to VSS
-     - cap_mim_m3_1, 3.0 um square, about 19.8 fF
-     - sets the coupling k of X to LD, C_s / (C_s + C_shunt + pair gate), to about 0.61, which divides the latch's offset less than the first comparator's 0.345 did while X stays 0.1 V inside the supplies at the largest step with VREF at 1.309 V, where the 2.7 um shunt of the previous landing left 5 mV too little
+     - cap_mim_m3_1, 3.52 um square, about 26.9 fF
+     - sets the coupling k of X to LD, C_s / (C_s + C_shunt + pair gate), to about 0.49 in the equation models, which divides the latch's offset less than the first comparator's 0.345 did, while the sizing run holds X 0.1 V inside the supplies at the largest step with VREF at 1.385 V. The sizes of the headroom repair had 0.61 with a 3.0 um shunt
    * - XR's capacitors, XR to VSS
-     - cap_mim_m3_1, 4.89 um and 3.0 um square
+     - cap_mim_m3_1, 4.44 um and 3.52 um square
      - the same two capacitors as X's, so that XR takes the same charge from its switch as X
    * - OUT and OUTR capacitors, each to VSS
      - cap_mim_m3_1, 4 um square, about 34.4 fF each
@@ -336,20 +336,20 @@ The sizing run's variables in the comparator are the sampling and shunt capacito
      - pfet_01v8, 0.42 um by 0.15 um
      - the kit's smallest device, whose channel and overlap charge, the source of the residual offset, is the least, and one size for all three, so that their charges match
    * - preamplifier pair
-     - nfet_01v8, 3.0 um by 0.5 um
-     - with the mirror, a gain of about 56 at tt, in the equation models and in an open-loop simulation
+     - nfet_01v8, 4.0 um by 0.5 um
+     - with the mirror, a gain of about 55 at tt in the equation models. The sizes of the headroom repair gave about 56 there and in an open-loop simulation
    * - preamplifier mirror
-     - pfet_01v8_lvt, 4.0 um by 1.0 um
-     - the low threshold lifts the mirror's diode to 1.20 V at tt and 0.86 V at ss, -40 C and 1.62 V in the headroom bench, where a 4.0 um by 0.5 um pfet_01v8's sat at 0.52 V with X at 1.2 V. The 1.0 um length cuts its output conductance to about a third of a 0.5 um device's
+     - pfet_01v8_lvt, 4.59 um by 1.0 um
+     - the low threshold lifts the mirror's diode to 1.12 V at tt and 0.79 V at ss, -40 C and 1.62 V in nominal runs of the headroom bench (``anaprint run headroom --corner tt,ss_cold_low``), so that the pair stays saturated with X at VREF. At the headroom repair a 4.0 um by 0.5 um pfet_01v8's diode sat at 0.52 V with X at 1.2 V. The 1.0 um length cuts its output conductance to about a third of a 0.5 um device's
    * - preamplifier tail, gate on VG
-     - nfet_01v8, 0.84 um by 0.21 um
-     - the cell's length, biased by VG like the cells, for about 5.4 uA at tt in the equation models
+     - nfet_01v8, 1.76 um by 0.15 um
+     - the cell's length, biased by VG like the cells, for about 9.3 uA at tt in the equation models
    * - latch input pair and the latch's tail switch
-     - nfet_01v8, 1.0 um by 0.4 um
+     - nfet_01v8, 1.0 um by 0.46 um
      - large enough that the cross-coupled devices set most of the latch's offset, and small enough that its gates kick OUT and OUTR little when the latch fires
    * - latch cross-coupled inverters
-     - nfet_01v8 and pfet_01v8, 2.0 um by 0.15 um
-     - the widest that the design file allows, as their mismatch sets most of the latch's offset
+     - nfet_01v8 and pfet_01v8, 1.79 um by 0.15 um
+     - wide, as their mismatch sets most of the latch's offset
    * - latch reset pfets, four
      - pfet_01v8, 0.42 um by 0.15 um
      - pull both outputs and both inner nodes to VDD while LATCH is low
@@ -357,7 +357,7 @@ The sizing run's variables in the comparator are the sampling and shunt capacito
      - nfet_01v8 and pfet_01v8, 0.42 um by 0.15 um
      - the kit's smallest devices, as they carry logic levels only
 
-In the comparator's first trial, without capacitors on the latch's inputs, the latch's kick into the high-impedance OUT gave an offset of about 300 mV at OUT, and a transient of 18 bits at tt latched two steps, of -13 mV and -23 mV, wrongly. With them, every step of that transient was right. The design review records how the comparator of this landing was found, in its section "Runs of findings 15 and 16".
+In the comparator's first trial, without capacitors on the latch's inputs, the latch's kick into the high-impedance OUT gave an offset of about 300 mV at OUT, and a transient of 18 bits at tt latched two steps, of -13 mV and -23 mV, wrongly. With them, every step of that transient was right. The design review records how this comparator was found, in its section "Runs of findings 15 and 16".
 
 Layout of the comparator
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -392,20 +392,20 @@ A closed p-tap ring on VSS and, outside it, a closed n-tap ring in an n-well rin
    * - Figure
      - Value
    * - idcomp area
-     - 2283.3 um2 (46.10 um by 49.53 um)
+     - 2323.6 um2 (46.24 um by 50.25 um)
    * - devices
      - 39 transistors and 6 MIM capacitors
    * - p-tap ring, inner edge
-     - -21.47 um to 21.47 um by -1.0 um to 45.37 um, 1991.1 um2
+     - -21.54 um to 21.54 um by -1.0 um to 46.09 um, 2028.6 um2
    * - n-tap ring, inner edge
-     - -22.46 um to 22.46 um by -1.99 um to 46.36 um, 2171.9 um2
+     - -22.53 um to 22.53 um by -1.99 um to 47.08 um, 2211.1 um2
 
-idcomp is clean in the kit's DRC (KLayout and Magic), matches its schematic in LVS with pins and device sizes, and extracts, in ``signoff run signoff/idtile.toml --only drc,lvs,pex``, which printed the area. The ring figures are those that the guard-ring check printed on that GDS, and they equal the generator's own placement numbers, which Magic's log ``build/layout/idcomp.log`` prints (``test_second_look_against_the_generator``). The equation models guide gives the area model and its variants.
+idcomp is clean in the kit's DRC (KLayout and Magic), matches its schematic in LVS with pins and device sizes, and extracts, in the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes of the search repair, which printed the area. The ring figures are those that the guard-ring check, ``make guardring``, prints on that GDS, and they equal the generator's own placement numbers, which Magic's log ``build/layout/idcomp.log`` prints (``test_second_look_against_the_generator``). The equation models guide gives the area model and its variants.
 
 Extracted comparator in the threshold and offset benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before idcore is laid out whole, the offset and threshold benches ran at tt on a stand-in of idcore that keeps the schematics of idfront and idbias and holds the extraction of idcomp, ``signoff extract signoff/idtile.toml idcomp``, in place of its schematic, beside the same benches on idcore's schematic. The runs were ``signoff sim signoff/idtile.toml offset --corner tt`` and ``signoff sim signoff/idtile.toml threshold --corner tt`` with ``--samples 0`` for the nominal rows and ``--samples 5``, in copies of the project outside the repository. signoff builds idcore's netlist from the copy of idcomp inside ``cells/idcore.spice``, so the stand-in replaced that copy too, and its netlists held the extracted comparator with its 190 wiring capacitors while idfront and idbias stayed the same as the schematic's. These runs are outside CI, and only tt ran.
+Before idcore is laid out whole, the offset and threshold benches ran at tt, on the sizes of the headroom repair at 4.95 Mbit/s, on a stand-in of idcore that keeps the schematics of idfront and idbias and holds the extraction of idcomp, ``signoff extract signoff/idtile.toml idcomp``, in place of its schematic, beside the same benches on idcore's schematic. The runs were ``signoff sim signoff/idtile.toml offset --corner tt`` and ``signoff sim signoff/idtile.toml threshold --corner tt`` with ``--samples 0`` for the nominal rows and ``--samples 5``, in copies of the project outside the repository. signoff builds idcore's netlist from the copy of idcomp inside ``cells/idcore.spice``, so the stand-in replaced that copy too, and its netlists held the extracted comparator with its 190 wiring capacitors while idfront and idbias stayed the same as the schematic's. These runs are outside CI, only tt ran, and they were not repeated on the shipped sizes of the search repair.
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +537,7 @@ The reference bench, ``benches/reference.sp``, steps the selects through the set
 
 The offset bench feeds the specification's offset_model row, which holds residual_ratio between 0.5 and 2. The reference bench feeds two rows of the project, reference_error at most 1 mV and the stretch row kickback at most 1 mV, each over 5 mismatch samples. The threshold bench feeds the project's threshold_mv row, between -5 mV and 5 mV over 5 mismatch samples, half of the 10 mV that every step must resolve. Until idcore has a layout, signoff holds these rows to its schematic, and ``signoff/pending`` keeps each of them open for that reason.
 
-These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes, with the comparator and the draw order of this landing and the deck settings of the ngspice runner guide's section Deck settings, which read LD at the phase corners. The offset bench ran nominally at each corner, and the reference and threshold benches ran with 5 mismatch samples at each corner.
+These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes of the search repair, with the deck settings of the ngspice runner guide's sections Deck settings and Choice at 10 Mbit/s, which read LD at the phase corners. The offset bench ran nominally at each corner, and the reference and threshold benches ran with 5 mismatch samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -549,27 +549,27 @@ These figures come from the whole run ``signoff run signoff/idtile.toml`` on idc
      - reference_error_mv, worst
      - kickback_mv, worst
    * - tt
-     - 3.742
-     - 2.039
-     - 1.84
-     - 0.144
-     - 0.236
+     - 4.170
+     - 2.246
+     - 1.86
+     - 0.159
+     - 0.250
    * - ss_hot
-     - 4.285
-     - 2.237
-     - 1.92
-     - 0.155
-     - 0.208
+     - 4.622
+     - 2.435
+     - 1.90
+     - 0.152
+     - 0.242
    * - ff_cold
-     - 3.517
-     - 1.987
-     - 1.77
-     - 0.133
-     - 0.389
+     - 3.995
+     - 2.202
+     - 1.81
+     - 0.158
+     - 0.330
 
-The offset_model row is met on the schematic at every corner, and so are the project's reference_error row and its kickback stretch row, each against 1 mV. The hand model of the offset is in the section "Comparator and bias generator" of the equation models guide. The residual offset on X is larger than the first comparator's 1.35 mV at tt, because the smaller shunt leaves less capacitance on X. It no longer reaches the decision, since XR takes the same charge. residual_ratio reads 1.77 to 1.91, against 1.63 to 1.69 in the previous landing, whose VREF came from two replicas with about 32 kOhm behind it, and the reference error 0.149 mV at worst, against 0.033 mV. Both fit the divider's 64 kOhm behind VREF, which sends more of the X switch's channel charge onto X and lets X settle more slowly towards the end of storage. The offset_model row keeps 4% of its limit at ss_hot on the schematic.
+The offset_model row is met on the schematic at every corner, and so are the project's reference_error row and its kickback stretch row, each against 1 mV. The hand model of the offset is in the section "Comparator and bias generator" of the equation models guide. The residual offset on X is larger than the first comparator's 1.35 mV at tt, because the smaller shunt leaves less capacitance on X. It no longer reaches the decision, since XR takes the same charge. residual_ratio reads 1.81 to 1.90, against 1.77 to 1.92 on the sizes of the headroom repair and 1.63 to 1.69 before that repair, whose VREF came from two replicas with about 32 kOhm behind it. The reference error reads 0.159 mV at worst, against 0.033 mV before the repair. At the headroom repair, whose divider put 64 kOhm behind VREF, both rises were put down to that resistance, which sends more of the X switch's channel charge onto X and lets X settle more slowly towards the end of storage. The shipped divider puts about 37 kOhm there. The offset_model row keeps 5% of its limit at ss_hot on the schematic.
 
-In the same run, the largest storage kick reached 47 mV at tt, 41 mV at ss_hot and 69 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 1.3 ns to 12.3 ns, against 8.12 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can be much faster than the hand model. Over all the runs X stayed between 0.958 V and 1.624 V, and idd_ua read 22.2 uA to 29.2 uA over the samples, against 29.4 uA to 45.6 uA before the divider replaced the replicas.
+In the same run, the largest storage kick reached 37 mV at tt, 28 mV at ss_hot and 44 mV at ff_cold, and every kick recovered within storage, as the reference errors show. The fitted tau_store_ns ranged from 0.71 ns to 5.20 ns, against 3.00 ns for the hand model R_load x (C_s + C_LD) at tt, which the reference bench prints as hand_tau_store_ns. The kick's recovery mixes the preamplifier's own settling of X with the load's time constant, so the fit between a half and a tenth of the kick can lie well away from the hand model on either side. Over the reference bench's runs X stayed between 1.135 V and 1.616 V, and idd_ua read 24.0 uA to 40.7 uA over the samples, against 22.2 uA to 29.2 uA on the sizes of the headroom repair and 29.4 uA to 45.6 uA before the divider replaced the replicas.
 
 In the first comparator the residual offset raised X alone, as a rise of LD would. Referred to LD through the coupling, that comparator's 1.348 mV at tt was a rise of 3.9 mV, so a fall of LD smaller than that latched as a rise. The present comparator gives XR the same charge, and the threshold bench measures what is left, which the next section gives.
 
@@ -602,7 +602,7 @@ Every trial prints the first four figures below, each search the threshold of it
    * - memory_mv
      - the distance between the two
 
-The threshold bench feeds the project's threshold_mv row. These figures come from ``signoff sim signoff/idtile.toml threshold --samples 5`` on idcore's schematic at the shipped sizes, 5 mismatch samples at each corner, with the post model's hand figures beside them. The whole run ``signoff run signoff/idtile.toml`` of CI reads the same worst and least thresholds, -2.588 mV and -0.7485 mV. The table's earlier edition gave other ranges, which no run of this landing reproduced.
+The threshold bench feeds the project's threshold_mv row. These figures come from the whole run ``signoff run signoff/idtile.toml`` on idcore's schematic at the shipped sizes of the search repair, 5 mismatch samples at each corner, with the post model's hand figures beside them.
 
 .. list-table::
    :header-rows: 1
@@ -613,24 +613,24 @@ The threshold bench feeds the project's threshold_mv row. These figures come fro
      - hand_threshold_mv
      - hand_threshold_sigma_mv
    * - tt
-     - -2.32 mV to -0.75 mV
-     - 0.29 mV
-     - 0.13 mV
-     - 0.50 mV
+     - -3.37 mV to -1.00 mV
+     - 0.34 mV
+     - 0.19 mV
+     - 0.63 mV
    * - ss_hot
-     - -2.59 mV to -0.76 mV
-     - 0.31 mV
-     - 0.17 mV
-     - 0.60 mV
-   * - ff_cold
-     - -2.05 mV to -0.76 mV
+     - -3.91 mV to -1.27 mV
+     - 0.55 mV
      - 0.25 mV
-     - 0.11 mV
-     - 0.44 mV
+     - 0.75 mV
+   * - ff_cold
+     - -3.09 mV to -1.23 mV
+     - 0.71 mV
+     - 0.16 mV
+     - 0.56 mV
 
-The row is met on the schematic at every corner, with -2.59 mV at worst against 5 mV, against -1.69 mV before the headroom repair. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20``, the threshold stayed between -2.59 mV and 0.76 mV and the memory at 1.00 mV or less at the three corners. In nominal runs the threshold's mean lies at -0.61 mV to -1.36 mV, against -0.20 mV to -0.66 mV before, which fits the larger share of the switch's charge that X now takes. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
+The row is met on the schematic at every corner, with -3.91 mV at worst against 5 mV, against -2.59 mV on the sizes of the headroom repair and -1.69 mV before that repair. Over seeds 1 to 20 through the runner, ``anaprint run threshold --seeds 1-20 -j 4``, the threshold stayed between -4.33 mV and -0.53 mV and the memory at 0.79 mV or less at the three corners. In nominal runs with 14 trials of bisection, the mean of the two edges lies at -1.39 mV to -1.58 mV, against -0.61 mV to -1.36 mV on the sizes of the headroom repair and -0.20 mV to -0.66 mV before that repair, which fits the larger share of the switch's charge that X took after it. The equation models guide compares these figures with the hand model, in its section "Decision threshold".
 
-The deck's largest time step is 2 ns, with ``reltol=3e-4``, which its runs against the tight run chose (the ngspice runner guide, section Deck settings). With ngspice's default ``reltol`` the threshold at tt with seed 1 moved 0.51 mV from the tight run's, two steps of the bisection, at 0.5 ns, 1 ns and 2 ns alike. One sample now takes about 21 s of CPU, so the row's 15 samples add about 5.3 core-minutes to a sign-off run.
+The deck's largest time step is 2 ns, with ``reltol=3e-4``, which its runs against the tight run chose and which held again at 10 Mbit/s (the ngspice runner guide, sections Deck settings and Choice at 10 Mbit/s). On the sizes of the headroom repair, with ngspice's default ``reltol`` the threshold at tt with seed 1 moved 0.51 mV from the tight run's, two steps of the bisection, at 0.5 ns, 1 ns and 2 ns alike. In the run over seeds 1 to 20 above, a sample took about 14 s of CPU while other runs shared the machine, so the row's 15 samples add about 3.4 core-minutes to a sign-off run.
 
 Headroom
 --------
@@ -668,24 +668,56 @@ Its post model, ``python3 -m anaprint.models headroom``, subtracts each device's
      - mirror's output
      - tail
    * - tt
-     - 76.8 mV
-     - 76.2 mV
-     - 162.5 mV
-     - 100.1 mV
+     - 89.7 mV
+     - 87.6 mV
+     - 215.4 mV
+     - 75.9 mV
    * - ss_hot
-     - 104.6 mV
-     - 104.2 mV
-     - 201.9 mV
-     - 140.5 mV
+     - 122.4 mV
+     - 119.8 mV
+     - 261.9 mV
+     - 107.1 mV
    * - ff_cold
-     - 57.8 mV
-     - 57.2 mV
-     - 134.8 mV
-     - 72.2 mV
+     - 66.5 mV
+     - 64.9 mV
+     - 179.6 mV
+     - 53.0 mV
 
-The table gives the nominal VDSAT at the three corners, and the file holds the four crossings as well.
+The table gives the nominal VDSAT at the three corners from the file that ``anaprint vdsat`` wrote on the shipped sizes of the search repair, and the file holds the four crossings as well.
 
-The study below ran outside CI through the runner, with ``anaprint headroom --crossings --seeds 2001-2200``, 200 mismatch samples at the three corners and at the four crossings of the design file. The comparator before the repair, with the replica VREF and the pfet_01v8 mirror, ran copies of the same bench and VDSAT deck written by hand for its netlist, with the replicas' nfets added, through the runner of its own landing on its own cells: ``anaprint --design DESIGN run DECK --corner NAMES --seeds 2001-2200``, with a copy of the design file whose corners list the four crossings as well. Those copies were made outside the repository and are not kept. Each cell gives the least headroom over the 200 samples, then the samples under 50 mV, then those whose pair has its X side in triode, VDS under VDSAT.
+In the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes of the search repair, the headroom row reads 131.5 mV at worst over 50 samples at each corner, at ss_hot in sample 46, where the mirror's output device sets it. The least headroom is 177.7 mV at tt and 213.0 mV at ff_cold.
+
+The study below ran outside CI through the runner on the same sizes, with ``anaprint headroom --crossings --seeds 2001-2200``, 200 mismatch samples at the three corners and at the four crossings of the design file. No sample fell under 50 mV, and no pair had its X side in triode. VREF spread over 1.367 V to 1.400 V (5% to 95%) at 1.8 V and 1.230 V to 1.260 V at 1.62 V, a sigma of 10.4 mV and 9.4 mV, and x_less_xr_mv stayed within -10.7 mV to 23.9 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Least headroom
+     - Device that sets it
+   * - tt
+     - 177.6 mV
+     - the mirror's output device
+   * - ss_hot
+     - 131.2 mV
+     - the mirror's output device
+   * - ff_cold
+     - 213.2 mV
+     - the mirror's output device
+   * - ss, -40 C, 1.8 V
+     - 227.6 mV
+     - the mirror's output device
+   * - ss, -40 C, 1.62 V
+     - 200.6 mV
+     - the pair's X side
+   * - ff, -40 C, 1.62 V
+     - 195.6 mV
+     - the mirror's output device
+   * - ff, 125 C, 1.62 V
+     - 102.2 mV
+     - the mirror's output device
+
+The headroom repair ran the same study on its own sizes, and the table below gives it beside the comparator before the repair. The comparator before the repair, with the replica VREF and the pfet_01v8 mirror, ran copies of the same bench and VDSAT deck written by hand for its netlist, with the replicas' nfets added, through the runner of its own landing on its own cells: ``anaprint --design DESIGN run DECK --corner NAMES --seeds 2001-2200``, with a copy of the design file whose corners list the four crossings as well. Those copies were made outside the repository and are not kept. Each cell gives the least headroom over the 200 samples, then the samples under 50 mV, then those whose pair has its X side in triode, VDS under VDSAT.
 
 .. list-table::
    :header-rows: 1
@@ -715,7 +747,7 @@ The study below ran outside CI through the runner, with ``anaprint headroom --cr
      - 29.3 mV, 3, 0
      - 203.9 mV, 0, 0
 
-Before the repair the pair's X side set the least headroom at every corner and crossing, and its VDS fell as VREF rose, with VREF spread over 1.07 V to 1.46 V (5% to 95%) at tt and a sigma of 102 mV to 143 mV. After it, the mirror's output device sets the least headroom, except at ss, -40 C and 1.62 V, where the tail does, and VREF spreads over 1.294 V to 1.322 V at 1.8 V and 1.165 V to 1.190 V at 1.62 V, a sigma of 8.9 mV and 8.0 mV. x_less_xr_mv stayed within -21.0 mV to 17.6 mV, against up to 184 mV before, where the X side's triode left X and XR apart.
+Before the repair the pair's X side set the least headroom at every corner and crossing, and its VDS fell as VREF rose, with VREF spread over 1.07 V to 1.46 V (5% to 95%) at tt and a sigma of 102 mV to 143 mV. After it, the mirror's output device set the least headroom, except at ss, -40 C and 1.62 V, where the tail did, and VREF spread over 1.294 V to 1.322 V at 1.8 V and 1.165 V to 1.190 V at 1.62 V, a sigma of 8.9 mV and 8.0 mV. x_less_xr_mv stayed within -21.0 mV to 17.6 mV, against up to 184 mV before, where the X side's triode left X and XR apart.
 
 The threshold bench ran at ss and -40 C at 1.8 V and 1.62 V, nominally and with seeds 1 to 5, through the runner with the crossings named, ``anaprint run threshold --corner ss_cold,ss_cold_low --seeds 1-5``. The comparator before the repair ran its own threshold bench the same way.
 
@@ -801,7 +833,7 @@ At each corner the bench runs the scan deck (section Readout cost) with the runn
 
 A flip that the ideal comparisons give as well comes from the front, whose step changed sign between the corners. A flip that they do not give comes from the comparator. The bench also prints each ID, bit 1 first, with its misreads and flips, and writes every ID that it read to ``ids.csv`` in its folder of the corner, ``build/signoff/idtile/spec/idscan/CORNER/``.
 
-The table below comes from the sign-off run of CI, ``signoff run signoff/idtile.toml``, on a clean clone of this landing, on idcore's schematic with seeds 1 to 20. A run on this machine's eight cores before the sources became pulses gave the same figures. Until idcore is laid out, ``signoff`` holds the three rows to its schematic.
+The table below comes from the whole run ``signoff run signoff/idtile.toml`` on the shipped sizes of the search repair, on idcore's schematic with seeds 1 to 20. Until idcore is laid out, ``signoff`` holds the three rows to its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -811,35 +843,35 @@ The table below comes from the sign-off run of CI, ``signoff run signoff/idtile.
      - ss_hot
      - ff_cold
    * - least Hamming distance, latched and ideal
-     - 19 and 19
-     - 19 and 19
-     - 19 and 19
+     - 21 and 21
+     - 21 and 21
+     - 21 and 21
    * - mean Hamming distance
      - 31.9
-     - 31.9
-     - 31.9
+     - 32.0
+     - 32.0
    * - misreads
      - 0
      - 0
      - 0
    * - flips over the 20 seeds, and the worst seed's
      -
-     - 1, 1 bit (1.6%)
+     - 5, 1 bit (1.6%)
      - 1, 1 bit (1.6%)
    * - of those, also given by the ideal comparisons
      -
      - 0
-     - 1
+     - 0
    * - ideal flips over the 20 seeds
      -
      - 0
-     - 2
+     - 0
    * - range of X
-     - 0.937 V to 1.631 V
-     - 0.924 V to 1.577 V
-     - 0.916 V to 1.703 V
+     - 1.121 V to 1.623 V
+     - 1.137 V to 1.573 V
+     - 1.078 V to 1.665 V
 
-Every bit that flips in either reading sits on a step within 1.2 mV of zero, far under the 10 mV that every step must resolve. At ss_hot, bit 42 of seed 12 (a step of -1.19 mV at tt and -1.04 mV at ss_hot) latched a 1, so that flip is the comparator's, inside the band of the threshold bench's figures. At ff_cold, bit 56 of seed 3 changed its step from -1.01 mV to +0.53 mV, and the latched bit followed it. Bit 2 of seed 20 changed its step from -0.74 mV to +0.59 mV, and the comparator kept its tt decision. A random 64-bit ID has a mean distance of 32 from another, which the scan's 31.9 matches.
+Every flip is the comparator's, since no step changed its sign between the corners. At ss_hot, bit 27 of seed 3, bit 17 of seed 7, bit 34 of seed 8, bit 6 of seed 11 and bit 55 of seed 15 each sit on a fall of LD, of 1.5 mV to 4.8 mV at tt and 1.1 mV to 3.6 mV at ss_hot, which latched as 0 at tt and as 1 at ss_hot. Each of those falls is smaller than the 3.91 mV of the worst threshold that the threshold bench read at ss_hot, and far under the 10 mV that every step must resolve. At ff_cold, the fall of bit 34 of seed 14 shrank from 11.0 mV at tt to 0.07 mV, and the comparator latched it as 1. A random 64-bit ID has a mean distance of 32 from another, which the scan's 31.9 to 32.0 matches.
 
 ``signoff`` gives a command bench whose rows take no samples no seed of its own, even under ``signoff run --seed N``. To draw 20 other seeds for a review, you run the whole sign-off with ``-D review_seed=N`` instead, which reads seeds N x 10000 + 1 to N x 10000 + 20, the numbers that ``signoff``'s own samples take under ``--seed N``. ``.venv/bin/anaprint idscan --seeds 1-20`` reads the same study outside ``signoff`` on ``cells/``, and prints it as one table with the flips put down to the front or the comparator.
 
@@ -867,10 +899,10 @@ The scan bench runs a whole readout of idcore as Operation describes it. It step
    * - x_lowest_v, x_highest_v
      - the range of X from the end of the first bit to the end of the readout, once a readout
 
-The scan bench, ``benches/scan.sp``, reads 64 bits from idcore's schematic at the rated timing. It has no row of its own, and the ID scan runs it for every seed. At 4.95 Mbit/s the deck simulates 13.1 us. Its settings were chosen twice against the tight run (the ngspice runner guide, section Deck settings). The first choice kept the bits and the misreads, and one readout at tt with seed 1 took 24.5 s, 20.7 s and 21.6 s of CPU, against 34.4 s, 33.1 s and 32.3 s for the deck before, the two run in turn on one core of an otherwise idle machine. The second choice, for the ID scan, holds the levels within 0.1 mV of the tight run as well, and costs 30.3 s a readout against 22.7 s for the first, in rounds side by side on one core while other runs used the other cores. The pulse form of the sources, which came after, costs the same within the spread of those rounds. That is over the 25 s that the plan allows a readout of the extracted idcore, and the runner guide's section on the budget counts what that does to CI. The runner guide's section on the profile of a readout shows where the time goes, measured on the first choice.
+The scan bench, ``benches/scan.sp``, reads 64 bits from idcore's schematic at the rated timing. It has no row of its own, and the ID scan runs it for every seed. At the 10 Mbit/s of the shipped sizes the deck simulates 6.5 us, the 65 bits of a readout. Its settings were chosen three times against the tight run (the ngspice runner guide, sections Deck settings and Choice at 10 Mbit/s). The first two choices were made at 4.95 Mbit/s on the sizes of the headroom repair, where the deck simulated 13.1 us. The first choice kept the bits and the misreads, and one readout at tt with seed 1 took 24.5 s, 20.7 s and 21.6 s of CPU, against 34.4 s, 33.1 s and 32.3 s for the deck before, the two run in turn on one core of an otherwise idle machine. The second choice, for the ID scan, held the levels within 0.1 mV of the tight run as well, and cost 30.3 s a readout against 22.7 s for the first, in rounds side by side on one core while other runs used the other cores. The pulse form of the sources, which came after, cost the same within the spread of those rounds. That was over the 25 s that the plan allows a readout of the extracted idcore, and the runner guide's section on the budget counts what that does to CI. At 10 Mbit/s the second choice no longer held the tight run, and the third choice takes a largest step of 2 ns with the same options. On the shipped sizes one readout at tt with seed 1, ``anaprint run scan --corner tt --seeds 1 -j 1``, took 34.4 s and 31.6 s of CPU in two runs in turn while other runs used the other cores, which is over those 25 s as well. The runner guide's section on the profile of a readout shows where the time goes, measured on the first choice.
 
 The first comparator's readout took 24.0 s and 25.7 s of wall time at the 2 ns step, and runs at 0.2 ns, 0.5 ns, 1 ns and 5 ns gave the same 64 bits. On that comparator the reference bench kept 1 ns after runs from 0.2 ns to 5 ns, whose kickback read 0.110 mV to 0.111 mV up to 1 ns, 0.126 mV at 2 ns and 0.164 mV at 5 ns. Those runs were made outside the repository. The settings of both decks now come from the runs that the runner guide records.
 
-The sweep bench, ``benches/sweep.sp``, steps idfront through all 64 addresses at the rated timing and prints LD at the end of each bit. It has no row of its own. Its times were measured on the hand sizes of the first landing at 2.5 Mbit/s, 25.6 us of simulated time, and were not measured again on later sizes. To repeat the timing, run ``signoff sim signoff/idtile.toml sweep --corner tt -j 1`` and then time ``ngspice -b run.sp`` in ``build/signoff/idtile.sim.sweep/spec/sweep/tt/``. On the extracted idfront at tt, nominal, one ngspice process took 24.9 s and 30.5 s of wall time in two runs on an otherwise idle machine, against the plan's first estimate of 20 s. The deck's largest time step is 2 ns, which the settle bench's accuracy check against a 0.05 ns run supports. As the comparator was to add devices, the budget of a readout was reset to 30 s from this measurement.
+The sweep bench, ``benches/sweep.sp``, steps idfront through all 64 addresses at the rated timing and prints LD at the end of each bit. It has no row of its own. At the 10 Mbit/s of the shipped sizes it simulates 6.4 us. Its times were measured on the hand sizes of the first landing at 2.5 Mbit/s, 25.6 us of simulated time, and were not measured again on later sizes. To repeat the timing, run ``signoff sim signoff/idtile.toml sweep --corner tt -j 1`` and then time ``ngspice -b run.sp`` in ``build/signoff/idtile.sim.sweep/spec/sweep/tt/``. On the extracted idfront at tt, nominal, one ngspice process took 24.9 s and 30.5 s of wall time in two runs on an otherwise idle machine, against the plan's first estimate of 20 s. The deck's largest time step is 2 ns, which the settle bench's accuracy check against a 0.05 ns run supported on the hand sizes. It was not checked again at 10 Mbit/s, where the settle bench itself needs 0.5 ns. As the comparator was to add devices, the budget of a readout was reset to 30 s from this measurement.
 
 The sweep deck drives the gate bias, the 150 fF capacitor on LD and the select edges as the settle bench does, holds each address for one bit, and prints ld_v, the level of LD 1 ns before the end of each bit. It prints no error line of its own.

@@ -551,21 +551,26 @@ RESOLVED_MV = 10
 
 
 def test_latched_bits_follow_the_settled_steps_at_the_rated_timing(tmp_path):
-    # Simulate rather than read a recorded log, as the bits must follow the comparator that ships
-    print("reference bench on idcore's schematic, seed 1 at tt")
-    results = ngspice.run(ROOT / "benches" / "reference.sp", ngspice.kit_setup(design.load_design()), ["tt"], [1],
+    # Simulate rather than read a recorded log, as the bits must follow the comparator that ships.
+    # Take two seeds, since one draw may leave fewer than 16 of its 17 steps past the resolution.
+    print("reference bench on idcore's schematic, seeds 1 and 2 at tt")
+    results = ngspice.run(ROOT / "benches" / "reference.sp", ngspice.kit_setup(design.load_design()), ["tt"], [1, 2],
                           build=tmp_path)
-    figures = results[0].figures
-    steps, bits = figures["step_mv"], figures["bit"]
-    assert len(steps) == len(bits) >= 16
+    resolved = []
+    for result in results:
+        figures = result.figures
+        steps, bits = figures["step_mv"], figures["bit"]
+        assert len(steps) == len(bits) >= 16
 
-    # Compare every step past the resolution with its latched bit
-    resolved = [(step, bit) for step, bit in zip(steps, bits) if abs(step) > RESOLVED_MV]
-    print(f"{len(resolved)} of {len(steps)} steps exceed {RESOLVED_MV} mV")
+        # Compare every step past the resolution with its latched bit
+        resolved += [(step, bit) for step, bit in zip(steps, bits) if abs(step) > RESOLVED_MV]
+        print(f"seed {result.seed}: {sum(abs(step) > RESOLVED_MV for step in steps)} of {len(steps)} steps exceed "
+              f"{RESOLVED_MV} mV")
     assert len(resolved) >= 16
     for step, bit in resolved:
         assert bit == (1.0 if step > 0 else 0.0), f"step of {step:g} mV latched as {bit:g}"
 
     # Keep the preamplifier input inside the supplies
     vdd = design.load_design()["corners"]["tt"].vdd
-    assert 0 < figures["x_lowest_v"][0] <= figures["x_highest_v"][0] < vdd
+    for result in results:
+        assert 0 < result.figures["x_lowest_v"][0] <= result.figures["x_highest_v"][0] < vdd

@@ -214,10 +214,10 @@ def window_with(monkeypatch, least_v: float, overdrive_v: float):
     monkeypatch.setattr(equations, "window", fake)
 
 
-@pytest.mark.parametrize("least_v, passes", [(0.0999, False), (0.1001, True)])
-def test_window_constraint_just_past_twice_the_row(monkeypatch, loaded, sizes, fitted, least_v, passes):
+@pytest.mark.parametrize("least_v, passes", [(0.1499, False), (0.1501, True)])
+def test_window_constraint_just_past_three_times_the_row(monkeypatch, loaded, sizes, fitted, least_v, passes):
     settings = optimise.read_optimiser(loaded)
-    assert settings["margins"]["headroom"] == 2
+    assert settings["margins"]["headroom"] == 3
     window_with(monkeypatch, least_v, 0.5)
     constraint = optimise.stage_one(fitted, loaded, settings, sizes)["constraints"]["window"]
     print(f"least margin {least_v * 1e3:.1f} mV: window constraint {constraint:+.4f}")
