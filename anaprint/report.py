@@ -155,9 +155,10 @@ def markdown(command: str, settings: dict, result, stages: dict, hand, models: d
         "",
         f"The second stage ran the settle, levels, reference, threshold and headroom benches on the schematic at every "
         f"corner for {min(settings['points'], len(result.front))} points of the warm run's front spread along the "
-        f"rate, and SciPy's Nelder-Mead took "
-        f"{len(result.evaluations) - min(settings['points'], len(result.front))} more evaluations from the best of "
-        "them. "
+        "rate, "
+        + (f"and SciPy's Nelder-Mead took {len(result.evaluations) - min(settings['points'], len(result.front))} more "
+           "evaluations from the best of them. " if settings["evaluations"] else
+           "and the design file gives SciPy's Nelder-Mead no evaluation, which keeps the run inside its budget. ")
         + ("The chosen point is the evaluation with the highest rate among those that meet every limit with the "
            f"bench margin of {settings['bench_margin']:g}." if result.chosen.feasible else
            f"No evaluation met every limit with the bench margin of {settings['bench_margin']:g}, so the chosen point "

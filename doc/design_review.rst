@@ -54,7 +54,7 @@ First review of the plan
      - With the sampling capacitor shorted, each bit only compares LD with the preamplifier's trip point, and a trip point outside the spread of LD levels hides the fault.
      - medium
      - The preamplifier's reference comes from two replica branches of a cell and the load in idbias, near the median LD level. The shorted copy was simulated once at schematic level before layout.
-     - The run is under The shorted sampling capacitor below. The fault is entered as cap_shorted and judged by the ID scan over seeds 1 to 20, which does not catch it, so it is listed under ``idtile:faults``
+     - The run is under The shorted sampling capacitor below. The fault is entered as cap_shorted and judged by the ID scan over seeds 1 to 20. It went uncaught on the sizes up to the headroom repair, and the ID scan catches it on the shipped sizes of the search repair, where the bit_flips row reads 17.2% for the faulted copy on idcore's schematic
    * - 9
      - At 2 Mbit/s, 56 uA gives 50.4 pJ a bit, over the 50 pJ stretch.
      - medium
@@ -227,6 +227,8 @@ A copy of idcore's schematic with the sampling capacitor replaced by a short fro
 The cap_shorted fault of ``signoff/idtile.toml`` now joins the two plates with a 1 ohm resistor in the netlist generator of the fault's copy, and the ID scan judges it over seeds 1 to 20 of the design file. In the run ``signoff run signoff/idtile.toml --only faults`` of the ID scan's landing, the copy flipped 5 bits at ss_hot and 10 at ff_cold, at worst 2 bits of one seed (3.1%), with no misread and a least distance of 21 bits. The ideal comparisons of its own levels flipped 5 and 9 bits. The intact design in the same landing flipped 1 bit at each corner. The bit_flips row therefore does not catch the fault. With the plates joined, storage pulls LD itself toward VREF through the storage switch, LD ends storage between 1.07 V and 1.44 V in the three of its readouts whose levels were read, and each bit compares the cell's level with that blend. This still gives an ID from the cells' mismatch that holds over the corners. The design is not changed to make the fault fail, and the fault stays under ``idtile:faults`` with this run as its reason.
 
 With the comparator laid out, the fault's patch also joins the plates in the layout generator, with a metal 4 strap from the sampling capacitor's top plate to its bottom plate's contact, and the fault's build now remakes the layout. A Magic extraction of the patched copy's idcomp showed the capacitor with both terminals on LD. The ID scan still runs on idcore's schematic, so the layout part takes effect once idcore's extraction is simulated.
+
+On the shipped sizes of the search repair, at 10 Mbit/s with VREF at 1.385 V, the whole run ``signoff run signoff/idtile.toml`` caught the fault. Its copy read 17.2% of flips at worst at ss_hot on idcore's schematic, 8 of its 18 values over the specification's 8%, against 1.56% for the intact design in the same run. The design was not changed to make the fault fail. The search chose the sizes for speed, current and area, and the fault's row under ``idtile:faults`` left the open items. The bit_flips row itself stays held to idcore's schematic until idcore is laid out.
 
 Findings of the comparator's landing
 ------------------------------------
@@ -474,6 +476,10 @@ The reviewer also found the sizing run over its budget, 300 core-minutes against
 Runs of findings 24 to 28
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sizing run ``anaprint size --seed 7`` of this landing took 1196 s of wall time, 19.9 minutes, with 8 workers on this machine, while a tolerance study of the decks took 4 of its cores for part of that time. The budget is 20 minutes on 8 cores, against about 50 minutes with 6 workers after the headroom repair. Its three first stages, warm, cold and the cold random search, took about 9.5 minutes together, each a Sobol sample of 32768 points, 32 SLSQP runs, 6400 trials and SLSQP's polish of the front. The second stage ran its 3 points of the front and the hand sizes side by side, each with a quarter of the workers and with the headroom bench at the crossings as well as the corners, and then 3 evaluations of Nelder-Mead. The design file fixes 3 points and 3 evaluations for that reason. Three earlier runs of the same landing, before the preamplifier's storage model and the headroom bench at the crossings, took 16.7, 18.1 and 16.1 minutes.
+The sizing run ``anaprint size --seed 7`` of this landing took 903 s of wall time, 15.0 minutes, with 8 workers on this machine, against the budget of 20 minutes on 8 cores and about 50 minutes with 6 workers after the headroom repair. Its three first stages, warm, cold and the cold random search, took about 8.5 minutes together, each a Sobol sample of 32768 points, 32 SLSQP runs, 6400 trials and SLSQP's polish of the front. The second stage ran its 3 points of the front and the hand sizes side by side, each with a quarter of the workers, on decks whose steps were chosen again for 10 Mbit/s, and with the headroom bench at the crossings as well as the corners. At those steps one evaluation's settle bench alone costs about 12 core-minutes over 5 samples, so the design file now takes 2 settle samples in the second stage and gives Nelder-Mead no evaluation. A run with 5 samples and 3 evaluations was still in its second stage after 25 minutes and was stopped. Four earlier runs of the same landing, on the coarser decks and before the preamplifier's storage model or the headroom bench at the crossings, took 16.7, 18.1, 16.1 and 19.9 minutes, the last while a tolerance study took 4 of the cores. The last of them chose the same sizes as the run that ships.
 
-The unit tests' sizing fixture, which sizes a small design three times with a first stage and one point of the second stage, took 65.3 s on 8 cores before this landing, from ``pytest tests/test_optimise.py --durations=5`` on a clean checkout. FIXTURE_AFTER
+The cold first stage of that run reached 10 Mbit/s with 26.1 uA and 4,908 um2 on the equation models, against the start point's 4.95 Mbit/s, 23.8 uA and 6,328 um2 on the same models, so it meets the plan's target of the start point's rate with current and area no more than 10% above. The cold first stage alone on the same design file, through ``optimise.first_stage``, reached 10 Mbit/s with 22.6 uA and 5,559 um2 for seed 11. For seed 23 its fastest point reached 9.82 Mbit/s with 32.4 uA, and its fastest point inside the 10% reached 8.51 Mbit/s with 19.0 uA and 5,580 um2. The cold random search of seed 7, the same stage with Optuna's random sampler in place of NSGA-II, reached the same fastest point, which SLSQP had found before either sampler ran, and the NSGA-II run's hypervolume was 1.06 times the random search's.
+
+Three causes kept the first sizing runs of this landing from a design that the benches accept, and each was mended in the models or the second stage, with the bench held against it. The preamplifier of the fast points could not store OUT within the storage window, which the new output storage model covers (the equation models guide, section Preamplifier in storage). The second stage divided the schematic's tau by a node with the extraction's wiring term (the same guide, section Against ngspice). The window model gave the first 10 Mbit/s sizes 100.3 mV at ff, 125 C and 1.62 V where 68 of 200 samples fell under the headroom row's 50 mV, so the first stage now holds three times the row and the second stage runs the headroom bench at the crossings (the same guide, section Preamplifier input window). The shipped sizes' study over seeds 2001 to 2200 reads 102.2 mV at worst, at that crossing.
+
+The unit tests' sizing fixture, which sizes a small design three times with a first stage and one point of the second stage, took 65.3 s on 8 cores before this landing, from ``pytest tests/test_optimise.py --durations=5`` on a clean checkout. On the vectorised models it takes 54.2 s on 8 cores from the same command, with no crossing and the settle and reference decks' steps of 4.95 Mbit/s in its small design, since it holds the run's repeatability and files rather than its figures.

@@ -563,7 +563,7 @@ Cost
 
    .venv/bin/anaprint benchmark
 
-In the sizing run of this landing, whose report is ``doc/report.md``, the scalar path took 3.98 points a second over 64 points and the array path 757 points a second over 4096 points in chunks of 128, 190 times as many, against the plan's target of 500 points a second a core. The run before it, on the same array models, gave 4.51 and 670 points a second, so the ratio moves with the machine's load by a fifth.
+In the sizing run of this landing, whose report is ``doc/report.md``, the scalar path took 4.37 points a second over 64 points and the array path 681 points a second over 4096 points in chunks of 128, 156 times as many, against the plan's target of 500 points a second a core. Two earlier runs on the same array models gave 3.98 and 757, and 4.51 and 670 points a second, so the ratio moves with the machine's load by about a fifth.
 
 A call of the array path costs about 36 ms of CPU in Python whatever its size, against about 0.2 s for a point of the scalar path. In trials of this landing on one core the array path took 501 points a second in chunks of 50, 674 in chunks of 100 and 738 in chunks of 150, and fewer again in larger chunks, whose arrays outgrow the processor's cache. SLSQP's runs ask for one point or for a point with its 21 forward steps, so the sizing run gathers the runs of a group into one call.
 

@@ -16,9 +16,9 @@ The hypervolume is taken in (minus the rate in Mbit/s, idcore supply current in 
 
 The start point designs/idtile/start_sizes.yaml gives 4.95 Mbit/s, 23.8 uA and 6,328 um2 on the same models. The cold run's fastest point at that rate or above, with current and area at most 10% above the start point's, gives 10 Mbit/s, 26.1 uA and 4,908 um2.
 
-The second stage ran the settle, levels, reference, threshold and headroom benches on the schematic at every corner for 3 points of the warm run's front spread along the rate, and SciPy's Nelder-Mead took 3 more evaluations from the best of them. The chosen point is the evaluation with the highest rate among those that meet every limit with the bench margin of 1.2.
+The second stage ran the settle, levels, reference, threshold and headroom benches on the schematic at every corner for 3 points of the warm run's front spread along the rate, and the design file gives SciPy's Nelder-Mead no evaluation, which keeps the run inside its budget. The chosen point is the evaluation with the highest rate among those that meet every limit with the bench margin of 1.2.
 
-The whole run, both stages and the hand sizes' benches, took 19.9 minutes of wall time with 8 workers. On one core the scalar models, which stay as the reference, took 3.98 points a second over 64 points, and the array models 756.8 points a second over 4096 points, 190 times as many (`anaprint benchmark`).
+The whole run, both stages and the hand sizes' benches, took 15.0 minutes of wall time with 8 workers. On one core the scalar models, which stay as the reference, took 4.37 points a second over 64 points, and the array models 681 points a second over 4096 points, 156 times as many (`anaprint benchmark`).
 
 ## Sizes
 
@@ -50,16 +50,16 @@ The whole run, both stages and the hand sizes' benches, took 19.9 minutes of wal
 
 ## Benches on the schematic
 
-Both columns come from the same benches of the second stage: settling over the settle bench's steps with 5 mismatch samples and nominally, tau_ratio of the nominal runs against the specification's form of the equation models, the reference error, the latched bits and the supply current of the reference bench on idcore with its comparator over 5 samples, the threshold bench over 5 samples, the headroom bench over 20 samples at the corners and the crossings against the VDSAT of a nominal run at the same corner, and the ID of every seed of the design file from the levels bench's settled levels. The hand sizes run through the same generators as the chosen ones, so they carry the same comparator circuit with their own sizes. A threshold beyond the bench's span reads as the span.
+Both columns come from the same benches of the second stage: settling over the settle bench's steps with 2 mismatch samples and nominally, tau_ratio of the nominal runs against the specification's form of the equation models, the reference error, the latched bits and the supply current of the reference bench on idcore with its comparator over 5 samples, the threshold bench over 5 samples, the headroom bench over 20 samples at the corners and the crossings against the VDSAT of a nominal run at the same corner, and the ID of every seed of the design file from the levels bench's settled levels. The hand sizes run through the same generators as the chosen ones, so they carry the same comparator circuit with their own sizes. A threshold beyond the bench's span reads as the span.
 
 | Figure | Limit | Hand sizes | Chosen |
 |---|---|---|---|
 | rated bit rate | at least 2 Mbit/s | 2.5 | 10 |
-| settling, worst over the samples | at most 200 ns | 103 | 32.08 |
-| tau_ratio, least | at least 0.5 | 0.3727 | 0.6114 |
-| tau_ratio, greatest | at most 2 | 0.6317 | 0.7006 |
-| reference error, worst | at most 1 mV | 7.302 | 0.16 |
-| kickback into LD in the latch cycle, worst, a stretch row | at most 1 mV | 0.0183 | 0.457 |
+| settling, worst over the samples | at most 200 ns | 102.2 | 32.55 |
+| tau_ratio, least | at least 0.5 | 0.3874 | 0.6993 |
+| tau_ratio, greatest | at most 2 | 0.6379 | 0.7521 |
+| reference error, worst | at most 1 mV | 7.306 | 0.159 |
+| kickback into LD in the latch cycle, worst, a stretch row | at most 1 mV | 0.0179 | 0.33 |
 | decision threshold at LD, worse edge, worst sample | between -5 and 5 mV | -26.97 | -3.905 |
 | band between the thresholds after a rise and after a fall, widest (mV) | no limit | 19.29 | 0.711 |
 | least margin of VDS over VDSAT in the preamplifier in storage, worst sample | at least 50 mV | 148.2 | 112.3 |
@@ -73,29 +73,29 @@ Both columns come from the same benches of the second stage: settling over the s
 
 | Corner | Figure | Simulated | Model |
 |---|---|---|---|
-| tt | tau, nominal, against the models on the schematic's node without wiring (ns) | 4.8 to 5.07 | 5.32 fuller, 7.33 specification's form |
-| tt | settling, worst (ns) | 31.92 | 36.87 for a step of the LD range at +-3 sigma |
+| tt | tau, nominal, against the models on the schematic's node without wiring (ns) | 5.44 to 5.46 | 5.32 fuller, 7.33 specification's form |
+| tt | settling, worst (ns) | 32.01 | 36.87 for a step of the LD range at +-3 sigma |
 | tt | sigma of LD over addresses and seeds (mV) | 94.89 | 89.85 |
 | tt | cell current, mean over the addresses (uA) | 5.658 | 5.484 nominal |
-| tt | reference error, worst (mV) | 0.157 | 0.000926 for that step |
+| tt | reference error, worst (mV) | 0.159 | 0.000926 for that step |
 | tt | supply current of idcore, mean over the samples (uA) | 33.88 | 27.93 nominal |
 | tt | decision threshold at LD over the samples (mV) | -3.37 to -1 | 0.186 mean, 0.621 sigma |
 | tt | VREF over the samples (V) | 1.349 to 1.401 | 1.385 nominal, 11.2 mV sigma |
 | tt | least headroom of the preamplifier, worst sample (mV) | 188.9 | 220.9 at VREF +-3 sigma, mirror_out |
-| ss_hot | tau, nominal, against the models on the schematic's node without wiring (ns) | 5.26 to 5.26 | 5.47 fuller, 7.51 specification's form |
-| ss_hot | settling, worst (ns) | 31.32 | 37.16 for a step of the LD range at +-3 sigma |
+| ss_hot | tau, nominal, against the models on the schematic's node without wiring (ns) | 5.65 to 5.65 | 5.47 fuller, 7.51 specification's form |
+| ss_hot | settling, worst (ns) | 31.62 | 37.16 for a step of the LD range at +-3 sigma |
 | ss_hot | sigma of LD over addresses and seeds (mV) | 75.02 | 71.6 |
 | ss_hot | cell current, mean over the addresses (uA) | 4.969 | 4.944 nominal |
-| ss_hot | reference error, worst (mV) | 0.148 | 0.00121 for that step |
+| ss_hot | reference error, worst (mV) | 0.152 | 0.00121 for that step |
 | ss_hot | supply current of idcore, mean over the samples (uA) | 33.87 | 29.31 nominal |
 | ss_hot | decision threshold at LD over the samples (mV) | -3.9 to -1.27 | 0.245 mean, 0.743 sigma |
 | ss_hot | VREF over the samples (V) | 1.349 to 1.401 | 1.385 nominal, 11.2 mV sigma |
 | ss_hot | least headroom of the preamplifier, worst sample (mV) | 142.4 | 172.8 at VREF +-3 sigma, mirror_out |
-| ff_cold | tau, nominal, against the models on the schematic's node without wiring (ns) | 4.44 to 4.76 | 4.95 fuller, 7.26 specification's form |
-| ff_cold | settling, worst (ns) | 32.08 | 35.99 for a step of the LD range at +-3 sigma |
+| ff_cold | tau, nominal, against the models on the schematic's node without wiring (ns) | 5.07 to 5.09 | 4.95 fuller, 7.26 specification's form |
+| ff_cold | settling, worst (ns) | 32.55 | 35.99 for a step of the LD range at +-3 sigma |
 | ff_cold | sigma of LD over addresses and seeds (mV) | 123.6 | 116.6 |
 | ff_cold | cell current, mean over the addresses (uA) | 7.268 | 7.497 nominal |
-| ff_cold | reference error, worst (mV) | 0.16 | 0.000475 for that step |
+| ff_cold | reference error, worst (mV) | 0.158 | 0.000475 for that step |
 | ff_cold | supply current of idcore, mean over the samples (uA) | 33.28 | 31.58 nominal |
 | ff_cold | decision threshold at LD over the samples (mV) | -3.09 to -1.23 | 0.159 mean, 0.553 sigma |
 | ff_cold | VREF over the samples (V) | 1.349 to 1.401 | 1.385 nominal, 11.2 mV sigma |
