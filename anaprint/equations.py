@@ -718,13 +718,19 @@ def preamplifier_point(fit: Fit, corner: str, sizes: dict, reference_v: float) -
         "tail_v": tail_v,
         "mirror_v": mirror_v,
         "gate_v": gate_v,
-        "margins": {
-            "pair_x": mirror_v - tail_v - pair_saturation,
-            "pair_xr": output_v - tail_v - pair_saturation,
-            "mirror_out": vdd - output_v - mirror_saturation,
-            "tail": tail_v - tail_saturation,
-        },
+        "margins": saturation_margins(vdd, output_v, tail_v, mirror_v, pair_saturation, mirror_saturation,
+                                      tail_saturation),
         "saturation": {"pair": pair_saturation, "mirror": mirror_saturation, "tail": tail_saturation},
+    }
+
+
+def saturation_margins(vdd, output_v, tail_v, mirror_v, pair_saturation, mirror_saturation, tail_saturation) -> dict:
+    # VDS less VDSAT of each device that must stay saturated in storage, for one corner or for arrays
+    return {
+        "pair_x": mirror_v - tail_v - pair_saturation,
+        "pair_xr": output_v - tail_v - pair_saturation,
+        "mirror_out": vdd - output_v - mirror_saturation,
+        "tail": tail_v - tail_saturation,
     }
 
 

@@ -160,6 +160,27 @@ def bit_s(sizes: dict) -> float:
     return 1e-6 / sizes["bit_rate_mbps"]
 
 
+def corner_figures(settle_s, fuller_s, full_s, store: dict, signal_v, cell_a, supply_a, coupling, gain,
+                   offset: dict, threshold: dict, reference_v, step_v, residue_v, output_s) -> dict:
+    """A corner's figures in the units of the rows, or every corner's for candidates in arrays."""
+    return {
+        "settle_ns": settle_s * 1e9,
+        "tau_ratio": fuller_s / full_s,
+        "reference_error_mv": store["reference_error_v"] * 1e3,
+        "signal_mv": signal_v * 1e3,
+        "cell_ua": cell_a * 1e6,
+        "supply_ua": supply_a * 1e6,
+        "latch_input_mv": coupling * gain * RESOLVED_MV,
+        "offset_mv": offset["offset_v"] / coupling * 1e3,
+        "threshold_mv": threshold["mean_v"] * 1e3,
+        "threshold_sigma_mv": threshold["sigma_v"] * 1e3,
+        "input_high_v": reference_v + coupling * step_v,
+        "input_low_v": reference_v - coupling * step_v,
+        "storage_residue_mv": residue_v * 1e3,
+        "output_settling_ns": output_s * 1e9,
+    }
+
+
 def row_checks(values: dict, settings: dict, limits: dict, latch_ns, vdd, closed_ns) -> dict:
     """Each row's limit, tightened by its margin, as a value that must not be positive.
 
@@ -232,22 +253,9 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
                                            equations.loop_capacitance(kit, sizes, process), coupling, step, vdd,
                                            STORAGE_RESIDUE_MV * 1e-3)
         supply = equations.core_supply_current(fit, corner, sizes, point["current_a"])
-        values = {
-            "settle_ns": settle * 1e9,
-            "tau_ratio": fuller / full,
-            "reference_error_mv": store["reference_error_v"] * 1e3,
-            "signal_mv": signal * 1e3,
-            "cell_ua": point["current_a"] * 1e6,
-            "supply_ua": supply * 1e6,
-            "latch_input_mv": coupling * equations.preamplifier_gain(fit, corner, sizes) * RESOLVED_MV,
-            "offset_mv": offset["offset_v"] / coupling * 1e3,
-            "threshold_mv": threshold["mean_v"] * 1e3,
-            "threshold_sigma_mv": threshold["sigma_v"] * 1e3,
-            "input_high_v": reference_v + coupling * step,
-            "input_low_v": reference_v - coupling * step,
-            "storage_residue_mv": residue * 1e3,
-            "output_settling_ns": output * 1e9,
-        }
+        values = corner_figures(settle, fuller, full, store, signal, point["current_a"], supply, coupling,
+                                equations.preamplifier_gain(fit, corner, sizes), offset, threshold, reference_v, step,
+                                residue, output)
         for name, value in values.items():
             key = f"{name}_{corner}"
             figures[key] = value
@@ -367,22 +375,8 @@ def stage_one_arrays(fit: equations.Fit, loaded: dict, settings: dict, sizes: di
     output = equations.output_settling(preamplifier, equations.loop_capacitance(kit, sizes, batch.processes), coupling,
                                        step, vdd, STORAGE_RESIDUE_MV * 1e-3)
     supply = vectorised.core_supply_current(batch, point["current_a"])
-    values = {
-        "settle_ns": settle * 1e9,
-        "tau_ratio": fuller / full,
-        "reference_error_mv": store["reference_error_v"] * 1e3,
-        "signal_mv": signal * 1e3,
-        "cell_ua": point["current_a"] * 1e6,
-        "supply_ua": supply * 1e6,
-        "latch_input_mv": coupling * threshold["gain"] * RESOLVED_MV,
-        "offset_mv": offset["offset_v"] / coupling * 1e3,
-        "threshold_mv": threshold["mean_v"] * 1e3,
-        "threshold_sigma_mv": threshold["sigma_v"] * 1e3,
-        "input_high_v": reference_v + coupling * step,
-        "input_low_v": reference_v - coupling * step,
-        "storage_residue_mv": residue * 1e3,
-        "output_settling_ns": output * 1e9,
-    }
+    values = corner_figures(settle, fuller, full, store, signal, point["current_a"], supply, coupling, threshold["gain"],
+                            offset, threshold, reference_v, step, residue, output)
     for name, value in values.items():
         for index, corner in enumerate(corners):
             figures[f"{name}_{corner}"] = value[index]

@@ -417,12 +417,8 @@ def preamplifier_point(batch: Batch, reference_v) -> dict:
         "tail_v": tail_v,
         "mirror_v": mirror_v,
         "gate_v": gate_v,
-        "margins": {
-            "pair_x": mirror_v - tail_v - pair_saturation,
-            "pair_xr": output_v - tail_v - pair_saturation,
-            "mirror_out": vdd - output_v - mirror_saturation,
-            "tail": tail_v - tail_saturation,
-        },
+        "margins": equations.saturation_margins(vdd, output_v, tail_v, mirror_v, pair_saturation, mirror_saturation,
+                                                tail_saturation),
     }
 
 
