@@ -483,3 +483,5 @@ The cold first stage of that run reached 10 Mbit/s with 26.1 uA and 4,908 um2 on
 Three causes kept the first sizing runs of this landing from a design that the benches accept, and each was mended in the models or the second stage, with the bench held against it. The preamplifier of the fast points could not store OUT within the storage window, which the new output storage model covers (the equation models guide, section Preamplifier in storage). The second stage divided the schematic's tau by a node with the extraction's wiring term (the same guide, section Against ngspice). The window model gave the first 10 Mbit/s sizes 100.3 mV at ff, 125 C and 1.62 V where 68 of 200 samples fell under the headroom row's 50 mV, so the first stage now holds three times the row and the second stage runs the headroom bench at the crossings (the same guide, section Preamplifier input window). The shipped sizes' study over seeds 2001 to 2200 reads 102.2 mV at worst, at that crossing.
 
 The unit tests' sizing fixture, which sizes a small design three times with a first stage and one point of the second stage, took 65.3 s on 8 cores before this landing, from ``pytest tests/test_optimise.py --durations=5`` on a clean checkout. On the vectorised models it takes 54.2 s on 8 cores from the same command, with no crossing and the settle and reference decks' steps of 4.95 Mbit/s in its small design, since it holds the run's repeatability and files rather than its figures.
+
+``.ci/run`` on a clean clone of this landing, with an empty HOME, took 1138 s, or 19.0 minutes, on the machine's 8 cores and 2601 s, or 43.4 minutes, under ``taskset -c 0,1``. The runner guide, section Budget of a sign-off run, splits both and gives each deck's cost at 10 Mbit/s.

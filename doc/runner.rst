@@ -553,41 +553,43 @@ Budget of a sign-off run
 
 On a clean clone of the comparator's layout landing (its commit that names the guard-ring check's arguments in whole words), under the same two cores, ``.ci/run`` took 2414 s, or 40.2 minutes. The unit tests took 217 s, the specification's benches 1329 s and the faults, now with guard_ring_missing, 788 s, and the set-up, the builds, the guard-ring check, DRC, LVS and extraction of idfront, idbias and idcomp and the second simulation shared the remaining 80 s. This run shared the machine with other runs on its other cores, so its times are no exact measure of the change from the earlier landing.
 
-The ID scan's three corner commands spent about 16 minutes of the specification's 26, and cap_shorted about as much of the faults' 15.4. ``signoff`` runs the fault's copy although bit_flips is open while idcore has no layout, so those minutes buy no catch until then. The costs a run of the other decks are those measured below, at tt with seed 1 on idcore's or idfront's schematic, the mean of two or three rounds in which each deck ran in turn with the deck before on one core. You repeat a timing with the standalone deck that ``anaprint run DECK --corner tt --seeds 1`` leaves in its run folder, timed with ``/usr/bin/time ngspice -b run.sp``.
+On a clean clone of the sizing search's repair (its commit that shares the first stage's corner figures between the scalar and the array paths), under the same two cores and with an empty HOME, ``.ci/run`` took 2601 s, or 43.4 minutes. The unit tests took 277 s, the specification's benches 1526 s and the faults 734 s, and the set-up, the builds, the guard-ring check, DRC, LVS and extraction and the second simulation shared the remaining 64 s. On all 8 cores of this machine, with the same empty HOME, the same commit's run took 1138 s, or 19.0 minutes, with 308 s of unit tests, 495 s of the specification's benches, 261 s of faults and 74 s for the rest. The unit tests run mostly in one process, so they gain little from the extra cores, and at 5.1 minutes they are past the plan's 3 minutes on either machine.
+
+The ID scan's three corner commands spend most of the specification's benches, and cap_shorted's own 60 readouts most of the faults. The fault has been caught since the 10 Mbit/s sizes, whose shorted copy flips 17.2% of the bits at ss_hot. The costs a run of the decks are those measured below, at tt with seed 1 on idcore's or idfront's schematic. The column of 4.95 Mbit/s is the mean of two or three rounds in which each deck ran in turn with the deck before on one core. The column of 10 Mbit/s is the mean of two rounds in which the six decks of the shipped sizes ran side by side, each on a core of its own, while a CI run held two other cores. You repeat a timing with the standalone deck that ``anaprint run DECK --corner tt --seeds 1`` leaves in its run folder, timed with ``/usr/bin/time ngspice -b run.sp``.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - Runs in sign-off
-     - CPU a run before
-     - CPU a run now
+     - CPU a run at 4.95 Mbit/s
+     - CPU a run at 10 Mbit/s
    * - settle
      - 15
-     - 11.6 s
      - 5.1 s
+     - 34.7 s
    * - offset
      - 15
-     - 1.8 s
      - 2.0 s
+     - 1.3 s
    * - reference
      - 15
-     - 16.8 s
      - 11.4 s
+     - 9.4 s
    * - threshold
      - 15
-     - 19.9 s
      - 21.3 s
+     - 12.7 s
    * - headroom, with its post model
      - 150
      - 1.8 s
-     - 1.8 s
+     - 0.7 s
    * - scan, one readout
      - 60 for the ID scan, 60 for cap_shorted, 2 for the second simulation
-     - 33.3 s
      - 30.3 s
+     - 27.3 s
 
-The scan deck's cost is that of its second choice (section Deck settings), 1.34 times the 22.7 s of its first. The parts still to come add, by the plan's counts, the builds, extraction and LVS of idcomp, idbias, idcore and idtile (about 7.5 minutes on two cores), three readouts of the extracted tile at 90 s (2.3 minutes) and the guard-ring fault's GDS build. That brings CI to about 58 minutes with readouts at the schematic's cost. An extracted readout that costs 1.12 times the schematic's adds about 3.7 minutes more, so the count passes 60 minutes once idcore is extracted unless a lever comes first. The levers left, in the plan's order, are the readout's cost (the latch cycle is a third of it, and a longer step no longer helps) and then the rate.
+The settle deck's step of 0.5 ns, chosen again for 10 Mbit/s (section Deck settings), makes it the dearest deck a run, at 6.8 times its cost at 4.95 Mbit/s, while every other deck costs less than in the earlier column. The settle bench's 15 runs now take about 8.7 core-minutes and the 60 readouts of the ID scan about 27. The parts still to come add, by the plan's counts, the builds, extraction and LVS of idcore, idseq and idtile, nine readouts of the extracted tile and the sequencer bench. Extraction of idcore also raises the cost of every idcore deck, by up to the factor of about two that the capacitance-only stand-in below cost a readout, so the count on two cores nears 60 minutes once idcore is extracted unless a lever comes first. The levers left, in the plan's order, are the readout's cost (the latch cycle is a third of it, and a longer step no longer helps) and a threshold search with fewer trials than bisection.
 
 Before idcore is laid out whole, a stand-in of it measured what extraction does to a readout. In copies of the project outside the repository, ``signoff extract signoff/idtile.toml idcomp idfront`` extracted the two laid-out parts, whose subcircuits then replaced the schematic ones inside ``cells/idcore.spice``, and ``signoff sim signoff/idtile.toml scan --corner tt --samples 2 -j 2`` ran two readouts on two cores of an otherwise busy machine.
 
