@@ -206,6 +206,14 @@ def row_checks(values: dict, settings: dict, limits: dict, latch_ns, vdd, closed
     }
 
 
+def window_checks(window: dict, margins: dict) -> dict:
+    # The preamplifier's input window and the storage switches' floor, as values that must not be positive
+    return {
+        "window": (equations.HEADROOM_V * margins["headroom"] - window["least_v"]) / equations.HEADROOM_V,
+        "floor": (equations.FLOOR_OVERDRIVE_V * margins["floor"] - window["overdrive_v"]) / equations.FLOOR_OVERDRIVE_V,
+    }
+
+
 def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> dict:
     margins = settings["margins"]
     limits = {row["name"]: row for row in loaded["specification"]}
@@ -270,12 +278,7 @@ def stage_one(fit: equations.Fit, loaded: dict, settings: dict, sizes: dict) -> 
         window = equations.window(fit, corner, sizes)
         figures[f"window_mv_{corner}"] = window["least_v"] * 1e3
         figures[f"overdrive_v_{corner}"] = window["overdrive_v"]
-        checks = {
-            "window": (equations.HEADROOM_V * margins["headroom"] - window["least_v"]) / equations.HEADROOM_V,
-            "floor": (equations.FLOOR_OVERDRIVE_V * margins["floor"] - window["overdrive_v"])
-                     / equations.FLOOR_OVERDRIVE_V,
-        }
-        for name, value in checks.items():
+        for name, value in window_checks(window, margins).items():
             worst[name] = max(worst.get(name, -math.inf), value)
 
     front = equations.area(sizes)["area_um2"]
@@ -389,10 +392,7 @@ def stage_one_arrays(fit: equations.Fit, loaded: dict, settings: dict, sizes: di
     for index, corner in enumerate(every):
         figures[f"window_mv_{corner}"] = window["least_v"][index] * 1e3
         figures[f"overdrive_v_{corner}"] = window["overdrive_v"][index]
-    checks = {
-        "window": (equations.HEADROOM_V * margins["headroom"] - window["least_v"]) / equations.HEADROOM_V,
-        "floor": (equations.FLOOR_OVERDRIVE_V * margins["floor"] - window["overdrive_v"]) / equations.FLOOR_OVERDRIVE_V,
-    }
+    checks = window_checks(window, margins)
     worst.update({name: value.max(axis=0) for name, value in checks.items()})
     rows += list(checks.values())
 

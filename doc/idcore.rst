@@ -769,6 +769,8 @@ The threshold bench ran at ss and -40 C at 1.8 V and 1.62 V, nominally and with 
 
 Both edges stay within 5 mV at both crossings after the repair. Before it, seeds 3 and 5 at 1.62 V read 7.98 mV and 20.68 mV.
 
+The same two commands ran again on the shipped 10 Mbit/s sizes of the search repair. At 1.8 V the threshold read -0.83 mV nominally and -2.43 mV in the worst of seeds 1 to 5, and at 1.62 V it read -0.98 mV and -2.09 mV, with memory_mv up to 0.62 mV and 1.84 mV. Both edges stay within 5 mV at both crossings on these sizes as well.
+
 The ID study on seeds 1 to 20 of the design file, ``anaprint idscan``, ran on idcore's schematic before and after the repair, each on its own cells at 4.95 Mbit/s. A misread is a step larger than 10 mV whose bit has the wrong sign, a flip a bit that differs from the tt ID of the same seed, and an ideal flip one that the signs of the same steps give. The repair adds devices to idbias, which is drawn first, so the same seed draws other cells and another comparator after it, and the two columns judge different samples.
 
 .. list-table::

@@ -330,16 +330,16 @@ def test_warm_run_holds_the_hand_sizes_and_the_start_points_and_the_cold_run_nei
 
 
 def test_first_stage_gives_the_same_points_and_front_on_any_count_of_workers(loaded, hand):
-    # Run the sampler, SLSQP and the pool twice with the same seed, on two workers and on three, with
+    # Run the sampler, SLSQP and the pool twice with the same seed, on one worker and on three, with
     # enough SLSQP to reach feasible points
     small = tiny(loaded, feasibility_starts=8, slsqp_iterations=12, slsqp_group=8)
     settings = optimise.read_optimiser(small)
     runs = {jobs: optimise.first_stage(small, settings, hand, "nsga2", jobs, equations.FIT_FILE, cold=True)
-            for jobs in (2, 3)}
+            for jobs in (1, 3)}
     for jobs, stage in runs.items():
         print(f"{jobs} workers: {len(stage.points.values)} points, {len(stage.points.feasible())} feasible, "
               f"a front of {len(stage.front)}, hypervolume {stage.hypervolume:.6g}")
-    first, again = runs[2], runs[3]
+    first, again = runs[1], runs[3]
     assert first.front, "the tiny first stage found no feasible point"
     assert [tuple(values) for values in first.points.values] == [tuple(values) for values in again.points.values]
     assert first.points.objectives == again.points.objectives
